@@ -1,0 +1,41 @@
+RTL := rtl/outstep_pkg.sv rtl/outstep_dual_edge.sv rtl/outstep_search.sv rtl/outstep_control.sv rtl/outstep_cosim.sv
+COSIM := build/cosim/outstep_cosim.so
+CONFIG := signoff/outstep.toml
+
+.PHONY: all cosim sim lint unit test step-check clean
+
+all: cosim
+
+# CONTROL FOR D_COSIM
+# vlnggen names its library after the first .v file it is given, and ".so" when there is none
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+lint:
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module outstep_cosim $(RTL)
+
+# MAIN SIMULATION
+sim: cosim
+	signoff sim $(CONFIG) conversion --corner typical
+
+# TESTS
+unit:
+	python3 -m pytest -q tests
+
+test: cosim lint unit
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+# The conversion at a 0.1 ns maximum step, to compare its codes with the 0.5 ns run
+step-check: cosim
+	OUTSTEP_STEP=0.1n signoff sim $(CONFIG) conversion --corner typical
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,104 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TEMPLATE = Path(__file__).with_name("comparator_search.sp")
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BOUND_V = 0.064  # search range, about 8 sigma of the untrimmed offset
+STEPS = 11  # 0.0625 mV resolution over the range
+CYCLES_BOOST = 4  # VB starts from twice VDD
+CYCLES_SOURCE = 3
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def build_deck(template, header, netlist_path, netlist_text, stdcells, vdd, fclk):
+    if not re.search(r"(?im)^\.subckt\s+comparator\s", netlist_text):
+        raise BenchError("the netlist holds no comparator subcircuit")
+
+    # VB comes from the charge pump when the bench is given it, else from a source at twice VDD
+    if re.search(r"(?im)^\.subckt\s+boost\s", netlist_text):
+        boost, cycles = "xboost clockb vdd vb 0 boost\n.ic v(vb)={2*vdd}", CYCLES_BOOST
+    else:
+        boost, cycles = "VVB vb 0 {2*vdd}", CYCLES_SOURCE
+
+    fields = {"HEADER": header, "NETLIST": netlist_path, "STDCELLS": stdcells, "BOOST": boost,
+              "FCLK": repr(float(fclk)), "VDD": repr(float(vdd)), "CYCLES": str(cycles),
+              "BOUND": repr(BOUND_V), "STEPS": str(STEPS)}
+    deck = re.sub(r"@(\w+)@", lambda match: fields[match[1]], template)
+    return deck
+
+
+def parse_log(text):
+    values = {}
+    for name, value in re.findall(rf"(?m)^(search_\w+) = ({NUMBER})\s*$", text):
+        values[name] = float(value)
+
+    needed = ["search_offset_0", "search_code", "search_offset_2", "search_failed", "search_done"]
+    if missing := [name for name in needed if name not in values]:
+        raise BenchError("the ngspice log lacks " + ", ".join(missing))
+    if values["search_failed"] != 0:
+        raise BenchError(f"{values['search_failed']:g} decisions could not be read from the transient")
+    if any(not math.isfinite(value) for value in values.values()):
+        raise BenchError("the ngspice log holds a value that is not finite")
+    return values
+
+
+def figures(values):
+    limit_mv = (BOUND_V - 2 * BOUND_V / 2**STEPS) * 1e3
+    untrimmed = abs(values["search_offset_0"]) * 1e3
+    if untrimmed >= limit_mv:
+        raise BenchError(f"the untrimmed offset lies at the edge of the +-{BOUND_V * 1e3:g} mV search")
+
+    # The successive approximation stops between two codes, so the better of the pair is kept
+    candidates = [abs(values["search_offset_2"]) * 1e3]
+    if "search_offset_3" in values:
+        candidates.append(abs(values["search_offset_3"]) * 1e3)
+    trimmed = min(candidates)
+    return {"offset_untrimmed_mv": untrimmed, "offset_trimmed_mv": trimmed}
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = os.environ["SIGNOFF_VDD"]
+        fclk = os.environ["SIGNOFF_FCLK"]
+        stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
+    except KeyError as error:
+        print(f"comparator bench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        Path(header).read_text()
+        deck = build_deck(TEMPLATE.read_text(), header, netlist, Path(netlist).read_text(), stdcells, vdd, fclk)
+        deck_path = folder / "comparator_search.sp"
+        log_path = folder / "comparator_search.log"
+        deck_path.write_text(deck)
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = log_path.read_text(errors="replace")
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode}, see {log_path}")
+        values = parse_log(text)
+        results = figures(values)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"comparator bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trim code {values['search_code']:g}, {values.get('search_undecided', 0):g} undecided trials", file=sys.stderr)
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+* comparator offset and trim search
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@STDCELLS@"
+
+* At the default reltol of 1e-3 the offset moved by 2 mV with the time step, because the
+* latch amplifies the solver tolerance on its internal nodes. At 1e-5 it holds to 0.1 mV.
+.option reltol=1e-5
+
+.param dv=0 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+.param vcm={(refp+refn)/2}
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+@BOOST@
+
+* CLOCK AND STROBE
+VCK clock 0 pulse({vdd} 0 {0.5/fclk} 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+xclock clock 0 0 vdd vdd clockb sky130_fd_sc_hd__inv_2
+xstrobe clockb 0 0 vdd vdd strobe_early sky130_fd_sc_hd__inv_2
+xstrobe2 strobe_early 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2
+
+* INPUTS
+VCM cm 0 {vcm}
+VIP sp 0 {vcm+dv/2}
+VIN sn 0 {vcm-dv/2}
+RIP sp inp 10k
+RIN sn inn 10k
+XCIP inp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=45
+XCIN inn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=45
+
+* TRIM CODE
+VT5 s5 0 {t5*vdd}
+VT4 s4 0 {t4*vdd}
+VT3 s3 0 {t3*vdd}
+VT2 s2 0 {t2*vdd}
+VT1 s1 0 {t1*vdd}
+VT0 s0 0 {t0*vdd}
+xt5 s5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
+xt4 s4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+xt3 s3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
+xt2 s2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
+xt1 s1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
+xt0 s0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
+
+* DEVICE UNDER TEST AND LOADS
+xdut inp inn strobe outp outn dp dn t5 t4 t3 t2 t1 t0 vdd vb 0 comparator
+xlogicp dp 0 0 vdd vdd logicp sky130_fd_sc_hd__inv_1
+xlogicn dn 0 0 vdd vdd logicn sky130_fd_sc_hd__inv_1
+XGP1 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XGP2 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XGN1 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+XGN2 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+
+.control
+set num_threads=1
+let period = 1/@FCLK@
+let tstop = @CYCLES@*period
+let tread = tstop - 0.25*period
+let bound = @BOUND@
+let undecided = 0
+let failed = 0
+let dp_end = -1
+let dn_end = -1
+let margin = 0
+
+* Stage 0 finds the offset at code 0, stage 1 searches the trim code, and
+* stages 2 and 3 find the offset at the chosen code and at the next one up.
+let stage = 0
+let step = 0
+let lo = -bound
+let hi = bound
+let level = 0
+let weight = 32
+let code = 0
+while stage < 4
+
+  * TRIAL SETTINGS
+  if stage = 1
+    let code = level + weight - 32
+    let mid = 0
+  else
+    let mid = (lo+hi)/2
+  end
+  let rest = code + 32
+  let b5 = floor(rest/32)
+  let rest = rest - 32*b5
+  let b4 = floor(rest/16)
+  let rest = rest - 16*b4
+  let b3 = floor(rest/8)
+  let rest = rest - 8*b3
+  let b2 = floor(rest/4)
+  let rest = rest - 4*b2
+  let b1 = floor(rest/2)
+  let b0 = rest - 2*b1
+  let b5 = 1 - b5
+  alterparam dv = $&mid
+  alterparam t5 = $&b5
+  alterparam t4 = $&b4
+  alterparam t3 = $&b3
+  alterparam t2 = $&b2
+  alterparam t1 = $&b1
+  alterparam t0 = $&b0
+
+  * ONE DECISION
+  reset
+  tran 0.5n $&tstop
+  * Vectors made after the transient go with its plot, so the decision is copied into
+  * one made before the loop. A failed measure leaves the -1 that is set here.
+  let dp_end = -1
+  let dn_end = -1
+  meas tran dp_end find v(dp) at=$&tread
+  meas tran dn_end find v(dn) at=$&tread
+  if dp_end < -0.5 | dn_end < -0.5
+    let failed = failed + 1
+  end
+  let margin = dp_end - dn_end
+  destroy all
+  if abs(margin) < 0.5*@VDD@
+    let undecided = undecided + 1
+  end
+
+  * SEARCH UPDATE
+  * A higher code lowers the offset, so a trial code that leaves a negative offset is dropped.
+  let step = step + 1
+  if stage = 1
+    if margin <= 0
+      let level = level + weight
+    end
+    let weight = weight/2
+    if step = 6
+      let code = level - 32
+      echo search_code = $&code
+      let stage = 2
+      let step = 0
+      let lo = -bound
+      let hi = bound
+    end
+  else
+    if margin > 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    if step = @STEPS@
+      let offset = (lo+hi)/2
+      echo search_offset_$&stage = $&offset
+      let stage = stage + 1
+      let step = 0
+      let lo = -bound
+      let hi = bound
+      if stage = 3
+        let code = code + 1
+        if code > 31
+          let stage = 4
+        end
+      end
+    end
+  end
+end
+
+echo search_failed = $&failed
+echo search_undecided = $&undecided
+echo search_done = 1
+.endc
+.end

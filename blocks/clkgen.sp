@@ -1,0 +1,59 @@
+.subckt clkgen CLK EN1 EN2 HL1U HL1D BYP1 HL2U HL2D TR1 TR2 AZI CNI JNI CKL STRB1 STRB2 H1U H1D H2U H2D TRK1 TRK2 AZ CONN JOIN VDD VSS
+* CLOCK TREE
+xck0 CLK VSS VSS VDD VDD CK sky130_fd_sc_hd__clkbuf_4
+xck1 CK VSS VSS VDD VDD CKL sky130_fd_sc_hd__clkbuf_2
+
+* STROBES
+* The strobe is the inverted clock about 2.5 ns late, so the hold gate has opened and the
+* candidate buses have moved before the comparators fire. The ICG latches each enable while
+* the strobe clock is low, so an enable that moves just after a rising edge cannot cut a strobe short.
+xsd0 CK VSS VSS VDD VDD SCKB sky130_fd_sc_hd__clkinv_2
+* dlygate4sd3 is avoided: its long hvt PMOS has no valid model bin at ss and -40 C
+xsdl0 SCKB VSS VSS VDD VDD SD0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsdl1 SD0 VSS VSS VDD VDD SD1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsdl2 SD1 VSS VSS VDD VDD SD2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsdl3 SD2 VSS VSS VDD VDD SD3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xsdl4 SD3 VSS VSS VDD VDD SCKD sky130_fd_sc_hd__clkdlybuf4s50_1
+xsdb SCKD VSS VSS VDD VDD SCK sky130_fd_sc_hd__clkbuf_2
+xicg1 SCK EN1 VSS VSS VDD VDD G1 sky130_fd_sc_hd__dlclkp_1
+xicg2 SCK EN2 VSS VSS VDD VDD G2 sky130_fd_sc_hd__dlclkp_1
+xsb1 G1 VSS VSS VDD VDD STRB1 sky130_fd_sc_hd__clkbuf_4
+xsb2 G2 VSS VSS VDD VDD STRB2 sky130_fd_sc_hd__clkbuf_4
+
+* TRACK PHASES
+xtr1 TR1 VSS VSS VDD VDD TRK1 sky130_fd_sc_hd__buf_2
+xtr2 TR2 VSS VSS VDD VDD TRK2 sky130_fd_sc_hd__buf_2
+xtda0 TR1 VSS VSS VDD VDD TDA0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda1 TDA0 VSS VSS VDD VDD TDA1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda2 TDA1 VSS VSS VDD VDD TDA2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda3 TDA2 VSS VSS VDD VDD TDA3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda4 TDA3 VSS VSS VDD VDD TDA4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda5 TDA4 VSS VSS VDD VDD TD1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtd1c TD1 VSS VSS VDD VDD TD1B sky130_fd_sc_hd__inv_1
+xtdb0 TR2 VSS VSS VDD VDD TDB0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb1 TDB0 VSS VSS VDD VDD TDB1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb2 TDB1 VSS VSS VDD VDD TDB2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb3 TDB2 VSS VSS VDD VDD TDB3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb4 TDB3 VSS VSS VDD VDD TDB4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb5 TDB4 VSS VSS VDD VDD TD2 sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* HOLD GATES
+* A hold opens on the falling clock edge itself. At the sampling edges it closes only after the
+* delayed track phase has fallen, so the middle tap never meets the input through the switch.
+xh1u CK BYP1 HL1U TD1B VSS VSS VDD VDD H1U sky130_fd_sc_hd__o211a_1
+xh1d CK BYP1 HL1D TD1B VSS VSS VDD VDD H1D sky130_fd_sc_hd__o211a_1
+xh2u TD2 HL2U CK VSS VSS VDD VDD H2U sky130_fd_sc_hd__and3b_1
+xh2d TD2 HL2D CK VSS VSS VDD VDD H2D sky130_fd_sc_hd__and3b_1
+
+* AMPLIFIER PHASES
+* At 10T auto-zero opens, then CONN, then JOIN closes; at 9T JOIN opens before CONN closes.
+xaz AZI VSS VSS VDD VDD AZ sky130_fd_sc_hd__buf_2
+xcnd0 CNI VSS VSS VDD VDD CN0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd1 CN0 VSS VSS VDD VDD CND sky130_fd_sc_hd__clkdlybuf4s50_1
+xcn1 CND VSS VSS VDD VDD CONN sky130_fd_sc_hd__buf_2
+xjnd0 JNI VSS VSS VDD VDD JN0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xjnd1 JN0 VSS VSS VDD VDD JN1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xjnd2 JN1 VSS VSS VDD VDD JN2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xjnd3 JN2 VSS VSS VDD VDD JND sky130_fd_sc_hd__clkdlybuf4s50_1
+xjn2 JNI JND VSS VSS VDD VDD JOIN sky130_fd_sc_hd__and2_1
+.ends clkgen

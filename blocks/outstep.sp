@@ -1,0 +1,70 @@
+.subckt outstep INP INN REFP REFN IBIAS CLK RSTN TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
+* SUPPLIES AND BIAS
+xboost CLK VDD VB VSS boost
+xbias IBIAS REFP REFN VCM NBIAS VDD VSS bias
+
+* STAGE 1
+xthp INP TOP1P BP1P TRK1 VCM VDD VB VSS th
+xthn INN TOP1N BP1N TRK1 VCM VDD VB VSS th
+xloop1 TOP1P TOP1N BP1P BP1N STRB1 H1U H1D
++ U1R8 U1R7 U1R6 U1R5 U1R4 U1R3 U1R2 U1R1 U1R0 U1C7 U1C6 U1C5 U1C4 U1C3 U1C2 U1C1 U1C0 D1R8 D1R7 D1R6 D1R5 D1R4 D1R3 D1R2 D1R1 D1R0 D1C7 D1C6 D1C5 D1C4 D1C3 D1C2 D1C1 D1C0
++ TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 ABOVE1 REFP REFN VDD VB VSS loop
+
+* RESIDUE AMPLIFIER
+xamp TOP1P TOP1N AOUTP AOUTN AZ CONN JOIN VCM NBIAS VDD VB VSS resamp
+
+* STAGE 2
+* The top plates hold the tap level minus the input, so the amplifier's outputs carry minus
+* sixteen times the residue. AOUTN therefore feeds the P side and AOUTP the N side.
+xsh2p AOUTN TOP2P BP2P TRK2 VCM VDD VB VSS sh2
+xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB VSS sh2
+xloop2 TOP2P TOP2N BP2P BP2N STRB2 H2U H2D
++ U2R8 U2R7 U2R6 U2R5 U2R4 U2R3 U2R2 U2R1 U2R0 U2C7 U2C6 U2C5 U2C4 U2C3 U2C2 U2C1 U2C0 D2R8 D2R7 D2R6 D2R5 D2R4 D2R3 D2R2 D2R1 D2R0 D2C7 D2C6 D2C5 D2C4 D2C3 D2C2 D2C1 D2C0
++ TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 ABOVE2 REFP REFN VDD VB VSS loop
+
+* CLOCKS AND PHASES
+xclk CLK EN1 EN2 HL1U HL1D BYP1 HL2U HL2D TR1 TR2 AZI CNI JNI CKL STRB1 STRB2 H1U H1D H2U H2D
++ TRK1 TRK2 AZ CONN JOIN VDD VSS clkgen
+
+* CONTROL
+* The bridges stand for the control's own input and output cells. Their delays are set here,
+* because XSPICE takes 1 ns by default; 0.8 ns from clock to output keeps every select line
+* behind the hold gates that open on the falling clock edge.
+ain [RSTN CKL ABOVE1 ABOVE2] [d_rstn d_clk d_above1 d_above2] outstep_inputs
+acontrol [d_rstn d_clk d_above1 d_above2]
++ [d_lcode9 d_lcode8 d_lcode7 d_lcode6 d_lcode5 d_lcode4 d_lcode3 d_lcode2 d_lcode1 d_lcode0 d_ldone d_u1r8
++ d_u1r7 d_u1r6 d_u1r5 d_u1r4 d_u1r3 d_u1r2 d_u1r1 d_u1r0 d_u1c7 d_u1c6 d_u1c5 d_u1c4 d_u1c3 d_u1c2 d_u1c1
++ d_u1c0 d_d1r8 d_d1r7 d_d1r6 d_d1r5 d_d1r4 d_d1r3 d_d1r2 d_d1r1 d_d1r0 d_d1c7 d_d1c6 d_d1c5 d_d1c4 d_d1c3
++ d_d1c2 d_d1c1 d_d1c0 d_u2r8 d_u2r7 d_u2r6 d_u2r5 d_u2r4 d_u2r3 d_u2r2 d_u2r1 d_u2r0 d_u2c7 d_u2c6 d_u2c5
++ d_u2c4 d_u2c3 d_u2c2 d_u2c1 d_u2c0 d_d2r8 d_d2r7 d_d2r6 d_d2r5 d_d2r4 d_d2r3 d_d2r2 d_d2r1 d_d2r0 d_d2c7
++ d_d2c6 d_d2c5 d_d2c4 d_d2c3 d_d2c2 d_d2c1 d_d2c0 d_hl1u d_hl1d d_byp1 d_hl2u d_hl2d d_en1 d_en2 d_tr1 d_tr2
++ d_azi d_cni d_jni] outstep_control
+aout [d_lcode9 d_lcode8 d_lcode7 d_lcode6 d_lcode5 d_lcode4 d_lcode3 d_lcode2 d_lcode1 d_lcode0 d_ldone d_u1r8
++ d_u1r7 d_u1r6 d_u1r5 d_u1r4 d_u1r3 d_u1r2 d_u1r1 d_u1r0 d_u1c7 d_u1c6 d_u1c5 d_u1c4 d_u1c3 d_u1c2 d_u1c1
++ d_u1c0 d_d1r8 d_d1r7 d_d1r6 d_d1r5 d_d1r4 d_d1r3 d_d1r2 d_d1r1 d_d1r0 d_d1c7 d_d1c6 d_d1c5 d_d1c4 d_d1c3
++ d_d1c2 d_d1c1 d_d1c0 d_u2r8 d_u2r7 d_u2r6 d_u2r5 d_u2r4 d_u2r3 d_u2r2 d_u2r1 d_u2r0 d_u2c7 d_u2c6 d_u2c5
++ d_u2c4 d_u2c3 d_u2c2 d_u2c1 d_u2c0 d_d2r8 d_d2r7 d_d2r6 d_d2r5 d_d2r4 d_d2r3 d_d2r2 d_d2r1 d_d2r0 d_d2c7
++ d_d2c6 d_d2c5 d_d2c4 d_d2c3 d_d2c2 d_d2c1 d_d2c0 d_hl1u d_hl1d d_byp1 d_hl2u d_hl2d d_en1 d_en2 d_tr1 d_tr2
++ d_azi d_cni d_jni]
++ [LCODE9 LCODE8 LCODE7 LCODE6 LCODE5 LCODE4 LCODE3 LCODE2 LCODE1 LCODE0 LDONE U1R8 U1R7 U1R6 U1R5 U1R4 U1R3 U1R2
++ U1R1 U1R0 U1C7 U1C6 U1C5 U1C4 U1C3 U1C2 U1C1 U1C0 D1R8 D1R7 D1R6 D1R5 D1R4 D1R3 D1R2 D1R1 D1R0 D1C7 D1C6 D1C5
++ D1C4 D1C3 D1C2 D1C1 D1C0 U2R8 U2R7 U2R6 U2R5 U2R4 U2R3 U2R2 U2R1 U2R0 U2C7 U2C6 U2C5 U2C4 U2C3 U2C2 U2C1 U2C0
++ D2R8 D2R7 D2R6 D2R5 D2R4 D2R3 D2R2 D2R1 D2R0 D2C7 D2C6 D2C5 D2C4 D2C3 D2C2 D2C1 D2C0 HL1U HL1D BYP1 HL2U HL2D
++ EN1 EN2 TR1 TR2 AZI CNI JNI] outstep_outputs
+.model outstep_inputs adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p)
+.model outstep_control d_cosim(simulation="$ROOT/build/cosim/outstep_cosim.so" delay=0.8n)
+.model outstep_outputs dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+
+* OUTPUT DRIVERS
+xcode9 LCODE9 VSS VSS VDD VDD CODE9 sky130_fd_sc_hd__buf_1
+xcode8 LCODE8 VSS VSS VDD VDD CODE8 sky130_fd_sc_hd__buf_1
+xcode7 LCODE7 VSS VSS VDD VDD CODE7 sky130_fd_sc_hd__buf_1
+xcode6 LCODE6 VSS VSS VDD VDD CODE6 sky130_fd_sc_hd__buf_1
+xcode5 LCODE5 VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_1
+xcode4 LCODE4 VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_1
+xcode3 LCODE3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_1
+xcode2 LCODE2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_1
+xcode1 LCODE1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_1
+xcode0 LCODE0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_1
+xdone LDONE VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
+.ends outstep

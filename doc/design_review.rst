@@ -1,0 +1,111 @@
+Design review of the channel plan
+=================================
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given
+only the requirements and the plan. They worked concrete cases through it by reading and
+arithmetic, and two claims about device strength were checked with DC sweeps of single devices at
+slow_cold. The plan was then fixed. A second reading of the plan later added one case (13). The
+table keeps each failing case, its severity, the fix, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The top plate holds the tap level minus the input, so the amplifier's output is minus
+       sixteen times the residue. At +9.8 mV stage 1 ends on k1 = 33, stage 2 converges on
+       k2 = 42 and the code reads 538 instead of 517.
+     - fatal
+     - AOUTN drives stage 2's P side and AOUTP its N side (blocks/outstep.sp).
+     - conversion bench, every corner
+   * - 2
+     - The bus that holds BP moves to its next candidate on the same falling edge that opens
+       its hold gate. A select that lands 0.1 ns first drags BP by 1.7 taps, and decision 1 has
+       no overrange to absorb it.
+     - fatal
+     - The hold gate opens from the clock itself (hold latch AND CLK, in clkgen). The selects
+       leave the control 0.8 ns after the edge and pass a level shifter, and the strobe follows
+       the inverted clock by about 2.3 ns at typical.
+     - loop bench (BP just before each strobe), every corner
+   * - 3
+     - Tracking starts on the edge where C_in leaves the top plate. If the input switch closes
+       first, a third of the residue is lost.
+     - fatal
+     - Auto-zero opens at 10T, CONN about 0.7 ns later, and tracking starts at 0.5T.
+     - conversion and amp benches
+   * - 4
+     - A single k1 register is overwritten at 9T of the next conversion, before stage 2 has
+       finished, so -0.5 V followed by +0.5 V decodes as 751 instead of 255.
+     - fatal
+     - k1 is taken at 10T and copied into a stage-2 register at 8T. CODE and DONE come 23
+       clocks after the sampling edge.
+     - conversion bench (levels +0.5, -0.5 and the two ends back to back); the logic bench
+       is pending
+   * - 5
+     - Both ladders through 10 ohm drop 3 to 5 mV at each end, so code 768 reads 1.5 to
+       2.6 LSB high.
+     - fatal
+     - REFP and REFN come through 0.5 ohm, and the level error is taken against the references
+       measured at the pins.
+     - conversion bench, every corner
+   * - 6
+     - At 1.62 V and -40 C a thin-oxide gate near 0.9 V barely conducts (3 kOhm for a 4 and
+       8 um pair), so mid-scale taps miss the settling limit.
+     - fatal
+     - VBOOST from a clocked charge pump (boost). Every switch between the rails is a
+       thick-oxide NMOS driven to VBOOST through a level shifter, and the input switch is
+       bootstrapped.
+     - loop and conversion benches at slow_cold
+   * - 7
+     - The locked configuration is of kind models, which runs no DRC, LVS or extraction.
+     - checked
+     - The drawn loop gets its layout key in the models configuration and a configuration of
+       kind analog of its own.
+     - pending: the drawn loop
+   * - 8
+     - At INP = 1.35 V and INN = 1.05 V the comparator inputs sit near 0.61 V, below the NMOS
+       threshold at slow_cold.
+     - serious
+     - The input common mode is specified as 0.9 V +- 50 mV. Two of the eight levels are
+       converted at 0.85 V and 0.95 V.
+     - conversion bench, every corner
+   * - 9
+     - With a feedback factor near 1/29 a 100 MHz op-amp at typical gives 0.5 to 0.65% error
+       at 300 ns at slow_hot.
+     - serious
+     - At least 100 MHz at slow_hot, about 0.2 mA an op-amp, C_H2 near 0.1 pF.
+     - amp bench at slow_hot
+   * - 10
+     - Nine whole-channel transients at 15 to 25 CPU-minutes each take CI past an hour.
+     - serious
+     - The model is compared in the conversion run itself, the deck uses the coarsest step
+       that leaves the codes unchanged, saves only what it measures and stays near 2,500
+       devices.
+     - CI run time and the step check in the README
+   * - 11
+     - A 20 fF C_f drawn alone moves +18% and -16% with the MiM edge bias while C_in moves
+       13%, so the gain runs 15.5 to 17.0.
+     - serious
+     - C_H, C_in, C_f and C_H2 are whole numbers of one MiM unit (w = l = 2.2 um).
+     - amp and conversion benches at the slow and fast corners
+   * - 12
+     - A 4 kOhm ladder of 2.85 um devices has a unit sigma of 0.9%, and a seed out of 50
+       fails 0.977 mV.
+     - serious
+     - Units of four 5.73 um res_high_po devices, l = 5 um, unit sigma about 0.27%.
+     - ladder bench, 50 seeds, every corner
+   * - 13
+     - The stage-1 hold is latch AND CLK, so the residue hold opens at 9.5T while C_in still
+       samples the top plate until 10T. BP1 floats for 20 ns and the hold gate's charge, which
+       depends on the tap voltage, enters the residue (about 6 LSB near full scale for a
+       5 um gate).
+     - serious
+     - The control raises HOLD1_BYPASS through clock 9, and clkgen forms the stage-1 hold as
+       latch AND (CLK OR bypass), so the residue tap stays on BP1 until 10T. The latch is
+       cleared at 0.5T.
+     - conversion bench; the logic bench is pending

@@ -1,0 +1,77 @@
+# Outstep
+
+Outstep is a 10-bit, 2.5 MS/s two-step successive-approximation ADC channel for the column-group
+readout of an image sensor on SKY130 (sky130A). It carries to this process one sub-ADC of the
+published 16-channel time-interleaved converter in 0.13 um CMOS (1.35 GS/s, 10 b, 175 mW), whose
+sections Sub-ADC architecture, Single-sided overrange technique and Look ahead logic describe the
+original. The channel is pseudo-differential: a bootstrapped track-and-hold, a 6-bit SA stage with
+a single-sided overrange search, a residue amplifier with a gain of 16, and a second 6-bit SA stage
+that samples the residue onto its own MiM capacitors. Every analog block is hand-written SPICE on
+the kit's devices, and the conversion control is synthesisable SystemVerilog that runs inside
+ngspice through d_cosim and Verilator.
+
+```
+          50 ohm  +-----+ BP1  +---------------------------+  TOP1   +----------+ AOUTN->P +-----+
+ INP/INN ---------| th  |------| loop, stage 1             |-------->| resamp   |--------->| sh2 |
+                  | C_H |      | ladder, tap tree, look-   |         | 2 op-amps| AOUTP->N | C_H2|
+                  +-----+      | ahead gates, StrongARM    |         | gain 16  |          +-----+
+                                +------------+--------------+         +----------+        BP2 | TOP2
+                                  ABOVE1 |   ^ selects, holds                            +-------------+
+ CLK --> clkgen: strobes, holds,         v   |                       ABOVE2, selects     | loop,       |
+         phases        boost: VB  +----------------------+<------------------------------>| stage 2     |
+ RSTN, TRIM1, TRIM2 ------------->| control (d_cosim)    |--> CODE[9:0], DONE             +-------------+
+                                  +----------------------+
+```
+
+Each comparator output closes its look-ahead gates directly, so the chosen candidate tap reaches
+the hold capacitor's bottom plate with no logic gate in the loop. The control pre-selects both
+candidate taps on the UP and DN buses before every decision and decodes
+CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after the sampling edge.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs ngspice (with d_cosim), Verilator, Icarus Verilog, GNU make, Python 3 with
+pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
+`signoff run` judges every row of the specification table and prints a verdict as its last line.
+Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
+signoff/pending, which CI prints.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the control for d_cosim and runs the main simulation, a conversion of eight DC levels through the whole transistor channel at the typical corner |
+| `bash .ci/run` | installs what the tests use and runs the tests: RTL lint, the unit tests of the bench code, and `signoff run` on signoff/outstep.toml |
+| `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 0.5 ns run |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | in | 0.4 to 1.4 V each, common mode 0.9 V +- 50 mV, driven through 50 ohm |
+| REFP, REFN | in | 1.4 V and 0.4 V ladder references, driven through 0.5 ohm |
+| IBIAS | in | 10 uA into the pin |
+| CLK | in | 25 MHz (50 MHz for 5 MS/s), 50% duty |
+| RSTN | in | active-low reset |
+| TRIM1_5..0, TRIM2_5..0 | in | comparator trim codes, two's complement, static |
+| CODE9..0, DONE | out | output code and its one-clock strobe |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Benches
+
+BENCH_TABLE
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| blocks/ | one SPICE subcircuit a file; loop, resamp and outstep are the wrappers |
+| rtl/ | the conversion control and its d_cosim wrapper |
+| benches/ | ngspice decks and the Python of the command benches |
+| signoff/ | the configuration, the locked specification table and the open items |
+| tests/ | unit tests of the bench code, with their inputs in tests/cases/ |
+| doc/ | design review table and design notes |

@@ -1,0 +1,57 @@
+# Design notes
+
+Failures met while building the first cut of the channel, with their cause and fix. Figures come
+from schematic simulations at the corner named; none is from an extracted layout.
+
+## Kit delay cell with no model bin at slow_cold
+The strobe and hold delays were first built from sky130_fd_sc_hd__dlygate4sd3_1. At ss and -40 C
+ngspice stops in BSIM4 parameter checking (Dsub and Pclm negative) on the cell's long hvt PMOS.
+We use chains of clkdlybuf4s50_1 instead, about 0.40 ns a stage at typical, 0.66 ns at slow_cold
+and 0.30 ns at fast_hot (scratch runs of the cell alone).
+
+## d_cosim ports wider than 31 bits
+The control first had one 91-bit output vector. vlnggen's shim does not handle Verilator's wide
+ports (VL_OUTW), and it tests each bit with `1 << i` on an int, so bits above 30 of a 64-bit port
+come out wrong. The cosimulation wrapper now splits the outputs into three ports of at most 31
+bits, which d_cosim lists in declaration order, each from its top bit down. vlnggen also names its
+library after the first .v file on its command line and writes `.so` when there is none, so the
+Makefile renames it.
+
+## Icarus and array parameters
+Icarus 13 refuses unpacked and packed array parameters, which the reset test needs. The overrange
+tables are flat 24-bit vectors, three bits a decision.
+
+## Ladder unit length
+With w = 5.73 um and l = 4 um a unit of four res_high_po devices has a sigma of 0.31%, above the
+0.3% ceiling of the plan. At l = 5 um it is about 0.27%, so the ladder is 5.7 kOhm at typical and
+6.3 to 6.6 kOhm at the slow corners, a little above the plan's 4 to 6 kOhm. The reference current
+falls accordingly.
+
+## Bootstrap charging device
+In the track-and-hold the device that pulls the switch gate's bootstrap node up stayed half on
+when driven from 0 to VDD, while its source sat at IN + VDD, and drained the bootstrap capacitor.
+It is now driven by the boosted phase.
+
+## Middle tap against the input at the sampling edge
+The control closes the stage-1 hold on the middle tap at 2T, the same edge that ends tracking.
+The hold path (0.8 ns from the control, a kit gate and a level shifter) is as fast as the input
+switch's turn-off, so the ladder could fight the 50 ohm source while the sample is taken. clkgen
+now also gates each sampling hold with the track phase delayed by six delay cells (about 2.4 ns
+at typical), so the hold closes only after the input switch has opened.
+
+## Stage-2 tracking starts at 5.5T
+The plan starts stage-2 tracking at 5T, the edge on which the control captures decision 7. The
+comparator's outputs, and so a look-ahead gate, stay high for about 3 ns after that edge, and the
+input switch would join a ladder bus to the amplifier output. Tracking starts at 5.5T instead,
+which still leaves the amplifier 2.5 clocks to recover from the kick before the 8T sample.
+
+## Device count
+The first level shifter had ten devices, and the two DACs alone held about 1,920 devices. The
+level shifter now drives its output inverter from the core directly (eight devices), and the tap
+selection is a row and column tree with 17 selects a bus, not 65.
+
+## Wrapper path for d_cosim
+A first run of the whole channel converted nothing: the conversion bench filled in $ROOT only in
+its own deck, so d_cosim could not load the control from the wrapper and ngspice ran on with a
+message. The bench now writes the project's included files out in place with the path filled in,
+and treats a d_cosim load failure as a failed run.
