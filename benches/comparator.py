@@ -7,10 +7,9 @@ from pathlib import Path
 
 TEMPLATE = Path(__file__).with_name("comparator_search.sp")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BOUND_V = 0.064  # search range, about 8 sigma of the untrimmed offset
+BOUND_V = 0.064  # search range, about 9 sigma of the untrimmed offset
 STEPS = 11  # 0.0625 mV resolution over the range
 CYCLES_BOOST = 4  # VB starts from twice VDD
-CYCLES_SOURCE = 3
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -23,11 +22,10 @@ def build_deck(template, header, netlist_path, netlist_text, stdcells, vdd, fclk
     if not re.search(r"(?im)^\.subckt\s+comparator\s", netlist_text):
         raise BenchError("the netlist holds no comparator subcircuit")
 
-    # VB comes from the charge pump when the bench is given it, else from a source at twice VDD
-    if re.search(r"(?im)^\.subckt\s+boost\s", netlist_text):
-        boost, cycles = "xboost clockb vdd vb 0 boost\n.ic v(vb)={2*vdd}", CYCLES_BOOST
-    else:
-        boost, cycles = "VVB vb 0 {2*vdd}", CYCLES_SOURCE
+    # VB comes from the charge pump, started at twice VDD to save the pump's start-up
+    if not re.search(r"(?im)^\.subckt\s+boost\s", netlist_text):
+        raise BenchError("the netlist holds no boost subcircuit for VB")
+    boost, cycles = "xboost clockb vdd vb 0 boost\n.ic v(vb)={2*vdd}", CYCLES_BOOST
 
     fields = {"HEADER": header, "NETLIST": netlist_path, "STDCELLS": stdcells, "BOOST": boost,
               "FCLK": repr(float(fclk)), "VDD": repr(float(vdd)), "CYCLES": str(cycles),

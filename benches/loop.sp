@@ -96,7 +96,9 @@ while index < 21
     let settle_worst = error_n
   end
 
-  * just before the strobe, the bottom plate must still hold the compared tap
+  * just before the strobe, the floating plates must still hold the compared level
+  * Taken differentially, because both floating plates drift together by tens of mV as
+  * the buses move, and the comparator sees only their difference.
   let strobe_count = index + 1
   meas tran strobe_time when v(xdut.strb1)=$&half rise=$&strobe_count
   let before = strobe_time - 0.1n
@@ -106,13 +108,9 @@ while index < 21
   meas tran pre_bp_n find v(xdut.bp1n) at=$&before
   meas tran pre_tap_p find v(xdut.xloop1.xdac.t$&tap_p) at=$&before
   meas tran pre_tap_n find v(xdut.xloop1.xdac.t$&tap_n) at=$&before
-  let error_p = abs(pre_bp_p - pre_tap_p) / tap_volts
-  let error_n = abs(pre_bp_n - pre_tap_n) / tap_volts
-  if error_p > pre_worst
-    let pre_worst = error_p
-  end
-  if error_n > pre_worst
-    let pre_worst = error_n
+  let error_pre = abs((pre_bp_p - pre_bp_n) - (pre_tap_p - pre_tap_n)) / (2 * tap_volts)
+  if error_pre > pre_worst
+    let pre_worst = error_pre
   end
   let index = index + 1
 end

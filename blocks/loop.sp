@@ -14,10 +14,13 @@ XMLUN BPN OUTN UPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 p
 * HOLD GATES
 xlshu HUP HUPB VDD VB VSS lvlshift
 xlshd HDN HDNB VDD VB VSS lvlshift
-XMHUP BPP HUPB UPP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMHUN BPN HUPB UPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMHDP BPP HDNB DNP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMHDN BPN HDNB DNN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+* A hold gate only keeps a settled bottom plate, and it opens while the plates float just
+* before a strobe, so it is small: a 12 um gate dropped both plates by 0.3 V and the
+* differential top plate by 13 mV as it opened.
+XMHUP BPP HUPB UPP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMHUN BPN HUPB UPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMHDP BPP HDNB DNP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMHDN BPN HDNB DNN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * DECISION TO THE CONTROL
 xabv DN VSS VSS VDD VDD ABOVE sky130_fd_sc_hd__buf_2

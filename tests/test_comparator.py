@@ -27,9 +27,9 @@ def values(**changes):
 # LOG PARSING
 def test_recorded_log():
     parsed = bench.parse_log(GOOD_LOG)
-    assert parsed["search_code"] == 8
+    assert parsed["search_code"] == -1
     result = bench.figures(parsed)
-    assert result["offset_untrimmed_mv"] == pytest.approx(13.4063, abs=1e-3)
+    assert result["offset_untrimmed_mv"] == pytest.approx(2.03125, abs=1e-4)
     assert result["offset_trimmed_mv"] == pytest.approx(0.15625, abs=1e-4)
 
 
@@ -41,7 +41,7 @@ def test_missing_value_fails(line):
 
 def test_garbled_value_fails():
     with pytest.raises(bench.BenchError):
-        bench.parse_log(GOOD_LOG.replace("search_offset_0 = 0.0134063", "search_offset_0 = 0.01x34"))
+        bench.parse_log(GOOD_LOG.replace("search_offset_0 = -0.00203125", "search_offset_0 = -0.00x203"))
 
 
 def test_failed_measure_fails():
@@ -79,14 +79,14 @@ def test_offset_at_search_edge_fails():
 
 
 # DECK
-def test_deck_uses_boost_when_given():
+def test_deck_takes_vb_from_boost():
     template = bench.TEMPLATE.read_text()
     with_boost = bench.build_deck(template, "h.spice", "c.spice", ".subckt comparator A\n.subckt boost CLK VDD VB VSS\n",
                                   "cells.spice", "1.8", "25e6")
     assert "xboost clockb vdd vb 0 boost" in with_boost
     assert "@" not in with_boost
-    plain = bench.build_deck(template, "h.spice", "c.spice", ".subckt comparator A\n", "cells.spice", "1.8", "25e6")
-    assert "VVB vb 0 {2*vdd}" in plain
+    with pytest.raises(bench.BenchError):
+        bench.build_deck(template, "h.spice", "c.spice", ".subckt comparator A\n", "cells.spice", "1.8", "25e6")
 
 
 def test_deck_needs_comparator():
@@ -103,7 +103,7 @@ def run_script(tmp_path, log_text, exit_code=0, drop=None):
     fake.write_text(f"#!/bin/sh\ncat '{tmp_path / 'recorded.log'}'\nexit {exit_code}\n")
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(".subckt comparator INP INN\n.ends comparator\n")
+    (tmp_path / "cells.spice").write_text(".subckt boost CLK VDD VB VSS\n.ends boost\n.subckt comparator INP INN\n.ends comparator\n")
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", PDK_ROOT=str(tmp_path),
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_FCLK="25000000.0")
@@ -115,8 +115,9 @@ def run_script(tmp_path, log_text, exit_code=0, drop=None):
 def test_script_prints_figures(tmp_path):
     done = run_script(tmp_path, GOOD_LOG)
     assert done.returncode == 0, done.stderr
-    assert "offset_untrimmed_mv = 13.4063" in done.stdout
-    assert "offset_trimmed_mv = 0.1562" in done.stdout
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["offset_untrimmed_mv"]) == pytest.approx(2.03125, abs=1e-3)
+    assert float(printed["offset_trimmed_mv"]) == pytest.approx(0.15625, abs=1e-3)
 
 
 def test_script_fails_when_ngspice_fails(tmp_path):

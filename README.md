@@ -63,7 +63,24 @@ signoff/pending, which CI prints.
 
 ## Benches
 
-BENCH_TABLE
+Every bench is an ngspice run on the schematic netlists with estimated junction areas; nothing is
+extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot
+(ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C), with the slow corners on high resistance and
+capacitance and the fast one on low.
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back, codes read at DONE | level_error_lsb, power_mw, each level's code |
+| loop | deck | the whole channel for three conversions whose searches are known, bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
+| amp | deck | residue amplifier with two sh2 loads and the channel's phase timing, steps to 0.5 V and 1.3 V | settle_error_pct |
+| amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
+| ladder | deck | stage-1 ladder with mismatch, 50 seeds | tap_error_mv |
+| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, 30 seeds | offset_untrimmed_mv, offset_trimmed_mv |
+
+The conversion deck runs with a 0.5 ns maximum time step. `make step-check` repeats the run at
+0.1 ns to confirm that the codes do not change. A first attempt on an earlier netlist was
+stopped before it finished, so no step check is recorded yet. A whole-channel run takes about
+55 CPU-minutes at typical, well above the 15 minutes that the plan budgets.
 
 ## Repository
 

@@ -3,11 +3,13 @@
 Failures met while building the first cut of the channel, with their cause and fix. Figures come
 from schematic simulations at the corner named; none is from an extracted layout.
 
-## Kit delay cell with no model bin at slow_cold
+## Kit delay cell that fails the model check at slow_cold
 The strobe and hold delays were first built from sky130_fd_sc_hd__dlygate4sd3_1. At ss and -40 C
-ngspice stops in BSIM4 parameter checking (Dsub and Pclm negative) on the cell's long hvt PMOS.
-We use chains of clkdlybuf4s50_1 instead, about 0.40 ns a stage at typical, 0.66 ns at slow_cold
-and 0.30 ns at fast_hot (scratch runs of the cell alone).
+ngspice stops in BSIM4 parameter checking (Dsub and Pclm negative) on the cell's long hvt PMOS,
+unless the start-up file sets ng_nomodcheck, as signoff's does. clkgen uses chains of
+clkdlybuf4s50_1 instead, which pass the check, about 0.40 ns a stage at typical, 0.66 ns at
+slow_cold and 0.30 ns at fast_hot (scratch runs of the cell alone). sh2 still has one
+dlygate4sd3_1, which runs under signoff's start-up file.
 
 ## d_cosim ports wider than 31 bits
 The control first had one 91-bit output vector. vlnggen's shim does not handle Verilator's wide
@@ -55,3 +57,19 @@ A first run of the whole channel converted nothing: the conversion bench filled 
 its own deck, so d_cosim could not load the control from the wrapper and ngspice ran on with a
 message. The bench now writes the project's included files out in place with the path filled in,
 and treats a d_cosim load failure as a failed run.
+
+## Hold gates that dragged the floating plates
+The first loop had 12 um hold gates, sized like the look-ahead gates. Each hold gate opens on the
+falling clock edge while both plates of C_H float, and its channel charge dropped the bottom plate
+by 0.3 V and, through C_H, the top plate with it (loop bench at typical, scratch run with more
+probes). The drop depends on the tap voltage, so the differential top plate moved by 13 mV at one
+decision and the comparator took 10 ns to decide. In stage 2, where C_H2 is only ten units, the
+same charge can pull the plates below ground. The hold gate only keeps a bottom plate that the
+look-ahead gate has already settled, so it is now 1 um. The settling error of the loop bench went
+from 3.0 to 0.006 LSB1 at typical.
+
+## Whole-channel run time
+A run of the whole channel takes about 55 CPU-minutes at typical, against the 15 minutes planned,
+with about 370 time points a clock, three quarters of them within 4 ns of a clock edge. KLU cuts
+the time by about 1.7 against the default sparse solver. A tighter trtol gave nothing, and device
+bypass about 15%, which is not used.
