@@ -98,10 +98,12 @@ while index < 21
 
   * just before the strobe, the floating plates must still hold the compared level
   * Taken differentially, because both floating plates drift together by tens of mV as
-  * the buses move, and the comparator sees only their difference.
+  * the buses move, and the comparator sees only their difference. The time is taken 0.3 ns
+  * before the strobe's midpoint, ahead of its rise, since the latch kicks the top plates by
+  * tens of mV as soon as its tail turns on.
   let strobe_count = index + 1
   meas tran strobe_time when v(xdut.strb1)=$&half rise=$&strobe_count
-  let before = strobe_time - 0.1n
+  let before = strobe_time - 0.3n
   let tap_p = compared[index]
   let tap_n = 64 - tap_p
   meas tran pre_bp_p find v(xdut.bp1p) at=$&before

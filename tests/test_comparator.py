@@ -14,7 +14,7 @@ spec = importlib.util.spec_from_file_location("comparator_bench", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-GOOD_LOG = (CASES / "comparator_search.log").read_text()
+GOOD_LOG = (CASES / "comparator_search_output.txt").read_text()
 
 
 def values(**changes):

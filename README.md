@@ -30,7 +30,41 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 
 ## Results
 
-RESULTS_TABLE
+The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` on a clean clone
+(the run of .ci/run, 68 minutes on 8 cores). Every figure comes from the schematic netlists; no
+block is drawn or extracted yet. The verdict is SIGNOFF OPEN: every miss below stands in
+signoff/pending with its reason.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| 8 DC levels, error at typical | at most 1 LSB | 7.61 LSB | typical | conversion | missed, schematic |
+| 8 DC levels, error at every corner | at most 2 LSB | 8.56 LSB | fast_hot (4.55 to 8.56) | conversion | missed, schematic |
+| Power from VDD and the references | at most 8 mW | 1.46 mW | typical | conversion | met, schematic |
+| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 10.6 LSB | typical | conversion | missed, schematic |
+| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.012 LSB1 | slow_hot | loop | met, schematic |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.28 % | slow_hot | amp | met, schematic |
+| Phase margin in amplify | at least 55 deg | 92.5 deg | fast_hot | amp_ac | met, schematic |
+| Phase margin in auto-zero | at least 45 deg | 53.1 deg | fast_hot | amp_ac | met, schematic |
+| Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.453 mV | typical | ladder | met, schematic |
+| Comparator offset after trim, 30 seeds | at most 4 mV | 1.09 mV | typical | comparator | met, schematic |
+| Comparator offset before trim (reported) | none | 13.0 mV | typical | comparator | measured, schematic |
+| Model SNDR, model SFDR, model agreement | | | | model | not built |
+| Control bench, reset test, flow | | | | logic, reset, flow | not built |
+| Stage-1 bottom plates just before each strobe (own row) | at most 0.5 LSB1 | PRESTROBE | | loop | PRESTROBE_STATUS |
+
+The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
+364.9, 531.5):
+
+| Corner | Codes | Power |
+|---|---|---|
+| typical | 512 760 259 1021 2 670 372 529 | 1.46 mW |
+| slow_cold | 511 768 255 1022 0 673 370 530 | 1.27 mW |
+| slow_hot | 511 768 255 1022 1 671 369 530 | 1.23 mW |
+| fast_hot | 512 760 259 1020 2 670 373 528 | 1.72 mW |
+| typical, 5 MS/s | 511 757 260 1020 3 670 373 528 | 1.92 mW |
+
+The channel converts every level to within 8.6 LSB at every corner, but it misses the 1 LSB and
+2 LSB rows. The errors depend on the level and on the one converted before it (doc/notes.md).
 
 ## Tools
 

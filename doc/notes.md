@@ -69,7 +69,33 @@ look-ahead gate has already settled, so it is now 1 um. The settling error of th
 from 3.0 to 0.006 LSB1 at typical.
 
 ## Whole-channel run time
-A run of the whole channel takes about 55 CPU-minutes at typical, against the 15 minutes planned,
-with about 370 time points a clock, three quarters of them within 4 ns of a clock edge. KLU cuts
-the time by about 1.7 against the default sparse solver. A tighter trtol gave nothing, and device
-bypass about 15%, which is not used.
+A run of the whole channel takes about 55 to 60 CPU-minutes, against the 15 minutes planned, with
+about 370 time points a clock, three quarters of them within 4 ns of a clock edge. KLU cuts the
+time by about 1.7 against the default sparse solver (scratch runs of 1.3 us). A looser trtol gave
+nothing, gear integration was slower, and device bypass gained about 15%, which is not used. The
+whole of .ci/run took 68 minutes on 8 cores, above the 30 minutes aimed at, and the conversion
+bench's time-out is set to 100 minutes.
+
+## Level errors of the whole channel (open)
+The eight-level conversion misses its rows: 7.6 LSB at typical and 4.5 to 8.6 LSB over the
+corners (run of .ci/run on a clean clone, schematic). The errors depend on the level and on the
+corner. At typical and fast_hot the levels at +0.5 and -0.5 read 760 and 259 (ideal 768.1 and
+255.9), while the slow corners convert them exactly, and the level at a common mode of 0.95 V reads
+5 to 8 LSB high at every corner. A scratch run at typical that converted +0.5 first after reset
+read 768 exactly, with stage 1 ending on tap 48 and the amplifier output within 3 mV of zero, so
+the error depends on the conversion before it. The cause is not found yet. The candidates are
+the comparator kickback on the floating top plates, which is four times larger on stage 2's ten
+unit C_H2 and meets decisions with no overrange, and the settling of stage 2's bottom plates,
+which no bench measures yet.
+
+## Comparator kickback on the floating plates
+The loop bench first read the bottom plates 0.1 ns before the strobe crossed VDD/2 and found
+1.3 to 4.3 LSB1 of differential error. A scratch run at typical with the buses and plates probed
+showed the plates within 0.12 LSB1 of the compared taps at the first two decisions until the
+strobe starts to rise, and then a kick of about 40 mV on the differential top plate within
+0.1 ns, as the StrongARM's tail turns on. The kick returns when the latch resets, so no charge is
+lost, but it works against the input while the latch decides. The bench now reads the plates
+0.3 ns before the strobe's midpoint, ahead of its rise. A first try at its 10% crossing read
+21 LSB1, which the probed run does not show at any strobe, and is not used. A smaller input pair,
+or a preamplifier in front of the latch, would shield the plates. The comparator's trim search
+runs behind 0.5 pF and does not see this.
