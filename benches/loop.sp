@@ -104,12 +104,16 @@ while index < 21
   let strobe_count = index + 1
   meas tran strobe_time when v(xdut.strb1)=$&half rise=$&strobe_count
   let before = strobe_time - 0.3n
+  let quiet = edge - 1n
   let tap_p = compared[index]
   let tap_n = 64 - tap_p
   meas tran pre_bp_p find v(xdut.bp1p) at=$&before
   meas tran pre_bp_n find v(xdut.bp1n) at=$&before
-  meas tran pre_tap_p find v(xdut.xloop1.xdac.t$&tap_p) at=$&before
-  meas tran pre_tap_n find v(xdut.xloop1.xdac.t$&tap_n) at=$&before
+
+  * The taps themselves are read 1 ns before the edge, because the buses that move just
+  * before the strobe pull the ladder's taps by tens of mV for a moment.
+  meas tran pre_tap_p find v(xdut.xloop1.xdac.t$&tap_p) at=$&quiet
+  meas tran pre_tap_n find v(xdut.xloop1.xdac.t$&tap_n) at=$&quiet
   let error_pre = abs((pre_bp_p - pre_bp_n) - (pre_tap_p - pre_tap_n)) / (2 * tap_volts)
   if error_pre > pre_worst
     let pre_worst = error_pre

@@ -50,7 +50,11 @@ signoff/pending with its reason.
 | Comparator offset before trim (reported) | none | 13.0 mV | typical | comparator | measured, schematic |
 | Model SNDR, model SFDR, model agreement | | | | model | not built |
 | Control bench, reset test, flow | | | | logic, reset, flow | not built |
-| Stage-1 bottom plates just before each strobe (own row) | at most 0.5 LSB1 | PRESTROBE | | loop | PRESTROBE_STATUS |
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.192 LSB1 | slow_cold | loop | met, schematic (1) |
+
+(1) From `signoff sim signoff/outstep.toml loop` at the four corners after the clean-clone run,
+once the bench read the taps 1 ns before the clock edge (doc/notes.md); the clean-clone run
+itself read this row with the earlier measure.
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
 364.9, 531.5):
@@ -64,7 +68,9 @@ The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 102
 | typical, 5 MS/s | 511 757 260 1020 3 670 373 528 | 1.92 mW |
 
 The channel converts every level to within 8.6 LSB at every corner, but it misses the 1 LSB and
-2 LSB rows. The errors depend on the level and on the one converted before it (doc/notes.md).
+2 LSB rows. The errors depend on the level converted before: at 9T auto-zero closes while the
+far plates of C_in are still joined, and the previous residue reaches the top plates
+(doc/notes.md). The fix, an order of phases in clkgen, is not yet confirmed by a whole run.
 
 ## Tools
 

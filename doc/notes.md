@@ -83,10 +83,20 @@ corner. At typical and fast_hot the levels at +0.5 and -0.5 read 760 and 259 (id
 255.9), while the slow corners convert them exactly, and the level at a common mode of 0.95 V reads
 5 to 8 LSB high at every corner. A scratch run at typical that converted +0.5 first after reset
 read 768 exactly, with stage 1 ending on tap 48 and the amplifier output within 3 mV of zero, so
-the error depends on the conversion before it. The cause is not found yet. The candidates are
-the comparator kickback on the floating top plates, which is four times larger on stage 2's ten
-unit C_H2 and meets decisions with no overrange, and the settling of stage 2's bottom plates,
-which no bench measures yet.
+the error depends on the conversion before it.
+
+A scratch run at typical that converted 0 and then +0.5 (codes 512 and 760) shows the cause.
+Stage 1 ends the second conversion exactly on tap 48, but after 9T the differential top plate
+holds +9.1 mV in place of 0, which the amplifier turns into 217 mV, or 7 LSB. At 9T clkgen
+switches JOIN off and auto-zero on at the same moment. Auto-zero pulls each summing node towards
+its op-amp's output, which still carries the previous residue (-504 mV between the sides). While
+the far plates of C_in are still joined, that step puts a differential charge on C_in (the far
+plates read -174 mV apart 2 ns after 9T), and CONN then hands it to the top plates. The fix is
+an order, not a size: auto-zero must close only after JOIN has opened and CONN has closed, for
+example by delaying its rising edge by four delay cells in clkgen while its falling edge at 10T
+stays first. It is not in this cut, because a whole-channel run to confirm it takes an hour. The
+level at a common mode of 0.95 V may have a second cause, and stage 2's bottom-plate settling
+is still measured by no bench.
 
 ## Comparator kickback on the floating plates
 The loop bench first read the bottom plates 0.1 ns before the strobe crossed VDD/2 and found
@@ -95,7 +105,11 @@ showed the plates within 0.12 LSB1 of the compared taps at the first two decisio
 strobe starts to rise, and then a kick of about 40 mV on the differential top plate within
 0.1 ns, as the StrongARM's tail turns on. The kick returns when the latch resets, so no charge is
 lost, but it works against the input while the latch decides. The bench now reads the plates
-0.3 ns before the strobe's midpoint, ahead of its rise. A first try at its 10% crossing read
-21 LSB1, which the probed run does not show at any strobe, and is not used. A smaller input pair,
+0.3 ns before the strobe's midpoint, ahead of its rise, and compares them with the taps read
+1 ns before the clock edge. Read at the same instant as the plates, the taps themselves were
+pulled by up to 39 mV by the buses moving onto them (loop bench at typical, lowest compared tap
+0.509 V read as 0.548 V), which gave 1.5 to 4.3 LSB1 of false error at the four corners. A try
+at the strobe's 10% crossing read 21 LSB1, which the probed run does not show at any strobe, and
+is not used. A smaller input pair,
 or a preamplifier in front of the latch, would shield the plates. The comparator's trim search
 runs behind 0.5 pF and does not see this.
