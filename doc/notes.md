@@ -113,3 +113,35 @@ at the strobe's 10% crossing read 21 LSB1, which the probed run does not show at
 is not used. A smaller input pair,
 or a preamplifier in front of the latch, would shield the plates. The comparator's trim search
 runs behind 0.5 pF and does not see this.
+
+## Residue amplifier
+Figures from the amp and amp_ac benches and scratch runs of the op-amp alone.
+- pfet_01v8 at L of 0.35 um or more barely conducts at a 0.9 V gate drive, and the mirror's gate
+  sat near 1.28 V. Every PMOS of the op-amp is pfet_01v8_lvt.
+- The mirror path that drives the output NMOS held the phase margin at 32 to 45 deg. That path
+  was shortened, and a four-unit capacitor from the first-stage output to the NMOS gate keeps the
+  push-pull action fast.
+- The amplifier first settled with a 58 ns time constant, because the unity-gain frequency read
+  from the loop included the feed-forward path; gm1/C_c was only 87 MHz. C_c went from 24 units
+  to 16.
+- The auto-zero margin at fast_hot was 42.7 deg. R_z of about 4.7 kOhm and a smaller coupling
+  capacitor give 53 deg.
+- The output common mode moved by -46 mV with a 0.84 um JOIN switch and by +35 mV with 0.42 um.
+  At 0.6 um the charge of JOIN cancels that of the auto-zero and CONN switches within 10 mV.
+- sh2 first let the stage-2 hold gates kick VCM as it started tracking. It now closes its input
+  switch before its VCM switch.
+- The open-loop gain is 64 to 69 dB against the 70 dB target, which leaves a static gain error
+  of 1.2 to 1.4%. C_in of 24 units was chosen on the amp bench's own top plate and gives a gain
+  of 16.1 to 16.2 there.
+
+## Comparator and its trim search
+Figures from the comparator bench and scratch runs.
+- At reltol 1e-3 one seed's offset read 11.5, 12.6 and 13.5 mV at steps of 0.2 ns, 1 ns and
+  50 ps, since the latch amplifies the solver's tolerance. The search deck sets reltol 1e-5.
+- The first trim put bits 0 to 4 on one side and the sign bit on the other, which changed the
+  load with the code and left a 5.5 mV step between codes -1 and 0 at slow_cold. Every bit now
+  moves its weight from one side to the other, and the step is about 2.2 mV against 1.8 mV a code.
+- Weights built from `m` copies shared one mismatch draw, so each weight is one device of scaled
+  width.
+- Signoff's start-up file sets ngbehavior=hsa, which changes the mismatch draw, so hand runs
+  take signoff's start-up folder to reproduce a seed.
