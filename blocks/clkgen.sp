@@ -46,14 +46,17 @@ xh2u TD2 HL2U CK VSS VSS VDD VDD H2U sky130_fd_sc_hd__and3b_1
 xh2d TD2 HL2D CK VSS VSS VDD VDD H2D sky130_fd_sc_hd__and3b_1
 
 * AMPLIFIER PHASES
-* At 10T auto-zero opens, then CONN, then JOIN closes; at 9T JOIN opens before CONN closes.
-xaz AZI VSS VSS VDD VDD AZ sky130_fd_sc_hd__buf_2
+* A boosted switch opens up to 1 ns after its level shifter's input falls, so each phase that
+* must wait for another waits on a tap of one delay chain from CNI (AZI and CNI are the same
+* control bit). At 9T JOIN opens at once, CONN closes at tap 3 and auto-zero at tap 4; at 10T
+* auto-zero opens at once, CONN at tap 3, and JOIN closes at tap 6.
 xcnd0 CNI VSS VSS VDD VDD CN0 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcnd1 CN0 VSS VSS VDD VDD CND sky130_fd_sc_hd__clkdlybuf4s50_1
-xcn1 CND VSS VSS VDD VDD CONN sky130_fd_sc_hd__buf_2
-xjnd0 JNI VSS VSS VDD VDD JN0 sky130_fd_sc_hd__clkdlybuf4s50_1
-xjnd1 JN0 VSS VSS VDD VDD JN1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xjnd2 JN1 VSS VSS VDD VDD JN2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xjnd3 JN2 VSS VSS VDD VDD JND sky130_fd_sc_hd__clkdlybuf4s50_1
-xjn2 JNI JND VSS VSS VDD VDD JOIN sky130_fd_sc_hd__and2_1
+xcnd1 CN0 VSS VSS VDD VDD CN1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd2 CN1 VSS VSS VDD VDD CN2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd3 CN2 VSS VSS VDD VDD CN3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd4 CN3 VSS VSS VDD VDD CN4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd5 CN4 VSS VSS VDD VDD CN5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xaz AZI CN3 VSS VSS VDD VDD AZ sky130_fd_sc_hd__and2_1
+xcn1 CN2 VSS VSS VDD VDD CONN sky130_fd_sc_hd__buf_2
+xjn2 CN5 JNI VSS VSS VDD VDD JOIN sky130_fd_sc_hd__and2b_1
 .ends clkgen
