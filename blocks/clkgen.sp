@@ -46,10 +46,10 @@ xh2u TD2 HL2U CK VSS VSS VDD VDD H2U sky130_fd_sc_hd__and3b_1
 xh2d TD2 HL2D CK VSS VSS VDD VDD H2D sky130_fd_sc_hd__and3b_1
 
 * AMPLIFIER PHASES
-* A boosted switch opens up to 1 ns after its level shifter's input falls, so each phase that
-* must wait for another waits on a tap of one delay chain from CNI (AZI and CNI are the same
-* control bit). At 9T JOIN opens at once, CONN closes at tap 3 and auto-zero at tap 4; at 10T
-* auto-zero opens at once, CONN at tap 3, and JOIN closes at tap 6.
+* A boosted switch opens up to 1 ns after its shifter's input falls, so the phases that must
+* wait take taps of one delay chain on CNI (AZI and CNI are the same control bit). At 9T JOIN
+* opens at once, CONN closes after three cells and auto-zero after four. At 10T auto-zero opens
+* at once, CONN after three cells, and JOIN closes after six.
 xcnd0 CNI VSS VSS VDD VDD CN0 sky130_fd_sc_hd__clkdlybuf4s50_1
 xcnd1 CN0 VSS VSS VDD VDD CN1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xcnd2 CN1 VSS VSS VDD VDD CN2 sky130_fd_sc_hd__clkdlybuf4s50_1

@@ -4,8 +4,9 @@ Design review of the channel plan
 The plan was reviewed before any design work by reviewers who had no part in it and were given
 only the requirements and the plan. They worked concrete cases through it by reading and
 arithmetic, and two claims about device strength were checked with DC sweeps of single devices at
-slow_cold. The plan was then fixed. A second reading of the plan later added one case (13). The
-table keeps each failing case, its severity, the fix, and the run that covers it.
+slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), and
+a review of the first cut another (14). The table keeps each failing case, its severity, the
+fix, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +110,13 @@ table keeps each failing case, its severity, the fix, and the run that covers it
        latch AND (CLK OR bypass), so the residue tap stays on BP1 until 10T. The latch is
        cleared at 0.5T.
      - conversion bench; the logic bench is pending
+   * - 14
+     - The level shifter falls more slowly than it rises (0.17 ns against 0.55 ns at typical),
+       so a boosted switch opens later than it closes. At 9T auto-zero closed while JOIN was
+       still on, and the previous residue reached the top plates: six of the eight typical
+       codes were off by up to 7.6 LSB.
+     - fatal
+     - At 9T and 10T the amplifier phases take taps of one delay chain in clkgen, so JOIN opens
+       before CONN and auto-zero close, and auto-zero and CONN open before JOIN closes. The
+       other ordered pairs and a bench that prints their margins at every corner are pending.
+     - conversion bench, every corner

@@ -76,27 +76,36 @@ nothing, gear integration was slower, and device bypass gained about 15%, which 
 whole of .ci/run took 68 minutes on 8 cores, above the 30 minutes aimed at, and the conversion
 bench's time-out is set to 100 minutes.
 
-## Level errors of the whole channel (open)
-The eight-level conversion misses its rows: 7.6 LSB at typical and 4.5 to 8.6 LSB over the
-corners (run of .ci/run on a clean clone, schematic). The errors depend on the level and on the
-corner. At typical and fast_hot the levels at +0.5 and -0.5 read 760 and 259 (ideal 768.1 and
-255.9), while the slow corners convert them exactly, and the level at a common mode of 0.95 V reads
-5 to 8 LSB high at every corner. A scratch run at typical that converted +0.5 first after reset
-read 768 exactly, with stage 1 ending on tap 48 and the amplifier output within 3 mV of zero, so
-the error depends on the conversion before it.
+## Previous residue carried through auto-zero
+The first whole run missed its level rows: 7.6 LSB at typical and 4.5 to 8.6 LSB over the
+corners (run of .ci/run on a clean clone, schematic). At typical the levels at +0.5 and -0.5
+read 760 and 259 (ideal 768.1 and 255.9), and the level at a common mode of 0.95 V read 5 to
+8 LSB high at every corner. A scratch run at typical that converted +0.5 first after reset
+read 768 exactly, so the error came from the conversion before.
 
-A scratch run at typical that converted 0 and then +0.5 (codes 512 and 760) shows the cause.
-Stage 1 ends the second conversion exactly on tap 48, but after 9T the differential top plate
-holds +9.1 mV in place of 0, which the amplifier turns into 217 mV, or 7 LSB. At 9T clkgen
-switches JOIN off and auto-zero on at the same moment. Auto-zero pulls each summing node towards
-its op-amp's output, which still carries the previous residue (-504 mV between the sides). While
-the far plates of C_in are still joined, that step puts a differential charge on C_in (the far
-plates read -174 mV apart 2 ns after 9T), and CONN then hands it to the top plates. The fix is
-an order, not a size: auto-zero must close only after JOIN has opened and CONN has closed, for
-example by delaying its rising edge by four delay cells in clkgen while its falling edge at 10T
-stays first. It is not in this cut, because a whole-channel run to confirm it takes an hour. The
-level at a common mode of 0.95 V may have a second cause, and stage 2's bottom-plate settling
-is still measured by no bench.
+A scratch run that converted 0 and then +0.5 showed the path. At 9T clkgen switched JOIN off
+and auto-zero on at the same moment, and the level shifter falls more slowly than it rises
+(0.17 ns rise, 0.55 ns fall at typical), so auto-zero closed while the far plates of C_in were
+still joined. Auto-zero pulls each summing node towards its op-amp's output, which still
+carried the previous residue (-504 mV between the sides), and that step put a differential
+charge on C_in through the joined far plates (-174 mV between them 2 ns after 9T). CONN then
+handed it to the top plates: +9.1 mV, or 7 LSB, after a conversion of 0.
+
+The three amplifier phases now come from one chain of six delay cells on CNI in clkgen. At 9T
+JOIN opens at once, CONN closes after three cells and auto-zero after four. At 10T auto-zero
+opens at once, CONN after three cells, and JOIN closes after six. From the cell delays (0.30 to
+0.66 ns) and shifter edges measured for the first cut, each boosted gate should fall 0.6 ns or
+more before the next one rises. That is an estimate: no bench measures these margins yet, and
+the other ordered pairs of the timing (VCM before the input switch, hold before bus, stage-2
+tracking) still rely on the first cut's delays.
+
+Scratch runs at typical on the schematic with this clkgen:
+- the eight levels of the conversion deck read 512, 768, 255, 1022, 1, 671, 364, 531 (ideal
+  512.0, 768.1, 255.9, 1022.7, 1.3, 672.1, 364.9, 531.5), worst 0.57 LSB, 34 CPU-minutes;
+- the level at x = -0.2871 converted at common modes of 0.9, 0.95 and 0.85 V, right after
+  +0.5, read 364 each time. The common-mode error of the first run came from the same
+  carried residue, since the level at 0.95 V followed the one at 0.85 V, and no second
+  cause was seen.
 
 ## Comparator kickback on the floating plates
 The loop bench first read the bottom plates 0.1 ns before the strobe crossed VDD/2 and found
