@@ -33,7 +33,7 @@ test: cosim lint unit
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-# The conversion at a 0.1 ns maximum step, to compare its codes with the 0.5 ns run
+# The conversion at a 0.1 ns maximum step, to compare its codes with the 1 ns run
 step-check: cosim
 	OUTSTEP_STEP=0.1n signoff sim $(CONFIG) conversion --corner typical
 

@@ -142,8 +142,11 @@ def expanded(path, root):
 
 
 def deck_text(root, header, netlist, step):
+    """The deck with its own models and cells replaced by signoff's, and its maximum step set."""
     lines = expanded(root / "benches" / "conversion.sp", root)
-    body = "\n".join(lines[1:]).replace(".param step=0.5n", f".param step={step}")
+    body, found = re.subn(r"(?m)^\.param step=\S+$", f".param step={step}", "\n".join(lines[1:]))
+    if found != 1:
+        raise BenchError(f"the deck sets its maximum step on {found} lines, not one")
     return f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
@@ -168,7 +171,7 @@ def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, fclk = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_FCLK"])
-        log = run(root, folder, header, netlist, os.environ.get("OUTSTEP_STEP", "0.5n"))
+        log = run(root, folder, header, netlist, os.environ.get("OUTSTEP_STEP", "1n"))
         found = measures(log)
         power = power_watts(found, vdd, float(os.environ["SIGNOFF_REFP"]), float(os.environ["SIGNOFF_REFN"]),
                             float(os.environ["SIGNOFF_IBIAS"]))

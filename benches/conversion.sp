@@ -71,7 +71,7 @@ cdone done 0 5f
 .meas tran volts_ibias avg v(ibias) from={window_start} to={window_end}
 
 .tran 0.1n {first+97*period} 0 {step}
-.param step=0.5n
+.param step=1n
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
 + v(inp) v(inn) v(refp) v(refn) v(vdd_src) v(refp_src) v(refn_src) v(ibias) i(vvdd) i(vrefp) i(vrefn)
 

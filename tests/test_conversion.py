@@ -117,3 +117,23 @@ def test_power_from_measures():
 def test_missing_or_failed_measure_fails(log):
     with pytest.raises(conversion.BenchError):
         conversion.measures(log)
+
+
+# DECK
+
+def deck_root(tmp_path, body):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "conversion.sp").write_text(f"title\n{body}\n.end\n")
+    return tmp_path
+
+
+def test_deck_takes_the_step():
+    text = conversion.deck_text(Path(__file__).resolve().parents[1], "h.spice", "n.spice", "0.1n")
+    assert "\n.param step=0.1n\n" in text
+    assert text.split("\n")[1:3] == ['.include "h.spice"', '.include "n.spice"']
+
+
+@pytest.mark.parametrize("body", [".tran 0.1n 1u 0 {step}", ".param step=1n\n.param step=2n"])
+def test_deck_without_one_step_line_fails(tmp_path, body):
+    with pytest.raises(conversion.BenchError):
+        conversion.deck_text(deck_root(tmp_path, body), "h.spice", "n.spice", "0.1n")
