@@ -31,46 +31,44 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` on a clean clone
-(the run of .ci/run, 68 minutes on 8 cores). Every figure comes from the schematic netlists; no
-block is drawn or extracted yet. The verdict is SIGNOFF OPEN: every miss below stands in
-signoff/pending with its reason.
+(the run of .ci/run, 24 minutes and 188 CPU-minutes on 8 cores). Every figure comes from the
+schematic netlists; no block is drawn or extracted yet. The verdict is SIGNOFF OPEN: every miss
+below stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| 8 DC levels, error at typical | at most 1 LSB | 7.61 LSB | typical | conversion | missed, schematic |
-| 8 DC levels, error at every corner | at most 2 LSB | 8.56 LSB | fast_hot (4.55 to 8.56) | conversion | missed, schematic |
+| 8 DC levels, error at typical | at most 1 LSB | 0.566 LSB | typical | conversion | met, schematic |
+| 8 DC levels, error at every corner | at most 2 LSB | 0.591 LSB | slow_hot (0.560 to 0.591) | conversion | met, schematic |
 | Power from VDD and the references | at most 8 mW | 1.46 mW | typical | conversion | met, schematic |
-| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 10.6 LSB | typical | conversion | missed, schematic |
+| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 11.5 LSB | typical | conversion | missed, schematic |
 | Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.012 LSB1 | slow_hot | loop | met, schematic |
 | Residue amplifier settling at 300 ns | at most 0.4 % | 0.28 % | slow_hot | amp | met, schematic |
 | Phase margin in amplify | at least 55 deg | 92.5 deg | fast_hot | amp_ac | met, schematic |
 | Phase margin in auto-zero | at least 45 deg | 53.1 deg | fast_hot | amp_ac | met, schematic |
+| Charge-pump start-up | at most 10 clocks | 12 clocks | slow_hot (6 to 12) | boost | missed, schematic |
 | Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.453 mV | typical | ladder | met, schematic |
 | Comparator offset after trim, 30 seeds | at most 4 mV | 1.09 mV | typical | comparator | met, schematic |
 | Comparator offset before trim (reported) | none | 13.0 mV | typical | comparator | measured, schematic |
 | Model SNDR, model SFDR, model agreement | | | | model | not built |
 | Control bench, reset test, flow | | | | logic, reset, flow | not built |
-| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.192 LSB1 | slow_cold | loop | met, schematic (1) |
-
-(1) From `signoff sim signoff/outstep.toml loop` at the four corners after the clean-clone run,
-once the bench read the taps 1 ns before the clock edge (doc/notes.md); the clean-clone run
-itself read this row with the earlier measure.
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.192 LSB1 | slow_cold | loop | met, schematic |
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
 364.9, 531.5):
 
 | Corner | Codes | Power |
 |---|---|---|
-| typical | 512 760 259 1021 2 670 372 529 | 1.46 mW |
-| slow_cold | 511 768 255 1022 0 673 370 530 | 1.27 mW |
-| slow_hot | 511 768 255 1022 1 671 369 530 | 1.23 mW |
-| fast_hot | 512 760 259 1020 2 670 373 528 | 1.72 mW |
-| typical, 5 MS/s | 511 757 260 1020 3 670 373 528 | 1.92 mW |
+| typical | 512 768 255 1022 1 671 364 531 | 1.46 mW |
+| slow_cold | 511 768 255 1022 1 671 364 531 | 1.27 mW |
+| slow_hot | 512 767 255 1022 1 671 364 531 | 1.24 mW |
+| fast_hot | 512 768 255 1022 1 671 364 531 | 1.72 mW |
+| typical, 5 MS/s | 500 759 256 1022 1 671 366 531 | 1.90 mW |
 
-The channel converts every level to within 8.6 LSB at every corner, but it misses the 1 LSB and
-2 LSB rows. The errors depend on the level converted before: at 9T auto-zero closes while the
-far plates of C_in are still joined, and the previous residue reaches the top plates
-(doc/notes.md). The fix, an order of phases in clkgen, is not yet confirmed by a whole run.
+Every level converts within 0.6 LSB at every corner. The first level sits exactly on a tap, so
+511 and 512 are both within half an LSB of it. At 5 MS/s the levels at 0 and +0.5 miss by 11.5 and
+8.6 LSB, which no run has traced yet. The charge pump misses its start-up row at the slow
+corners with a bench load that switches half as much again as the channel does on average
+(doc/notes.md).
 
 ## Tools
 
@@ -86,7 +84,7 @@ signoff/pending, which CI prints.
 |---|---|
 | `make sim` | builds the control for d_cosim and runs the main simulation, a conversion of eight DC levels through the whole transistor channel at the typical corner |
 | `bash .ci/run` | installs what the tests use and runs the tests: RTL lint, the unit tests of the bench code, and `signoff run` on signoff/outstep.toml |
-| `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 0.5 ns run |
+| `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 1 ns run |
 
 ## Pins
 
@@ -116,11 +114,19 @@ capacitance and the fast one on low.
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
 | ladder | deck | stage-1 ladder with mismatch, 50 seeds | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, 30 seeds | offset_untrimmed_mv, offset_trimmed_mv |
+| boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock | startup_clocks, vb_final_v, vb_min_v |
 
-The conversion deck runs with a 0.5 ns maximum time step. `make step-check` repeats the run at
-0.1 ns to confirm that the codes do not change. A first attempt on an earlier netlist was
-stopped before it finished, so no step check is recorded yet. A whole-channel run takes about
-55 CPU-minutes at typical, well above the 15 minutes that the plan budgets.
+The conversion deck runs with a 1 ns maximum time step. At typical, scratch runs of the
+eight-level deck at 0.1, 0.5, 1 and 2 ns gave the same eight codes (512 768 255 1022 1 671 364
+531) and took 46, 34, 29 and 28 CPU-minutes. The four runs shared the 8 cores with other work
+in different amounts, so their times compare only roughly. Above 1 ns the step is set by the
+clock edges rather than by its limit, so 1 ns is kept. `make step-check` repeats the 0.1 ns run.
+
+A whole-channel conversion took 21 to 23 minutes on one core in the clean-clone run above, with
+8 runs sharing the 8 cores, against the 15 CPU-minutes of the plan, so that miss stands in
+signoff/pending. The whole of .ci/run took 188 CPU-minutes (11,283 s user plus system, from
+`/usr/bin/time` around it), under the 200 that lets two cores finish within 120 minutes, but with
+little margin.
 
 ## Repository
 

@@ -69,12 +69,17 @@ look-ahead gate has already settled, so it is now 1 um. The settling error of th
 from 3.0 to 0.006 LSB1 at typical.
 
 ## Whole-channel run time
-A run of the whole channel takes about 55 to 60 CPU-minutes, against the 15 minutes planned, with
-about 370 time points a clock, three quarters of them within 4 ns of a clock edge. KLU cuts the
-time by about 1.7 against the default sparse solver (scratch runs of 1.3 us). A looser trtol gave
-nothing, gear integration was slower, and device bypass gained about 15%, which is not used. The
-whole of .ci/run took 68 minutes on 8 cores, above the 30 minutes aimed at, and the conversion
-bench's time-out is set to 100 minutes.
+The first cut's whole-channel run took 55 to 60 CPU-minutes under CI's load, against the 15
+minutes planned, with about 370 time points a clock, three quarters of them within 4 ns of a clock
+edge. KLU cuts the time by about 1.7 against the default sparse solver (scratch runs of 1.3 us).
+A looser trtol gave nothing, gear integration was slower, and device bypass gained about 15%,
+which is not used.
+
+The eight-level deck gave the same codes at typical with maximum steps of 0.1, 0.5, 1 and 2 ns
+(scratch runs, 46, 34, 29 and 28 CPU-minutes on a shared machine), so the deck now runs at 1 ns.
+In the clean-clone run of .ci/run each conversion took 21 to 23 minutes of one core, and the whole
+of .ci/run 188 CPU-minutes and 24 minutes on 8 cores. At slow_cold the level at 0, which sits on
+a tap, read 511 at 1 ns where the 0.5 ns run read 512; both are within half an LSB.
 
 ## Previous residue carried through auto-zero
 The first whole run missed its level rows: 7.6 LSB at typical and 4.5 to 8.6 LSB over the
@@ -106,6 +111,23 @@ Scratch runs at typical on the schematic with this clkgen:
   +0.5, read 364 each time. The common-mode error of the first run came from the same
   carried residue, since the level at 0.95 V followed the one at 0.85 V, and no second
   cause was seen.
+
+The clean-clone run of .ci/run confirmed it at every corner: worst 0.566 LSB at typical and 0.560
+to 0.591 LSB at the other three.
+
+## Charge-pump start-up at the slow corners (open)
+The boost bench counts the clocks from the end of the supply ramp until VB stays within 5% of
+its final value. It reads 7 clocks at typical and 6 at fast_hot, but 11 at slow_cold and 12 at
+slow_hot after the 100 ns ramp, against 10 (clean-clone run, schematic). After the 10 us ramp VB
+is already inside the band as the ramp ends. VB settles at 3.05 V at the slow corners and dips to
+2.93 V, below the 3.0 V on which the look-ahead gates were sized and just above the 2.9 V floor
+of the plan.
+
+During start-up the bench's load takes about 7 pC a clock, near half of what the pump delivers,
+so the count depends on that load. It swaps every bus from the first clock and raises about
+900 um of switch gate a clock, half as much again as the channel's average, while the channel
+holds its selects low until reset ends. Neither a load closer to the channel's nor a stronger
+pump has been tried yet.
 
 ## Comparator kickback on the floating plates
 The loop bench first read the bottom plates 0.1 ns before the strobe crossed VDD/2 and found
