@@ -139,93 +139,63 @@ XMJN tap gjn tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2
 
 .control
 set num_threads=1
-option klu
 save v(vb)
+set worst_clocks = 0
+set worst_final = 1e9
+set worst_min = 1e9
+set worst_drift = 0
 
-* 100 NS RAMP
-let fast_stop = ramp_end + after*period
-tran 0.1n $&fast_stop 0 1n
-let fast_end = ramp_end
-let fast_stop = ramp_end + after*period
-let fast_last = fast_stop - 16*period
-let fast_before = fast_stop - 32*period
-meas tran fast_final avg v(vb) from=$&fast_last to=$&fast_stop > /dev/null
-meas tran fast_earlier avg v(vb) from=$&fast_before to=$&fast_last > /dev/null
-* last time outside the band
-let fast_outside = abs(v(vb) - fast_final) gt 0.05*fast_final
-let fast_leaves = vecmax(time * fast_outside)
-let fast_clocks = ceil((fast_leaves - fast_end)/period)
-if fast_clocks < 0
-  let fast_clocks = 0
-end
-let fast_drift = abs(fast_final - fast_earlier)
-if fast_drift > 0.005*fast_final
-  echo "VB has not settled 80 clocks after the 100 ns ramp"
-  let fast_clocks = after
-end
-* lowest VB after start-up
-let fast_from = fast_end + fast_clocks*period
-if fast_from > fast_last
-  let fast_from = fast_last
-end
-meas tran fast_min min v(vb) from=$&fast_from to=$&fast_stop > /dev/null
-set fast_clocks = "$&fast_clocks"
-set fast_final = "$&fast_final"
-set fast_min = "$&fast_min"
-set fast_drift = "$&fast_drift"
+* EACH RAMP
+foreach ramp 100n 10u
+  alterparam ramp=$ramp
+  reset
+  option klu
+  let t_stop = ramp_end + after*period
+  tran 0.1n $&t_stop 0 1n
+  let t_last = t_stop - 16*period
+  let t_before = t_stop - 32*period
+  meas tran final avg v(vb) from=$&t_last to=$&t_stop > /dev/null
+  meas tran earlier avg v(vb) from=$&t_before to=$&t_last > /dev/null
 
-* 10 US RAMP
-alterparam ramp=10u
-reset
-option klu
-let slow_stop = ramp_end + after*period
-tran 0.1n $&slow_stop 0 1n
-let slow_end = ramp_end
-let slow_stop = ramp_end + after*period
-let slow_last = slow_stop - 16*period
-let slow_before = slow_stop - 32*period
-meas tran slow_final avg v(vb) from=$&slow_last to=$&slow_stop > /dev/null
-meas tran slow_earlier avg v(vb) from=$&slow_before to=$&slow_last > /dev/null
-let slow_outside = abs(v(vb) - slow_final) gt 0.05*slow_final
-let slow_leaves = vecmax(time * slow_outside)
-let slow_clocks = ceil((slow_leaves - slow_end)/period)
-if slow_clocks < 0
-  let slow_clocks = 0
-end
-let slow_drift = abs(slow_final - slow_earlier)
-if slow_drift > 0.005*slow_final
-  echo "VB has not settled 80 clocks after the 10 us ramp"
-  let slow_clocks = after
-end
-* lowest VB after start-up
-let slow_from = slow_end + slow_clocks*period
-if slow_from > slow_last
-  let slow_from = slow_last
-end
-meas tran slow_min min v(vb) from=$&slow_from to=$&slow_stop > /dev/null
+  * last time outside the band
+  let outside = abs(v(vb) - final) gt 0.05*final
+  let clocks = ceil((vecmax(time * outside) - ramp_end)/period)
+  if clocks < 0
+    let clocks = 0
+  end
+  let drift = abs(final - earlier)
+  if drift > 0.005*final
+    echo "VB has not settled $&after clocks after the $ramp ramp"
+    let clocks = after
+  end
 
-* WORSE OF THE TWO RAMPS
-let startup_clocks = $fast_clocks
-if slow_clocks > startup_clocks
-  let startup_clocks = slow_clocks
+  * lowest VB after start-up
+  let t_from = ramp_end + clocks*period
+  if t_from > t_last
+    let t_from = t_last
+  end
+  meas tran lowest min v(vb) from=$&t_from to=$&t_stop > /dev/null
+  echo "startup_clocks_$ramp = $&clocks"
+
+  * WORSE OF THE RAMPS
+  if clocks > $worst_clocks
+    set worst_clocks = "$&clocks"
+  end
+  if final < $worst_final
+    set worst_final = "$&final"
+  end
+  if lowest < $worst_min
+    set worst_min = "$&lowest"
+  end
+  if drift > $worst_drift
+    set worst_drift = "$&drift"
+  end
 end
-let vb_final_v = $fast_final
-if slow_final < vb_final_v
-  let vb_final_v = slow_final
-end
-let vb_min_v = $fast_min
-if slow_min < vb_min_v
-  let vb_min_v = slow_min
-end
-let vb_drift_mv = 1000*$fast_drift
-if 1000*slow_drift > vb_drift_mv
-  let vb_drift_mv = 1000*slow_drift
-end
-echo "startup_clocks_fast_ramp = $fast_clocks"
-echo "startup_clocks_slow_ramp = $&slow_clocks"
-echo "startup_clocks = $&startup_clocks"
-echo "vb_final_v = $&vb_final_v"
-echo "vb_min_v = $&vb_min_v"
+
+echo "startup_clocks = $worst_clocks"
+echo "vb_final_v = $worst_final"
+echo "vb_min_v = $worst_min"
+let vb_drift_mv = 1000*$worst_drift
 echo "vb_drift_mv = $&vb_drift_mv"
 quit
 .endc
