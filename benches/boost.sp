@@ -44,73 +44,44 @@ xtgb qan qbn 0 0 vdd vdd qb qbn sky130_fd_sc_hd__dfxbp_1
 xtgd qbn qdn 0 0 vdd vdd qd qdn sky130_fd_sc_hd__dfxbp_1
 xtgc ck qcn 0 0 vdd vdd qc qcn sky130_fd_sc_hd__dfxbp_1
 
-* STAGE 1 SELECTS
-xb1ca qa 0 0 vdd vdd c1a sky130_fd_sc_hd__buf_2
-xb1cb qan 0 0 vdd vdd c1b sky130_fd_sc_hd__buf_2
-xb1ra qb 0 0 vdd vdd r1a sky130_fd_sc_hd__buf_2
-xb1rb qbn 0 0 vdd vdd r1b sky130_fd_sc_hd__buf_2
-xb1op ckb qc 0 0 vdd vdd o1p sky130_fd_sc_hd__and2_1
-xb1on ckb qcn 0 0 vdd vdd o1n sky130_fd_sc_hd__and2_1
-xb1hu ck qa 0 0 vdd vdd h1u sky130_fd_sc_hd__and2_1
-xb1hd ck qan 0 0 vdd vdd h1d sky130_fd_sc_hd__and2_1
-xl1uca c1a g1uca vdd vb 0 lvlshift
-xl1ucb c1b g1ucb vdd vb 0 lvlshift
-xl1dca c1a g1dca vdd vb 0 lvlshift
-xl1dcb c1b g1dcb vdd vb 0 lvlshift
-xl1ura r1a g1ura vdd vb 0 lvlshift
-xl1urb r1b g1urb vdd vb 0 lvlshift
-xl1dra r1a g1dra vdd vb 0 lvlshift
-xl1drb r1b g1drb vdd vb 0 lvlshift
-xl1op o1p g1op vdd vb 0 lvlshift
-xl1on o1n g1on vdd vb 0 lvlshift
-xl1hu h1u g1hu vdd vb 0 lvlshift
-xl1hd h1d g1hd vdd vb 0 lvlshift
-XM1UCA tap g1uca tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM1UCB tap g1ucb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM1DCA tap g1dca tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM1DCB tap g1dcb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM1URA tap g1ura tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM1URB tap g1urb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM1DRA tap g1dra tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM1DRB tap g1drb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM1OP tap g1op tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=2 ad=6 as=6 pd=25 ps=25
-XM1ON tap g1on tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=2 ad=6 as=6 pd=25 ps=25
-XM1HU tap g1hu tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.5 as=0.5 pd=3 ps=3
-XM1HD tap g1hd tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.5 as=0.5 pd=3 ps=3
+* SELECTS OF ONE STAGE
+.subckt select_load qa qan qb qbn qc qcn ck ckb tap vdd vb
+xbca qa 0 0 vdd vdd ca sky130_fd_sc_hd__buf_2
+xbcb qan 0 0 vdd vdd cb sky130_fd_sc_hd__buf_2
+xbra qb 0 0 vdd vdd ra sky130_fd_sc_hd__buf_2
+xbrb qbn 0 0 vdd vdd rb sky130_fd_sc_hd__buf_2
+xbop ckb qc 0 0 vdd vdd op sky130_fd_sc_hd__and2_1
+xbon ckb qcn 0 0 vdd vdd on sky130_fd_sc_hd__and2_1
+xbhu ck qa 0 0 vdd vdd hu sky130_fd_sc_hd__and2_1
+xbhd ck qan 0 0 vdd vdd hd sky130_fd_sc_hd__and2_1
+xluca ca guca vdd vb 0 lvlshift
+xlucb cb gucb vdd vb 0 lvlshift
+xldca ca gdca vdd vb 0 lvlshift
+xldcb cb gdcb vdd vb 0 lvlshift
+xlura ra gura vdd vb 0 lvlshift
+xlurb rb gurb vdd vb 0 lvlshift
+xldra ra gdra vdd vb 0 lvlshift
+xldrb rb gdrb vdd vb 0 lvlshift
+xlop op gop vdd vb 0 lvlshift
+xlon on gon vdd vb 0 lvlshift
+xlhu hu ghu vdd vb 0 lvlshift
+xlhd hd ghd vdd vb 0 lvlshift
+XMUCA tap guca tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
+XMUCB tap gucb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
+XMDCA tap gdca tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
+XMDCB tap gdcb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
+XMURA tap gura tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
+XMURB tap gurb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
+XMDRA tap gdra tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
+XMDRB tap gdrb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
+XMOP tap gop tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=2 ad=6 as=6 pd=25 ps=25
+XMON tap gon tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=2 ad=6 as=6 pd=25 ps=25
+XMHU tap ghu tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.5 as=0.5 pd=3 ps=3
+XMHD tap ghd tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.5 as=0.5 pd=3 ps=3
+.ends select_load
 
-* STAGE 2 SELECTS
-xb2ca qa 0 0 vdd vdd c2a sky130_fd_sc_hd__buf_2
-xb2cb qan 0 0 vdd vdd c2b sky130_fd_sc_hd__buf_2
-xb2ra qb 0 0 vdd vdd r2a sky130_fd_sc_hd__buf_2
-xb2rb qbn 0 0 vdd vdd r2b sky130_fd_sc_hd__buf_2
-xb2op ckb qc 0 0 vdd vdd o2p sky130_fd_sc_hd__and2_1
-xb2on ckb qcn 0 0 vdd vdd o2n sky130_fd_sc_hd__and2_1
-xb2hu ck qa 0 0 vdd vdd h2u sky130_fd_sc_hd__and2_1
-xb2hd ck qan 0 0 vdd vdd h2d sky130_fd_sc_hd__and2_1
-xl2uca c2a g2uca vdd vb 0 lvlshift
-xl2ucb c2b g2ucb vdd vb 0 lvlshift
-xl2dca c2a g2dca vdd vb 0 lvlshift
-xl2dcb c2b g2dcb vdd vb 0 lvlshift
-xl2ura r2a g2ura vdd vb 0 lvlshift
-xl2urb r2b g2urb vdd vb 0 lvlshift
-xl2dra r2a g2dra vdd vb 0 lvlshift
-xl2drb r2b g2drb vdd vb 0 lvlshift
-xl2op o2p g2op vdd vb 0 lvlshift
-xl2on o2n g2on vdd vb 0 lvlshift
-xl2hu h2u g2hu vdd vb 0 lvlshift
-xl2hd h2d g2hd vdd vb 0 lvlshift
-XM2UCA tap g2uca tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM2UCB tap g2ucb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM2DCA tap g2dca tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM2DCB tap g2dcb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=16 ad=6 as=6 pd=25 ps=25
-XM2URA tap g2ura tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM2URB tap g2urb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM2DRA tap g2dra tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM2DRB tap g2drb tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-XM2OP tap g2op tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=2 ad=6 as=6 pd=25 ps=25
-XM2ON tap g2on tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m=2 ad=6 as=6 pd=25 ps=25
-XM2HU tap g2hu tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.5 as=0.5 pd=3 ps=3
-XM2HD tap g2hd tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=2 ad=0.5 as=0.5 pd=3 ps=3
+xsel1 qa qan qb qbn qc qcn ck ckb tap vdd vb select_load
+xsel2 qa qan qb qbn qc qcn ck ckb tap vdd vb select_load
 
 * PHASES THAT MOVE ONCE A CONVERSION
 xbph qd 0 0 vdd vdd ph sky130_fd_sc_hd__buf_2
