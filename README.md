@@ -31,7 +31,7 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` on a clean clone
-(the last run of .ci/run, 36 minutes and 276 CPU-minutes on 8 cores). Every figure comes from the
+(the last run of .ci/run, 39 minutes and 295 CPU-minutes on 8 cores). Every figure comes from the
 schematic netlists; no block is drawn or extracted yet. The verdict is SIGNOFF OPEN: every miss
 below stands in signoff/pending with its reason.
 
@@ -122,12 +122,12 @@ eight-level deck at 0.1, 0.5, 1 and 2 ns gave the same eight codes (512 768 255 
 in different amounts, so their times compare only roughly. Above 1 ns the step is set by the
 clock edges rather than by its limit, so 1 ns is kept. `make step-check` repeats the 0.1 ns run.
 
-Two clean-clone runs of .ci/run on the same benches took 24 and 36 minutes on 8 cores, and 188
-and 276 CPU-minutes of user plus system time (from `/usr/bin/time` around each). Each
-whole-channel conversion took 21 to 23 minutes of one core in the first and 32 to 36 in the
-second, against the 15 CPU-minutes of the plan. The time varied that much between two runs of the
-same benches, so CI does not reliably stay within the 200 CPU-minutes that let two cores finish within
-120 minutes. Both misses stand in signoff/pending.
+Three clean-clone runs of .ci/run with the same figures took 24, 36 and 39 minutes on 8 cores,
+and 188, 276 and 295 CPU-minutes of user plus system time (from `/usr/bin/time` around each; the
+last is the run of the final commit). Each whole-channel conversion took 21 to 23 minutes of one
+core in the first and 31 to 36 in the others, against the 15 CPU-minutes of the plan. So CI does
+not stay within the 200 CPU-minutes that let two cores finish within 120 minutes. Both misses
+stand in signoff/pending.
 
 ## Repository
 

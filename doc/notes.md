@@ -77,9 +77,9 @@ which is not used.
 
 The eight-level deck gave the same codes at typical with maximum steps of 0.1, 0.5, 1 and 2 ns
 (scratch runs, 46, 34, 29 and 28 CPU-minutes on a shared machine), so the deck now runs at 1 ns.
-In two clean-clone runs of .ci/run on the same benches each conversion took 21 to 23 and 32 to
-36 minutes of one core, and the whole of .ci/run 188 and 276 CPU-minutes (24 and 36 minutes on 8
-cores). At slow_cold the level at 0, which sits on a tap, read 511 at 1 ns where a 0.5 ns run of
+In three clean-clone runs of .ci/run each conversion took 21 to 23, then 31 to 36 minutes of one
+core, and the whole of .ci/run 188, 276 and 295 CPU-minutes (24, 36 and 39 minutes on 8 cores),
+with the same figures each time. At slow_cold the level at 0, which sits on a tap, read 511 at 1 ns where a 0.5 ns run of
 the same netlist read 512; both are within half an LSB.
 
 ## Previous residue carried through auto-zero
