@@ -49,7 +49,9 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [grid $x] [grid $y]
 }
 
+# A label lies on paint of the top cell, so each gets a small patch of its metal.
 proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
 }
@@ -85,7 +87,7 @@ proc outline {name pattern} {
     global shapes
     set found {1e9 1e9 -1e9 -1e9}
     dict for {layer rects} $shapes($name) {
-        if {![string match $pattern $layer]} continue
+        if {![string match $pattern $layer] || $layer eq "checkpaint"} continue
         foreach r $rects {set found [lmap a $found b $r f {min min max max} {expr "${f}(\$a, \$b)"}]}
     }
     return $found
@@ -203,13 +205,15 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
             if {$net in $left} {lappend span($side,$net) -0.6}
             if {$net in $right} {lappend span($side,$net) $edge}
             set from [expr {min([::tcl::mathfunc::min {*}$span($side,$net)] - 0.2, [::tcl::mathfunc::max {*}$span($side,$net)] - 0.6)}]
-            wire m3 0.4 $from $track($side,$net) [expr {max([::tcl::mathfunc::max {*}$span($side,$net)] + 0.2, $from + 0.8)}] $track($side,$net)
+            set to [expr {max([::tcl::mathfunc::max {*}$span($side,$net)] + 0.2, $from + 0.8)}]
+            wire m3 0.4 $from $track($side,$net) $to $track($side,$net)
+            set reach($side,$net) [list $from $to]
         }
     }
     foreach net $risers {wire m2 0.3 $column($net) $track(below,$net) $column($net) $track(above,$net)}
     foreach net $rails {wire m2 0.3 $column($net) $bottom $column($net) $ceiling}
     save $cell
-    return [dict create width $edge bottom $bottom top $ceiling tracks [array get track] columns [array get column]]
+    return [dict create width $edge bottom $bottom top $ceiling tracks [array get track] reach [array get reach] columns [array get column]]
 }
 
 proc shifter {prefix in out} {
@@ -268,9 +272,189 @@ set decision [block decision [concat {
     {nfet_g5v0d10v5 1 0.5 BPP HDNB DNP VSS} {nfet_g5v0d10v5 1 0.5 BPN HDNB DNN VSS}
 } [lrange [shifter SP DP OUTP] 5 7] [lrange [shifter SN DN OUTN] 5 7] \
     [lrange [shifter SU HUP HUPB] 5 7] [lrange [shifter SD HDN HDNB] 5 7]] \
-    {VSS VDD VB} {} {} {UPP DNP UPN DNN}]
-puts "DECISION $decision"
+    {VSS VDD VB} {} {} {UPP DNP UPN DNN VSS VDD VB}]
 
-load decision
-gds write decision.gds
+# LADDER ROW
+# One ladder unit (four res_high_po in parallel) and the four tap switches of its lower tap, each
+# switch two 6 um fingers: UP and DN of the P side, then UP and DN of the N side. The tap goes to
+# every switch on one metal2 wire. Drains and gates leave on metal2 at their own heights, to the
+# right edge, where the array's wires take them on to their tracks.
+set row 12.0
+set edge 49.2
+set tap 3.3
+set drains {4.1 4.6 5.1 5.6}
+set gates {10.45 10.95 11.45 11.95}
+set resistor [pcell res_high_po_5p73 w 5.73 l 5 nx 4]
+lassign [outline $resistor *] rx1 ry1 rx2 ry2
+set rdx [expr {-$rx1}]
+set rdy [expr {$row / 2 - ($ry1 + $ry2) / 2}]
+foreach end {bottom top} {
+    set plate($end) {1e9 1e9 -1e9 -1e9}
+    foreach r [dict get $shapes($resistor) metal1] {
+        if {($end eq "bottom") == ([lindex $r 1] < 0)} {set plate($end) [lmap a $plate($end) b $r f {min min max max} {expr "${f}(\$a, \$b)"}]}
+    }
+    set plate($end) [lmap value $plate($end) offset [list $rdx $rdy $rdx $rdy] {expr {$value + $offset}}]
+}
+set switch [mos nfet_g5v0d10v5 6 0.5]
+lassign [dict get $terminal($switch) ring] sx1 sy1 sx2 sy2
+
+load [set current unit] -silent
+place $resistor $rdx $rdy
+rect m1 {*}$plate(bottom)
+rect m1 {*}$plate(top)
+via via1 [expr {[lindex $plate(bottom) 2] - 0.5}] $tap x
+wire m2 0.3 [expr {[lindex $plate(bottom) 2] - 0.7}] $tap $edge $tap
+for {set finger 0} {$finger < 8} {incr finger} {
+    set dx [expr {26.5 + 2.82 * $finger - $sx1}]
+    set dy [expr {2.2 - $sy1}]
+    place $switch $dx $dy
+    set pair [expr {$finger / 2}]
+    via via1 [expr {[lindex [dict get $terminal($switch) d] 0] + $dx}] $tap
+    set drain [expr {[lindex [dict get $terminal($switch) s] 0] + $dx}]
+    via via1 $drain [lindex $drains $pair]
+    lassign [dict get $terminal($switch) g] gx y1 y2
+    set gx [expr {$gx + $dx}]
+    set gy [expr {($y1 + $y2) / 2 + $dy}]
+    if {$finger % 2 == 0} {
+        wire m2 0.3 $drain [lindex $drains $pair] $edge [lindex $drains $pair]
+        set first $gx
+    } else {
+        wire m1 0.23 $first $gy $gx $gy
+        set middle [expr {($first + $gx) / 2}]
+        wire m1 0.26 $middle $gy $middle [lindex $gates $pair]
+        via via1 $middle [lindex $gates $pair] x
+        wire m2 0.3 $middle [lindex $gates $pair] $edge [lindex $gates $pair]
+    }
+}
+save unit
+
+# ROW SWITCH
+# Four 5 um fingers. Source, drain and gate leave to the left at heights that no ladder row uses
+# in the track field.
+set rowsource 7.0
+set rowdrain 8.0
+set switch [mos nfet_g5v0d10v5 5 0.5]
+lassign [dict get $terminal($switch) ring] sx1 sy1 sx2 sy2
+load [set current rowswitch] -silent
+for {set finger 0} {$finger < 4} {incr finger} {
+    set dx [expr {0.5 + 2.82 * $finger - $sx1}]
+    set dy [expr {3.045 - $sy1}]
+    place $switch $dx $dy
+    via via1 [expr {[lindex [dict get $terminal($switch) d] 0] + $dx}] $rowsource
+    via via1 [set last [expr {[lindex [dict get $terminal($switch) s] 0] + $dx}]] $rowdrain
+    lassign [dict get $terminal($switch) g] gx y1 y2
+    lappend pads [expr {$gx + $dx}]
+    set rowgate [expr {($y1 + $y2) / 2 + $dy}]
+}
+wire m2 0.3 0 $rowsource [expr {$last - 0.7}] $rowsource
+wire m2 0.3 0 $rowdrain $last $rowdrain
+wire m1 0.23 [lindex $pads 0] $rowgate [lindex $pads end] $rowgate
+via via1 [lindex $pads 0] $rowgate x
+wire m2 0.3 0 $rowgate [lindex $pads 0] $rowgate
+save rowswitch
+
+# ARRAY
+# Tracks run on metal3 right of the rows: column gates, the row buses in pieces of one group of
+# eight taps, the UP and DN buses, and row gates. Rows -1 and 64 hold the dummy units, and row -1
+# dummy switches with every terminal on the tap.
+load [set current loop] -silent
+set names {}
+foreach side {U D} {foreach column {0 1 2 3 4 5 6 7} {lappend names ${side}C${column}H}}
+lappend names UPPR DNPR UPNR DNNR UPP DNP UPN DNN
+foreach side {U D} {foreach group {0 1 2 3 4 5 6 7 8} {lappend names ${side}R${group}H}}
+foreach name $names {set x($name) [expr {50.2 + 0.8 * [llength [array names x]]}]}
+set floor [expr {-1 * $row}]
+set ceiling [expr {67 * $row}]
+
+for {set r -1} {$r <= 64} {incr r} {
+    set y [expr {($r + 1) * $row}]
+    place unit 0 $y
+    if {$r < 64} {rect m1 [lindex $plate(top) 0] [expr {[lindex $plate(top) 1] + $y}] [lindex $plate(top) 2] [expr {[lindex $plate(bottom) 3] + $y + $row}]}
+    if {$r == -1 || $r == 64} {rect m1 [lindex $plate(bottom) 0] [expr {[lindex $plate(bottom) 1] + $y}] [expr {[lindex $plate(bottom) 0] + 0.6}] [expr {[lindex $plate(top) 3] + $y}]}
+    if {$r == -1} {
+        wire m2 0.3 [expr {$edge - 0.15}] [expr {$tap + $y}] [expr {$edge - 0.15}] [expr {[lindex $gates end] + $y}]
+        continue
+    }
+    set mirror [expr {64 - $r}]
+    foreach bus {UPPR DNPR UPNR DNNR} gate [list UC[expr {$r % 8}]H DC[expr {$r % 8}]H UC[expr {$mirror % 8}]H DC[expr {$mirror % 8}]H] \
+        level $drains high $gates {
+        wire m2 0.3 [expr {$edge - 0.1}] [expr {$level + $y}] $x($bus) [expr {$level + $y}]
+        via via2 $x($bus) [expr {$level + $y}] x
+        wire m2 0.3 [expr {$edge - 0.1}] [expr {$high + $y}] $x($gate) [expr {$high + $y}]
+        via via2 $x($gate) [expr {$high + $y}] x
+    }
+}
+
+# Row switches: each row bus in pieces, one for each group and its switch
+set column [expr {$x(DR8H) + 1.0}]
+foreach bus {UPP DNP UPN DNN} gate {UR DR UR DR} offset {2 4 6 7} {
+    for {set group 0} {$group <= 8} {incr group} {
+        if {$bus in {UPP DNP}} {
+            set first [expr {8 * $group}]
+            set last [expr {$group == 8 ? 65 : $first + 7}]
+            set r [expr {$group == 8 ? ($bus eq "UPP" ? 64 : 65) : $first + $offset}]
+        } else {
+            set last [expr {64 - 8 * $group}]
+            set first [expr {$group == 8 ? -1 : $last - 7}]
+            set r [expr {$group == 8 ? ($bus eq "UPN" ? 0 : -1) : $last - 8 + $offset}]
+        }
+        set y [expr {($r + 1) * $row}]
+        wire m3 0.4 $x(${bus}R) [expr {($first + 1) * $row + 0.2}] $x(${bus}R) [expr {($last + 2) * $row - 0.2}]
+        place rowswitch $column $y
+        foreach level [list $rowsource $rowdrain $rowgate] target [list ${bus}R $bus $gate${group}H] {
+            wire m2 0.3 $x($target) [expr {$level + $y}] [expr {$column + 0.2}] [expr {$level + $y}]
+            via via2 $x($target) [expr {$level + $y}] x
+        }
+    }
+}
+foreach name $names {
+    if {[string match *R $name]} continue
+    wire m3 0.4 $x($name) [expr {$floor - ($name in {UPP DNP UPN DNN} ? 1.0 : 0)}] $x($name) $ceiling
+}
+
+# Select level shifters, two rows apart, left of the ladder
+set shift [expr {-12.0 - [dict get $lvlshift width]}]
+set part [dict get $lvlshift tracks]
+set rail [dict get $lvlshift columns]
+set index 0
+foreach name [lrange $names 0 15] {lappend selects $name}
+foreach name [lrange $names 24 end] {lappend selects $name}
+foreach name $selects {
+    set y [expr {$floor + 6.0 + 2 * $row * $index}]
+    place lvlshift $shift $y
+    set out [expr {[dict get $part below,OUT] + $y}]
+    set reach [expr {$shift + [dict get $lvlshift width] - 0.2}]
+    via via3 $reach $out
+    wire m4 0.4 $reach $out $x($name) $out
+    via via3 $x($name) $out
+    pin [string range $name 0 end-1] m3 [expr {$shift - 0.5}] [expr {[dict get $part above,IN] + $y}]
+    incr index
+}
+foreach net {VSS VDD VB} {wire m2 0.3 [expr {$shift + [dict get $rail $net]}] [expr {$floor - 1.0}] [expr {$shift + [dict get $rail $net]}] [expr {$y + [dict get $lvlshift top]}]}
+
+# DECISION ROW BELOW THE ARRAY
+set base [expr {$floor - 5.0 - [dict get $decision top]}]
+set left [expr {$shift - 1.0}]
+place decision $left $base
+set lanes [dict get $decision tracks]
+set spans [dict get $decision reach]
+foreach net {UPP DNP UPN DNN VSS VDD VB} {
+    set at [expr {$net in {VSS VDD VB} ? $shift + [dict get $rail $net] : $x($net)}]
+    set from [expr {$floor - 1.0}]
+    if {$net in {VSS VDD VB}} {via via2 $at $from}
+    set y [expr {[dict get $lanes above,$net] + $base}]
+    drop $at $from $y
+    lassign [dict get $spans above,$net] x1 x2
+    wire m3 0.4 [expr {min($at, $x1 + $left) - 0.2}] $y [expr {max($at, $x2 + $left) + 0.2}] $y
+}
+
+# PINS
+pin REFN m1 5.0 [expr {$row + [lindex $plate(bottom) 1] + 0.5}]
+pin REFP m1 5.0 [expr {65 * $row + [lindex $plate(bottom) 1] + 0.5}]
+foreach net {VSS VDD VB} {pin $net m2 [expr {$shift + [dict get $rail $net]}] [expr {$floor - 0.5}]}
+foreach net {TOPP TOPN STRB T5 T4 T3 T2 T1 T0 HUP HDN} {pin $net m3 [expr {[lindex [dict get $spans above,$net] 0] + $left + 0.3}] [expr {[dict get $lanes above,$net] + $base}]}
+foreach net {BPP BPN ABOVE} {pin $net m3 [expr {[lindex [dict get $spans below,$net] 0] + $left + 0.3}] [expr {[dict get $lanes below,$net] + $base}]}
+
+save loop
+gds write loop.gds
 quit -noprompt

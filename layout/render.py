@@ -25,9 +25,7 @@ for (layer, datatype), colour in COLOURS.items():
     props.fill_color = props.frame_color = colour
     props.dither_pattern = 0 if layer in (64, 65) else 5
     view.insert_layer(view.end_layers(), props)
-if len(sys.argv) > 8:
-    view.zoom_box(db.DBox(*map(float, sys.argv[5:9])))
-else:
-    view.zoom_fit()
-box = view.box()
+layout = view.active_cellview().layout()
+box = db.DBox(*map(float, sys.argv[5:9])) if len(sys.argv) > 8 else layout.cell(cell).dbbox()
+view.zoom_box(box)
 view.save_image(png, width, max(1, round(width * box.height() / box.width())))
