@@ -39,9 +39,10 @@ proc via {kind x y {along y}} {
 
 # A vertical metal4 drop from a metal3 point to another
 proc drop {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.35}] [expr {$x + 0.2}] [expr {$y1 + 0.35}]
     via via3 $x $y1
     wire m4 0.4 $x $y1 $x $y2
-    via via3 $x $y2
+    via via3 $x $y2 x
 }
 
 proc place {cell x y} {
@@ -423,8 +424,9 @@ foreach name $selects {
     set y [expr {$floor + 6.0 + 2 * $row * $index}]
     place lvlshift $shift $y
     set out [expr {[dict get $part below,OUT] + $y}]
-    set reach [expr {$shift + [dict get $lvlshift width] - 0.2}]
-    via via3 $reach $out
+    set reach [expr {$shift + [dict get $lvlshift width] + 0.5}]
+    wire m3 0.4 [expr {$reach - 1.0}] $out $reach $out
+    via via3 $reach $out x
     wire m4 0.4 $reach $out $x($name) $out
     via via3 $x($name) $out
     pin [string range $name 0 end-1] m3 [expr {$shift - 0.5}] [expr {[dict get $part above,IN] + $y}]
