@@ -37,5 +37,24 @@ test: cosim lint unit
 step-check: cosim
 	OUTSTEP_STEP=0.1n signoff sim $(CONFIG) conversion --corner typical
 
+# STAGE-1 LOOP LAYOUT
+# Magic writes the generated device cells beside the GDS, so the folder is made afresh.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-image
+
+layout: build/layout/loop.gds
+
+build/layout/loop.gds: layout/loop.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/loop.tcl > magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# doc/loop_layout.png is generated here from the built GDS
+layout-image: build/layout/loop.gds
+	$(PYTHON_EXE) layout/render.py $< loop doc/loop_layout.png 480
+
 clean:
 	rm -rf build spec

@@ -27,5 +27,4 @@ for (layer, datatype), colour in COLOURS.items():
     view.insert_layer(view.end_layers(), props)
 layout = view.active_cellview().layout()
 box = db.DBox(*map(float, sys.argv[5:9])) if len(sys.argv) > 8 else layout.cell(cell).dbbox()
-view.zoom_box(box)
-view.save_image(png, width, max(1, round(width * box.height() / box.width())))
+view.save_image_with_options(png, width, max(1, round(width * box.height() / box.width())), 0, 0, 0, box, False)
