@@ -3,15 +3,15 @@ units microns
 drc off
 set pitch 0.7   ;# channel track pitch on metal3
 
-# PAINT, VIAS AND WIRES
-proc grid {value} {expr {round($value * 200) / 200.0}}
+# PAINT AND WIRES
+proc snapped {value} {expr {round($value * 200) / 200.0}}
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    box values [snapped [expr {min($x1, $x2)}]] [snapped [expr {min($y1, $y2)}]] [snapped [expr {max($x1, $x2)}]] [snapped [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-proc wire {layer width x1 y1 x2 y2} {
+proc strap {layer width x1 y1 x2 y2} {
     set h [expr {$width / 2.0}]
     if {$y1 == $y2} {
         rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
@@ -20,40 +20,43 @@ proc wire {layer width x1 y1 x2 y2} {
     }
 }
 
-# A via grows its metals along the wire that it ends (x or y) for the wider enclosure rule.
+# VIAS
+# Cut box, then each metal's growth along and across the wire that the via ends (x or y), which
+# meets the wider enclosure on two opposite sides.
+set vias {
+    mcon {0.17 m1 0.06 0.03}
+    via1 {0.26 m1 0.05 0 m2 0.05 0}
+    via2 {0.28 m2 0.05 0 m3 0.05 0.05}
+    via3 {0.32 m3 0.05 0 m4 0.005 0.005}
+}
+
 proc via {kind x y {along y}} {
-    lassign [dict get {mcon {0.17 m1 0.06 0.03} via1 {0.26 m1 0.05 0} via2 {0.28 m3 0.05 0.05} via3 {0.32 m3 0.05 0}} $kind] size metal grow side
-    set h [expr {$size / 2}]
-    lassign [expr {$along eq "x" ? [list $grow $side] : [list $side $grow]}] gx gy
+    set spec [dict get $::vias $kind]
+    set h [expr {[lindex $spec 0] / 2}]
     rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect $metal [expr {$x - $h - $gx}] [expr {$y - $h - $gy}] [expr {$x + $h + $gx}] [expr {$y + $h + $gy}]
-    switch $kind {
-        via1 {rect m2 [expr {$x - $h - $gx}] [expr {$y - $h - $gy}] [expr {$x + $h + $gx}] [expr {$y + $h + $gy}]}
-        via2 {
-            lassign [expr {$along eq "x" ? {0.05 0} : {0 0.05}}] gx gy
-            rect m2 [expr {$x - $h - $gx}] [expr {$y - $h - $gy}] [expr {$x + $h + $gx}] [expr {$y + $h + $gy}]
-        }
-        via3 {rect m4 [expr {$x - $h - 0.005}] [expr {$y - $h - 0.005}] [expr {$x + $h + 0.005}] [expr {$y + $h + 0.005}]}
+    foreach {metal grow side} [lrange $spec 1 end] {
+        lassign [expr {$along eq "x" ? [list $grow $side] : [list $side $grow]}] gx gy
+        rect $metal [expr {$x - $h - $gx}] [expr {$y - $h - $gy}] [expr {$x + $h + $gx}] [expr {$y + $h + $gy}]
     }
 }
 
 # A vertical metal4 drop from a metal3 point to another
-proc drop {x y1 y2} {
+proc descend {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.35}] [expr {$x + 0.2}] [expr {$y1 + 0.35}]
     via via3 $x $y1
-    wire m4 0.4 $x $y1 $x $y2
+    strap m4 0.4 $x $y1 $x $y2
     via via3 $x $y2 x
 }
 
 proc place {cell x y} {
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $cell child 0 0 parent [grid $x] [grid $y]
+    box values [snapped $x] [snapped $y] [snapped $x] [snapped $y]
+    getcell $cell child 0 0 parent [snapped $x] [snapped $y]
 }
 
 # A label lies on paint of the top cell, so each gets a small patch of its metal.
 proc pin {name layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    box values [snapped $x] [snapped $y] [snapped $x] [snapped $y]
     label $name c $layer
 }
 
@@ -128,7 +131,6 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
     set last ""
     foreach entry $entries {
         lassign $entry type
-        if {$type eq "gap"} {set x [expr {$x + [lindex $entry 1]}]; continue}
         if {[string match sky130_fd_sc_* $type]} {
             lassign $entry type pins
             if {$last ne "" && ![string match sky130_fd_sc_* $last]} {set x [expr {$x + 2.0}]}
@@ -197,7 +199,7 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
             lassign $t net tx ty
             if {$ty eq ""} continue
             via via1 $tx $ty $along
-            wire m2 0.26 $tx $ty $tx $track($side,$net)
+            strap m2 0.26 $tx $ty $tx $track($side,$net)
             via via2 $tx $track($side,$net)
             lappend span($side,$net) $tx
         }
@@ -207,12 +209,12 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
             if {$net in $right} {lappend span($side,$net) $edge}
             set from [expr {min([::tcl::mathfunc::min {*}$span($side,$net)] - 0.2, [::tcl::mathfunc::max {*}$span($side,$net)] - 0.6)}]
             set to [expr {max([::tcl::mathfunc::max {*}$span($side,$net)] + 0.2, $from + 0.8)}]
-            wire m3 0.4 $from $track($side,$net) $to $track($side,$net)
+            strap m3 0.4 $from $track($side,$net) $to $track($side,$net)
             set reach($side,$net) [list $from $to]
         }
     }
-    foreach net $risers {wire m2 0.3 $column($net) $track(below,$net) $column($net) $track(above,$net)}
-    foreach net $rails {wire m2 0.3 $column($net) $bottom $column($net) $ceiling}
+    foreach net $risers {strap m2 0.3 $column($net) $track(below,$net) $column($net) $track(above,$net)}
+    foreach net $rails {strap m2 0.3 $column($net) $bottom $column($net) $ceiling}
     save $cell
     return [dict create width $edge bottom $bottom top $ceiling tracks [array get track] reach [array get reach] columns [array get column]]
 }
@@ -250,6 +252,12 @@ set trim [concat $trim {
     {nfet_01v8 0.42 0.15 T0D XP T0D VSS} {nfet_01v8 0.42 0.15 T0B XN T0B VSS}
     {nfet_01v8 0.42 0.15 VDD XN VDD VSS} {nfet_01v8 0.42 0.15 VSS XP VSS VSS}} [lreverse $trim]]
 
+set shifters {SP DP OUTP SN DN OUTN SU HUP HUPB SD HDN HDNB}
+foreach part {thin thick pull} range {{0 1} {2 4} {5 7}} {
+    set $part {}
+    foreach {prefix in out} $shifters {lappend $part {*}[lrange [shifter $prefix $in $out] {*}$range]}
+}
+
 set decision [block decision [concat {
     {sky130_fd_sc_hd__buf_2 {DN 0.23 1.19 ABOVE 1.145 1.87} 1.84}
     {sky130_fd_sc_hd__inv_1 {DP 0.445 1.19} 1.38}
@@ -262,18 +270,12 @@ set decision [block decision [concat {
     {nfet_01v8 2 0.15 TAIL STRB VSS VSS}
     {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS} {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS}
     {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS} {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS}
-} $trim $drivers \
-    [lrange [shifter SP DP OUTP] 0 1] [lrange [shifter SN DN OUTN] 0 1] \
-    [lrange [shifter SU HUP HUPB] 0 1] [lrange [shifter SD HDN HDNB] 0 1] \
-    [lrange [shifter SP DP OUTP] 2 4] [lrange [shifter SN DN OUTN] 2 4] \
-    [lrange [shifter SU HUP HUPB] 2 4] [lrange [shifter SD HDN HDNB] 2 4] {
+} $trim $drivers $thin $thick {
     {nfet_g5v0d10v5 12 0.5 BPP OUTP DNP VSS} {nfet_g5v0d10v5 12 0.5 BPN OUTP DNN VSS}
     {nfet_g5v0d10v5 12 0.5 BPP OUTN UPP VSS} {nfet_g5v0d10v5 12 0.5 BPN OUTN UPN VSS}
     {nfet_g5v0d10v5 1 0.5 BPP HUPB UPP VSS} {nfet_g5v0d10v5 1 0.5 BPN HUPB UPN VSS}
     {nfet_g5v0d10v5 1 0.5 BPP HDNB DNP VSS} {nfet_g5v0d10v5 1 0.5 BPN HDNB DNN VSS}
-} [lrange [shifter SP DP OUTP] 5 7] [lrange [shifter SN DN OUTN] 5 7] \
-    [lrange [shifter SU HUP HUPB] 5 7] [lrange [shifter SD HDN HDNB] 5 7]] \
-    {VSS VDD VB} {} {} {UPP DNP UPN DNN VSS VDD VB}]
+} $pull] {VSS VDD VB} {} {} {UPP DNP UPN DNN VSS VDD VB}]
 
 # LADDER ROW
 # One ladder unit (four res_high_po in parallel) and the four tap switches of its lower tap, each
@@ -304,7 +306,7 @@ place $resistor $rdx $rdy
 rect m1 {*}$plate(bottom)
 rect m1 {*}$plate(top)
 via via1 [expr {[lindex $plate(bottom) 2] - 0.5}] $tap x
-wire m2 0.3 [expr {[lindex $plate(bottom) 2] - 0.7}] $tap $edge $tap
+strap m2 0.3 [expr {[lindex $plate(bottom) 2] - 0.7}] $tap $edge $tap
 for {set finger 0} {$finger < 8} {incr finger} {
     set dx [expr {26.5 + 2.82 * $finger - $sx1}]
     set dy [expr {2.2 - $sy1}]
@@ -317,14 +319,14 @@ for {set finger 0} {$finger < 8} {incr finger} {
     set gx [expr {$gx + $dx}]
     set gy [expr {($y1 + $y2) / 2 + $dy}]
     if {$finger % 2 == 0} {
-        wire m2 0.3 $drain [lindex $drains $pair] $edge [lindex $drains $pair]
+        strap m2 0.3 $drain [lindex $drains $pair] $edge [lindex $drains $pair]
         set first $gx
     } else {
-        wire m1 0.23 $first $gy $gx $gy
+        strap m1 0.23 $first $gy $gx $gy
         set middle [expr {($first + $gx) / 2}]
-        wire m1 0.26 $middle $gy $middle [lindex $gates $pair]
+        strap m1 0.26 $middle $gy $middle [lindex $gates $pair]
         via via1 $middle [lindex $gates $pair] x
-        wire m2 0.3 $middle [lindex $gates $pair] $edge [lindex $gates $pair]
+        strap m2 0.3 $middle [lindex $gates $pair] $edge [lindex $gates $pair]
     }
 }
 save unit
@@ -347,11 +349,11 @@ for {set finger 0} {$finger < 4} {incr finger} {
     lappend pads [expr {$gx + $dx}]
     set rowgate [expr {($y1 + $y2) / 2 + $dy}]
 }
-wire m2 0.3 0 $rowsource [expr {$last - 0.7}] $rowsource
-wire m2 0.3 0 $rowdrain $last $rowdrain
-wire m1 0.23 [lindex $pads 0] $rowgate [lindex $pads end] $rowgate
+strap m2 0.3 0 $rowsource [expr {$last - 0.7}] $rowsource
+strap m2 0.3 0 $rowdrain $last $rowdrain
+strap m1 0.23 [lindex $pads 0] $rowgate [lindex $pads end] $rowgate
 via via1 [lindex $pads 0] $rowgate x
-wire m2 0.3 0 $rowgate [lindex $pads 0] $rowgate
+strap m2 0.3 0 $rowgate [lindex $pads 0] $rowgate
 save rowswitch
 
 # ARRAY
@@ -373,15 +375,15 @@ for {set r -1} {$r <= 64} {incr r} {
     if {$r < 64} {rect m1 [lindex $plate(top) 0] [expr {[lindex $plate(top) 1] + $y}] [lindex $plate(top) 2] [expr {[lindex $plate(bottom) 3] + $y + $row}]}
     if {$r == -1 || $r == 64} {rect m1 [lindex $plate(bottom) 0] [expr {[lindex $plate(bottom) 1] + $y}] [expr {[lindex $plate(bottom) 0] + 0.6}] [expr {[lindex $plate(top) 3] + $y}]}
     if {$r == -1} {
-        wire m2 0.3 [expr {$edge - 0.15}] [expr {$tap + $y}] [expr {$edge - 0.15}] [expr {[lindex $gates end] + $y}]
+        strap m2 0.3 [expr {$edge - 0.15}] [expr {$tap + $y}] [expr {$edge - 0.15}] [expr {[lindex $gates end] + $y}]
         continue
     }
     set mirror [expr {64 - $r}]
     foreach bus {UPPR DNPR UPNR DNNR} gate [list UC[expr {$r % 8}]H DC[expr {$r % 8}]H UC[expr {$mirror % 8}]H DC[expr {$mirror % 8}]H] \
         level $drains high $gates {
-        wire m2 0.3 [expr {$edge - 0.1}] [expr {$level + $y}] $x($bus) [expr {$level + $y}]
+        strap m2 0.3 [expr {$edge - 0.1}] [expr {$level + $y}] $x($bus) [expr {$level + $y}]
         via via2 $x($bus) [expr {$level + $y}] x
-        wire m2 0.3 [expr {$edge - 0.1}] [expr {$high + $y}] $x($gate) [expr {$high + $y}]
+        strap m2 0.3 [expr {$edge - 0.1}] [expr {$high + $y}] $x($gate) [expr {$high + $y}]
         via via2 $x($gate) [expr {$high + $y}] x
     }
 }
@@ -400,17 +402,17 @@ foreach bus {UPP DNP UPN DNN} gate {UR DR UR DR} offset {2 4 6 7} {
             set r [expr {$group == 8 ? ($bus eq "UPN" ? 0 : -1) : $last - 8 + $offset}]
         }
         set y [expr {($r + 1) * $row}]
-        wire m3 0.4 $x(${bus}R) [expr {($first + 1) * $row + 0.2}] $x(${bus}R) [expr {($last + 2) * $row - 0.2}]
+        strap m3 0.4 $x(${bus}R) [expr {($first + 1) * $row + 0.2}] $x(${bus}R) [expr {($last + 2) * $row - 0.2}]
         place rowswitch $column $y
         foreach level [list $rowsource $rowdrain $rowgate] target [list ${bus}R $bus $gate${group}H] {
-            wire m2 0.3 $x($target) [expr {$level + $y}] [expr {$column + 0.2}] [expr {$level + $y}]
+            strap m2 0.3 $x($target) [expr {$level + $y}] [expr {$column + 0.2}] [expr {$level + $y}]
             via via2 $x($target) [expr {$level + $y}] x
         }
     }
 }
 foreach name $names {
     if {[string match *R $name]} continue
-    wire m3 0.4 $x($name) [expr {$floor - ($name in {UPP DNP UPN DNN} ? 1.0 : 0)}] $x($name) $ceiling
+    strap m3 0.4 $x($name) [expr {$floor - ($name in {UPP DNP UPN DNN} ? 1.0 : 0)}] $x($name) $ceiling
 }
 
 # Select level shifters, two rows apart, left of the ladder
@@ -425,14 +427,14 @@ foreach name $selects {
     place lvlshift $shift $y
     set out [expr {[dict get $part below,OUT] + $y}]
     set reach [expr {$shift + [dict get $lvlshift width] + 0.5}]
-    wire m3 0.4 [expr {$reach - 1.0}] $out $reach $out
+    strap m3 0.4 [expr {$reach - 1.0}] $out $reach $out
     via via3 $reach $out x
-    wire m4 0.4 $reach $out $x($name) $out
+    strap m4 0.4 $reach $out $x($name) $out
     via via3 $x($name) $out
     pin [string range $name 0 end-1] m3 [expr {$shift - 0.5}] [expr {[dict get $part above,IN] + $y}]
     incr index
 }
-foreach net {VSS VDD VB} {wire m2 0.3 [expr {$shift + [dict get $rail $net]}] [expr {$floor - 1.0}] [expr {$shift + [dict get $rail $net]}] [expr {$y + [dict get $lvlshift top]}]}
+foreach net {VSS VDD VB} {strap m2 0.3 [expr {$shift + [dict get $rail $net]}] [expr {$floor - 1.0}] [expr {$shift + [dict get $rail $net]}] [expr {$y + [dict get $lvlshift top]}]}
 
 # DECISION ROW BELOW THE ARRAY
 set base [expr {$floor - 5.0 - [dict get $decision top]}]
@@ -445,9 +447,9 @@ foreach net {UPP DNP UPN DNN VSS VDD VB} {
     set from [expr {$floor - 1.0}]
     if {$net in {VSS VDD VB}} {via via2 $at $from}
     set y [expr {[dict get $lanes above,$net] + $base}]
-    drop $at $from $y
+    descend $at $from $y
     lassign [dict get $spans above,$net] x1 x2
-    wire m3 0.4 [expr {min($at, $x1 + $left) - 0.2}] $y [expr {max($at, $x2 + $left) + 0.2}] $y
+    strap m3 0.4 [expr {min($at, $x1 + $left) - 0.2}] $y [expr {max($at, $x2 + $left) + 0.2}] $y
 }
 
 # PINS

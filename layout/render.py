@@ -1,5 +1,3 @@
-"""Renders a cell of a GDS file to PNG with KLayout: render.py GDS CELL PNG [WIDTH] [x1 y1 x2 y2]."""
-
 import sys
 
 import klayout.db as db
@@ -10,7 +8,7 @@ COLOURS = {  # (layer, datatype): fill colour
     (67, 20): 0x8e24aa, (68, 20): 0x1e88e5, (69, 20): 0xfb8c00, (70, 20): 0x00acc1, (71, 20): 0x6d4c41,
 }
 
-gds, cell, png = sys.argv[1:4]
+gds, cell, png = sys.argv[1:4]  # then the width in pixels and an optional box in um
 width = int(sys.argv[4]) if len(sys.argv) > 4 else 800
 view = lay.LayoutView()
 view.load_layout(gds)
