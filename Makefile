@@ -28,8 +28,9 @@ sim: cosim
 unit:
 	python3 -m pytest -q tests
 
-test: cosim lint unit
+test: cosim lint unit layout
 	signoff run $(CONFIG)
+	signoff run signoff/loop.toml
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 

@@ -8,12 +8,14 @@ xck1 CK VSS VSS VDD VDD CKL sky130_fd_sc_hd__clkbuf_2
 * candidate buses have moved before the comparators fire. The ICG latches each enable while
 * the strobe clock is low, so an enable that moves just after a rising edge cannot cut a strobe short.
 xsd0 CK VSS VSS VDD VDD SCKB sky130_fd_sc_hd__clkinv_2
-* dlygate4sd3 is avoided: its long hvt PMOS has no valid model bin at ss and -40 C
-xsdl0 SCKB VSS VSS VDD VDD SD0 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsdl1 SD0 VSS VSS VDD VDD SD1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsdl2 SD1 VSS VSS VDD VDD SD2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsdl3 SD2 VSS VSS VDD VDD SD3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsdl4 SD3 VSS VSS VDD VDD SCKD sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* One slow inverter on a MiM load sets the delay in place of a chain of kit delay cells, whose
+* twenty internal edges a clock set most of the channel's time steps. The NMOS is four times
+* as long as the PMOS, so both edges take about 2.2 ns at typical (1.4 to 4.1 ns over the corners).
+XMSDP SDS SCKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSDN SDS SCKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XCSD SDS VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
+xsdi SDS VSS VSS VDD VDD SCKD sky130_fd_sc_hd__inv_1
 xsdb SCKD VSS VSS VDD VDD SCK sky130_fd_sc_hd__clkbuf_2
 xicg1 SCK EN1 VSS VSS VDD VDD G1 sky130_fd_sc_hd__dlclkp_1
 xicg2 SCK EN2 VSS VSS VDD VDD G2 sky130_fd_sc_hd__dlclkp_1
