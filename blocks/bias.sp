@@ -14,4 +14,7 @@ XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=180
 * REFERENCE DECOUPLING
 XCP REFP VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=180
 XCM REFN VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=180
+
+* WIRE LOADS
+CIBIAS IBIAS VSS 7.6f ; 40 um x 0.19 fF/um
 .ends bias

@@ -24,4 +24,12 @@ XMS VDD VDD VB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * decoupling
 XCD VB VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2720
+
+* WIRE LOADS
+CPA PA VSS 348f ; bottom plate of XCB (311 fF area, 26 fF edge) and 50 um x 0.22 fF/um
+CPB PB VSS 348f ; as PA, for XCA
+CA A VSS 11f ; 50 um x 0.22 fF/um
+CB B VSS 11f ; 50 um x 0.22 fF/um
+CCK0 CK0 VSS 10f ; 40 um x 0.25 fF/um
+CCKB0 CKB0 VSS 10f ; 40 um x 0.25 fF/um
 .ends boost

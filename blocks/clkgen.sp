@@ -59,4 +59,9 @@ xcnd5 CN4 VSS VSS VDD VDD CN5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xaz AZI CN3 VSS VSS VDD VDD AZ sky130_fd_sc_hd__and2_1
 xcn1 CN2 VSS VSS VDD VDD CONN sky130_fd_sc_hd__buf_2
 xjn2 CN5 JNI VSS VSS VDD VDD JOIN sky130_fd_sc_hd__and2b_1
+
+* WIRE LOADS
+CCK CK VSS 15f ; 60 um x 0.25 fF/um
+CTD1B TD1B VSS 6.3f ; 25 um x 0.25 fF/um
+CTD2 TD2 VSS 6.3f ; 25 um x 0.25 fF/um
 .ends clkgen

@@ -20,6 +20,17 @@ XMCONNN TOPN GATECONN FARN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21
 * The channel that the join switch draws from the far plates at 0T offsets the charge that the auto-zero and
 * far-plate switches leave as they open. At w=0.6 the output common mode stays within a few mV of VCM.
 XMJOIN FARP GATEJOIN FARN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
+
+* WIRE LOADS
+CFARP FARP VSS 9.3f ; bottom plate of XCINP (3.0 fF area, 2.5 fF edge) and 20 um x 0.19 fF/um
+CFARN FARN VSS 9.3f ; as FARP
+CXP XP VSS 5.7f ; to the op-amp, 30 um x 0.19 fF/um
+CXN XN VSS 5.7f ; as XP
+CAOUTP AOUTP VSS 5.7f ; from the op-amp, 30 um x 0.19 fF/um
+CAOUTN AOUTN VSS 5.7f ; as AOUTP
+CGATEAZ GATEAZ VSS 10f ; 40 um x 0.25 fF/um
+CGATECONN GATECONN VSS 10f ; 40 um x 0.25 fF/um
+CGATEJOIN GATEJOIN VSS 10f ; 40 um x 0.25 fF/um
 .ends resamp_core
 
 .subckt resamp TOPP TOPN AOUTP AOUTN AZ CONN JOIN VCM NBIAS VDD VB VSS

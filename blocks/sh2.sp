@@ -16,4 +16,10 @@ XMVCM TOP GATEVCM VCM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0
 
 * HOLD CAPACITOR
 XCH2 TOP BP sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=10
+
+* WIRE LOADS
+CTOP TOP VSS 2.9f ; 15 um x 0.19 fF/um
+CBP BP VSS 5.6f ; bottom plate of XCH2 (1.1 fF area, 1.6 fF edge) and 15 um x 0.19 fF/um
+CGATEIN GATEIN VSS 3.8f ; 15 um x 0.25 fF/um
+CGATEVCM GATEVCM VSS 3.8f ; 15 um x 0.25 fF/um
 .ends sh2

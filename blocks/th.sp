@@ -38,4 +38,11 @@ XMBIN CB G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 * INPUT SWITCH
 XMIN BP G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 ; a 1 V step settles to 5 uV in 40 ns at slow_hot
 
+* WIRE LOADS
+CTOP TOP VSS 5.7f ; top-plate strap, 30 um x 0.19 fF/um
+CBP BP VSS 15.4f ; bottom plate of XCH (6.1 fF area, 3.6 fF edge) and 30 um x 0.19 fF/um
+CG G VSS 4.8f ; 25 um x 0.19 fF/um
+CCT CT VSS 3.8f ; 20 um x 0.19 fF/um
+CCB CB VSS 10.9f ; bottom plate of XCB (4.1 fF area, 3.0 fF edge) and 20 um x 0.19 fF/um
+CTRKH TRKH VSS 6.3f ; 25 um x 0.25 fF/um
 .ends th
