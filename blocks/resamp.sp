@@ -5,13 +5,13 @@ xshiftconn CONN GATECONN VDD VB VSS lvlshift
 xshiftjoin JOIN GATEJOIN VDD VB VSS lvlshift
 
 * P SIDE
-XCINP XP FARP sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=24 ; gain 16 with C_H of 53 units and about 3 units on TOP
+XCINP XP FARP sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26 ; a gain of 16.0 against 53 units of C_H, 5.6 units of wire and devices on TOP1 and the op-amp's 1.6 % loss
 XCFP XP AOUTP sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=1
 XMAZP XP GATEAZ AOUTP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; minimum size, its charge ends up on C_f
 XMCONNP TOPP GATECONN FARP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * N SIDE
-XCINN XN FARN sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=24
+XCINN XN FARN sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
 XCFN XN AOUTN sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=1
 XMAZN XN GATEAZ AOUTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMCONNN TOPN GATECONN FARN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
