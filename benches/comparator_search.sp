@@ -44,13 +44,18 @@ xt1 s1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
 xt0 s0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST AND LOADS
+* As in the loop: DN drives the ABOVE buffer and DP the BELOW inverter, and each boosted output
+* drives two 12 um look-ahead gates over about 55 fF of wiring, the figure of the loop's extraction.
 xdut inp inn strobe outp outn dp dn t5 t4 t3 t2 t1 t0 vdd vb 0 comparator
-xlogicp dp 0 0 vdd vdd logicp sky130_fd_sc_hd__inv_1
-xlogicn dn 0 0 vdd vdd logicn sky130_fd_sc_hd__inv_1
-XGP1 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-XGP2 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-XGN1 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-XGN2 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
+xabove dn 0 0 vdd vdd above sky130_fd_sc_hd__buf_2
+xbelow dp 0 0 vdd vdd below sky130_fd_sc_hd__inv_1
+XGP1 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XGP2 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XGN1 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XGN2 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+COUTP outp 0 55f
+COUTN outn 0 55f
+CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
 
 .control
 set num_threads=1
