@@ -1,0 +1,118 @@
+# Channel floorplan
+
+The channel is placed around its two decision loops, which are one drawn cell of 300 by 895 um (the tap array of 140 by 816 um above a decision row of 299 by 73 um). The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump is as large as a loop and sits at the right end of that strip. The channel is about 1120 by 1235 um.
+
+Block sizes come from their MiM arrays at a 3.04 um unit pitch (2.2 um units 0.84 um apart, rule capm.2a) and their devices. Coordinates are in um from the lower-left corner of the channel.
+
+| Block | Size | Lower-left corner | Placement |
+|---|---|---|---|
+| loop, stage 1 | 300 x 895 | (0, 340) | mirrored, selects on its right edge |
+| control | 150 x 200 | (320, 730) | centred on the 34 select pins of each loop |
+| loop, stage 2 | 300 x 895 | (490, 340) | as drawn, selects on its left edge |
+| clkgen | 60 x 40 | (365, 360) | between the two decision rows |
+| th, N and P | 70 x 50 each | (190, 270), (265, 270) | under stage 1's TOPP and TOPN pins, top-plate straps on the inner edges |
+| resamp | 150 x 110 | (190, 150) | op-amp N, then C_in, C_f and the switches, then op-amp P |
+| sh2, P and N | 40 x 30 each | (495, 290), (540, 290) | under stage 2's TOPP and TOPN pins |
+| bias | 100 x 90 | (215, 40) | under resamp |
+| boost | 320 x 320 | (800, 0) | three arrays of 2720 units |
+
+## Wire loads
+
+Every net longer than a few microns outside the drawn loops carries a capacitor to ground at the end of its subcircuit, with its length and per-micron figure in a comment. The loops themselves carry none, because their extraction holds their real wiring (about 320 fF on each UP and DN bus, 15 fF on each BP port, 6 fF on each TOP port, 55 fF on each comparator output and 720 fF of VB). Lengths between blocks are Manhattan, pin to pin, from the placement above. Pairs whose two sides must match (TOP1, TOP2, AOUT) are both given the longer side's length. Note that the channel's own runs take the loops from their schematic until the models configuration gives the loop its layout, and the schematic has no wiring.
+
+The per-micron figures come from the nominal extraction rules of the kit's Magic technology file (style ngspice): area and fringe capacitance to substrate, and the sidewall term C/(s + offset) to each neighbour, which is counted as ground.
+
+| Kind | Line | Area | Fringe, two edges | Sidewall, two neighbours | Total |
+|---|---|---|---|---|---|
+| analog | met3, 0.4 um wide, 1 um clear | 12.37 aF/um2 x 0.4 = 4.9 aF/um | 2 x 40.99 = 82.0 aF/um | 2 x 74/(1.0 + 0.40) = 105.7 aF/um | 0.19 fF/um |
+| digital | met2, 0.3 um wide, 0.3 um spacing | 17.5 x 0.3 = 5.3 aF/um | 2 x 37.76 = 75.5 aF/um | 2 x 50/(0.3 + 0.30) = 166.7 aF/um | 0.25 fF/um |
+| supply | met4, 3 um wide, 1 um clear | 8.42 x 3 = 25.3 aF/um | 2 x 36.68 = 73.4 aF/um | 2 x 94/(1.0 + 0.57) = 119.7 aF/um | 0.22 fF/um |
+
+The kit's MiM model has no capacitance from its metal3 bottom plate to substrate. The bottom plates of C_H, C_H2, C_in and the bootstrap and pump capacitors are therefore added with the wire loads, at 12.37 aF/um2 over the array and 40.99 aF/um around it.
+
+Nets between blocks, in the channel's subcircuit:
+
+| Net | Route | Length (um) | Kind | Load (fF) |
+|---|---|---|---|---|
+| TOP1P, TOP1N | loop pin, th top-plate strap, CONN switch | 160 | analog | 30.4 |
+| BP1P, BP1N | th input switch to loop pin | 280, 215 | analog | 53.2, 40.9 |
+| TOP2P, TOP2N | sh2 to loop pin | 120 | analog | 22.8 |
+| BP2P, BP2N | sh2 to loop pin | 250, 210 | analog | 47.5, 39.9 |
+| AOUTP, AOUTN | op-amp output to sh2 input | 400 | analog | 76 |
+| VCM | bias to the op-amps and the th and sh2 switches | 680 | analog | 129 |
+| NBIAS | bias to the op-amp tails | 140 | analog | 26.6 |
+| VB | boost along the strip to both loops, th, sh2 and resamp | 860 | supply | 189 |
+| TRK1, TRK2 | clkgen to the th and sh2 shifters | 200, 190 | digital | 50, 47.5 |
+| AZ, CONN, JOIN | clkgen to the resamp shifters | 230 | digital | 57.5 |
+| STRB1, STRB2 | clkgen to loop pin | 110 | digital | 27.5 |
+| H1U, H1D, H2U, H2D | clkgen to loop pins | 245 | digital | 61.3 |
+| ABOVE1, ABOVE2 | loop to control | 390 | digital | 97.5 |
+| CKL and the 12 control lines into clkgen | clkgen to control | 330 | digital | 82.5 |
+| selects, 34 a loop | control edge to loop edge | 25 to 320, mean 175 | digital | 6.25 to 80 |
+
+Nets inside blocks:
+
+| Block | Net | Basis | Load (fF) |
+|---|---|---|---|
+| th | TOP | 30 um strap | 5.7 |
+| th | BP | XCH bottom plate, 30 um | 15.4 |
+| th | G, CT | 25 um, 20 um | 4.8, 3.8 |
+| th | CB | XCB bottom plate, 20 um | 10.9 |
+| th | TRKH | 25 um | 6.3 |
+| sh2 | TOP, BP | 15 um, and XCH2 bottom plate on BP | 2.9, 5.6 |
+| sh2 | GATEIN, GATEVCM | 15 um | 3.8 |
+| resamp | FARP, FARN | XCIN bottom plate, 20 um | 9.3 |
+| resamp | XP, XN, AOUTP, AOUTN | 30 um | 5.7 |
+| resamp | GATEAZ, GATECONN, GATEJOIN | 40 um | 10 |
+| clkgen | CK | 60 um | 15 |
+| clkgen | TD1B, TD2 | 25 um | 6.3 |
+| boost | PA, PB | pump capacitor bottom plate, 50 um | 348 |
+| boost | A, B | 50 um | 11 |
+| boost | CK0, CKB0 | 40 um | 10 |
+| bias | IBIAS | 40 um | 7.6 |
+
+The op-amp is about 50 by 40 um and every internal node already carries 50 fF or more of devices, so it has no estimate. REFP and REFN have 2 pF of decoupling each and a 0.5 ohm source, and are left out.
+
+## Residue gain
+
+During auto-zero the charge of TOP1 is shared between C_H, C_in and everything else on the node (C_p), so the residue gain is
+
+G = (C_in / C_f) x C_H / (C_H + C_in + C_p) x (1 - e)
+
+where e is the static loss of the op-amp. C_H is 53 units and C_f one unit, and one unit is 11.05 fF at typical. The devices on TOP1 were measured in a scratch AC run at typical on the schematics of th, comparator and resamp in the auto-zero state (STRB and TRK low, AZ and CONN high, JOIN low), driven differentially at 1 MHz, with C_H and C_in taken off.
+
+| Part of C_p, each side | Basis | fF |
+|---|---|---|
+| wire between blocks | 160 um x 0.19 fF/um | 30.4 |
+| th top-plate strap | 30 um x 0.19 fF/um | 5.7 |
+| loop TOP port | loop extraction | 6.0 |
+| comparator input pair, reset | AC run | 7.4 |
+| VCM switch, open | AC run | 1.1 |
+| CONN switch closed, JOIN switch junction | AC run | 1.8 |
+| FARP wire and C_in bottom plate | 20 um, 26 units | 9.3 |
+| total | | 61.7 (5.6 units) |
+
+The op-amp's open-loop gain of 64 to 69 dB costs about 1.5 %. A scratch copy of the amp bench at typical (schematic, 24 units, no loads) gave a gain of 16.22 where the ratio gives 16.47, so e is 1.5 % there and 1.6 % at 26 units, where the feedback factor is smaller. A second scratch copy added the loads of the channel (a comparator in reset, 42.1 fF of wire and port, th's 1.5 um VCM switch, 76 fF on each output) and read the gain from the output steps over its 50 mV differential residues.
+
+| C_in (units) | Ratio alone | With e | Transient, schematic, typical |
+|---|---|---|---|
+| 24 | 15.41 | 15.18 | |
+| 25 | 15.85 | 15.61 | 15.60 |
+| 26 | 16.29 | 16.03 | 16.02 |
+| 27 | 16.72 | 16.44 | |
+
+C_in is 26 units. The ratio alone would point to 25, but the op-amp's loss is part of the gain that the channel shows. One unit of C_in moves the gain by about 2.7 %, so a finer correction, if a corner needs one, is a unit of C_H (0.65 %). The gain was not run at the other corners.
+
+## Effect on the benches
+
+Runs of `signoff sim` at typical on the schematics, before and after the wire loads and the new C_in:
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| amp | settle_error_pct | 0.168 | 0.148 |
+| amp_ac | pm_amplify_deg | 101.7 | 94.2 |
+| amp_ac | pm_autozero_deg | 71.9 | 70.2 |
+| comparator | offset_trimmed_mv, worst of 30 samples | 1.09 | 1.09 |
+| comparator | offset_untrimmed_mv, greatest of 30 samples | 12.97 | 12.97 |
+
+The amp and amp_ac benches model the stage-1 top plate themselves and do not yet carry its wire, comparator and port loads, only those inside resamp and sh2. The comparator bench now loads each boosted output with two 12 um look-ahead gates and 55 fF, and the thin outputs with the ABOVE buffer and BELOW inverter, as in the loop. Its offsets did not move at the search's 0.0625 mV resolution.
