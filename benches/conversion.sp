@@ -5,10 +5,10 @@ Outstep channel, eight DC levels converted back to back from power-up
 .include $ROOT/blocks/resamp.sp
 
 * LEVELS
-* Differential input over REFP - REFN and common mode of each conversion. The first three sit on
-* stage-1 thresholds, two lie 1.5 LSB inside the ends, two sit at the common-mode limits.
+* Differential input over REFP - REFN and common mode of each conversion. Levels 0, 1, 2, 5 and 6
+* sit on stage-1 thresholds, 5 and 6 at the common-mode limits, and 3 and 4 lie 1.5 LSB inside the ends.
 .param period={1/fclk} span={refp-refn}
-.param x0=0 x1=0.5 x2=-0.5 x3={1-3/1024} x4={-1+3/1024} x5=0.3125 x6=-0.2871 x7=0.0381
+.param x0=0 x1=0.5 x2=-0.5 x3={1-3/1024} x4={-1+3/1024} x5=0.3125 x6=-0.28125 x7=0.0381
 .param cm0=0.9 cm1=0.9 cm2=0.9 cm3=0.9 cm4=0.9 cm5=0.85 cm6=0.95 cm7=0.9
 .param reset_end={12.75*period} first={13*period}
 
