@@ -1,12 +1,23 @@
-Residue amplifier settling with stage 2 as load
+Residue amplifier settling and gain with the channel's phases and stage 2 as load
 .include blocks/resamp.sp
 
-* Each conversion here is 20 clocks long. Amplify and stage-2 tracking keep their normal times (0T to 8T, 5.5T to 8T),
-* and the amplifier then goes on amplifying until 18.5T, so the value there is the settled reference for the same step.
+* Each conversion here is 20 clock periods long: the control's ten clocks, with the clock held low for ten
+* periods after the falling edge at 8.5T. The control has no edge to act on in that pause, so every phase
+* keeps the sequence of the RTL, and the amplifier goes on amplifying until the edge at 19T (the control's 9T).
+* Its value at 18.5T is then the settled reference for the same step.
 .param tclk={1/fclk}
 .param tconv={20*tclk}
 .param trise=0.2n
-.csparam tstop={5*tconv}
+.param tedge=0.1n
+.csparam tstop={4*tconv}
+.csparam tclk={tclk}
+.csparam tconv={tconv}
+
+* In the channel the control's outputs start to move 1.15 to 1.2 ns after the start of each CLK edge at typical:
+* CKL crosses the input bridge's threshold 0.3 to 0.35 ns after it, then come 50 ps in the bridge and 0.8 ns
+* in d_cosim. Their bridges ramp in 0.1 ns.
+.param tctl=1.15n
+.func edge(c) {c*tclk+tctl}
 
 * SUPPLIES AND REFERENCES
 VDD VDD 0 {vdd}
@@ -18,120 +29,181 @@ IBIAS VDD IBIAS {ibias}
 xbias IBIAS REFP REFN VCM NBIAS VDD 0 bias
 
 * CLOCK AND BOOSTED RAIL
-VCLK CLKSRC 0 pulse(0 {vdd} 0 {trise} {trise} {tclk/2-trise} {tclk})
-xclkbuf CLKSRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_2
+VCLK CLKSRC 0 pwl(0 0 {trise} {vdd} {0.5*tclk} {vdd} {0.5*tclk+trise} 0
++ {1*tclk} 0 {1*tclk+trise} {vdd} {1.5*tclk} {vdd} {1.5*tclk+trise} 0
++ {2*tclk} 0 {2*tclk+trise} {vdd} {2.5*tclk} {vdd} {2.5*tclk+trise} 0
++ {3*tclk} 0 {3*tclk+trise} {vdd} {3.5*tclk} {vdd} {3.5*tclk+trise} 0
++ {4*tclk} 0 {4*tclk+trise} {vdd} {4.5*tclk} {vdd} {4.5*tclk+trise} 0
++ {5*tclk} 0 {5*tclk+trise} {vdd} {5.5*tclk} {vdd} {5.5*tclk+trise} 0
++ {6*tclk} 0 {6*tclk+trise} {vdd} {6.5*tclk} {vdd} {6.5*tclk+trise} 0
++ {7*tclk} 0 {7*tclk+trise} {vdd} {7.5*tclk} {vdd} {7.5*tclk+trise} 0
++ {8*tclk} 0 {8*tclk+trise} {vdd} {8.5*tclk} {vdd} {8.5*tclk+trise} 0
++ {19*tclk} 0 {19*tclk+trise} {vdd} {19.5*tclk} {vdd} {19.5*tclk+trise} 0
++ {tconv} 0) r=0
+RCLK CLKSRC CLK 50
 xboost CLK VDD VB 0 boost
 
+* CONTROL OUTPUTS
+* One conversion of each control bit, repeated. Above1 and above2 are taken as 1, so only the UP holds move.
+VAZI AZI 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
+VCNI CNI 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
+VBYP1 BYP1 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
+VJNI JNI 0 pwl(0 0 {edge(0)} 0 {edge(0)+tedge} {vdd} {edge(19)} {vdd} {edge(19)+tedge} 0 {tconv} 0) r=0
+VEN1 EN1 0 pwl(0 0 {edge(2)} 0 {edge(2)+tedge} {vdd} {edge(19)} {vdd} {edge(19)+tedge} 0 {tconv} 0) r=0
+VEN2 EN2 0 pwl(0 {vdd} {edge(5)} {vdd} {edge(5)+tedge} 0 {edge(8)} 0 {edge(8)+tedge} {vdd} {tconv} {vdd}) r=0
+VTR1 TR1 0 pwl(0 0 {edge(0.5)} 0 {edge(0.5)+tedge} {vdd} {edge(2)} {vdd} {edge(2)+tedge} 0 {tconv} 0) r=0
+VTR2 TR2 0 pwl(0 0 {edge(5.5)} 0 {edge(5.5)+tedge} {vdd} {edge(8)} {vdd} {edge(8)+tedge} 0 {tconv} 0) r=0
+VHL1D HL1D 0 0
+VHL2D HL2D 0 0
+
+* Stage-1 hold: set on every rising edge from 2T, cleared on the falling edges, and kept through clock 9.
+VHL1U HL1U 0 pwl(0 {vdd} {edge(0.5)} {vdd} {edge(0.5)+tedge} 0
++ {edge(2)} 0 {edge(2)+tedge} {vdd} {edge(2.5)} {vdd} {edge(2.5)+tedge} 0
++ {edge(3)} 0 {edge(3)+tedge} {vdd} {edge(3.5)} {vdd} {edge(3.5)+tedge} 0
++ {edge(4)} 0 {edge(4)+tedge} {vdd} {edge(4.5)} {vdd} {edge(4.5)+tedge} 0
++ {edge(5)} 0 {edge(5)+tedge} {vdd} {edge(5.5)} {vdd} {edge(5.5)+tedge} 0
++ {edge(6)} 0 {edge(6)+tedge} {vdd} {edge(6.5)} {vdd} {edge(6.5)+tedge} 0
++ {edge(7)} 0 {edge(7)+tedge} {vdd} {edge(7.5)} {vdd} {edge(7.5)+tedge} 0
++ {edge(8)} 0 {edge(8)+tedge} {vdd} {edge(8.5)} {vdd} {edge(8.5)+tedge} 0
++ {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
+
+* Stage-2 hold: set on the rising edges from 8T to 4T of the next conversion, cleared on every falling edge.
+VHL2U HL2U 0 pwl(0 0
++ {edge(0)} 0 {edge(0)+tedge} {vdd} {edge(0.5)} {vdd} {edge(0.5)+tedge} 0
++ {edge(1)} 0 {edge(1)+tedge} {vdd} {edge(1.5)} {vdd} {edge(1.5)+tedge} 0
++ {edge(2)} 0 {edge(2)+tedge} {vdd} {edge(2.5)} {vdd} {edge(2.5)+tedge} 0
++ {edge(3)} 0 {edge(3)+tedge} {vdd} {edge(3.5)} {vdd} {edge(3.5)+tedge} 0
++ {edge(4)} 0 {edge(4)+tedge} {vdd} {edge(4.5)} {vdd} {edge(4.5)+tedge} 0
++ {edge(8)} 0 {edge(8)+tedge} {vdd} {edge(8.5)} {vdd} {edge(8.5)+tedge} 0
++ {edge(19)} 0 {edge(19)+tedge} {vdd} {edge(19.5)} {vdd} {edge(19.5)+tedge} 0
++ {tconv} 0) r=0
+
 * PHASES
-* At 19T the join switch opens first, then the far-plate and auto-zero switches close.
-* At 20T (0T of the next conversion) auto-zero opens, then far-plate, then the join switch closes.
-VAZ AZSRC 0 pulse(0 {vdd} {19*tclk+0.5n} {trise} {trise} {tclk-0.5n-trise} {tconv})
-VCONN CONNSRC 0 pulse(0 {vdd} {19*tclk+0.5n} {trise} {trise} {tclk-trise} {tconv})
-VJOIN JOINSRC 0 pulse({vdd} 0 {19*tclk} {trise} {trise} {tclk+1n-trise} {tconv})
-VTRK TRKSRC 0 pulse(0 {vdd} {5.5*tclk} {trise} {trise} {2.5*tclk-trise} {tconv})
-VTRK1 TRK1SRC 0 pulse(0 {vdd} {0.5*tclk} {trise} {trise} {1.5*tclk-trise} {tconv})
-xbufaz AZSRC 0 0 VDD VDD AZ sky130_fd_sc_hd__buf_2
-xbufconn CONNSRC 0 0 VDD VDD CONN sky130_fd_sc_hd__buf_2
-xbufjoin JOINSRC 0 0 VDD VDD JOIN sky130_fd_sc_hd__buf_2
-xbuftrk TRKSRC 0 0 VDD VDD TRK sky130_fd_sc_hd__buf_2
-xbuftrk1 TRK1SRC 0 0 VDD VDD TRK1 sky130_fd_sc_hd__buf_2
-VHOLD2 HOLD2SRC 0 pulse(0 {vdd} {8*tclk+1n} {trise} {trise} {17.5*tclk-1.5n-trise} {tconv})
-xbufhold2 HOLD2SRC 0 0 VDD VDD HOLD2 sky130_fd_sc_hd__buf_2
+xclk CLK EN1 EN2 HL1U HL1D BYP1 HL2U HL2D TR1 TR2 AZI CNI JNI CKL STRB1 STRB2 H1U H1D H2U H2D
++ TRK1 TRK2 AZ CONN JOIN VDD 0 clkgen
 
-* STAGE-1 HOLD CAPACITORS
-* BP1 follows the input from 0.5T to the 2T sample, then takes the residue tap. The residue set in one conversion is
-* amplified in the next: +-25 mV a side takes the outputs to 1.3 V and 0.5 V, with the sign swapped each time.
-* Conversion 0 starts without an auto-zero and conversion 1 inherits its stage-2 state, so neither is measured.
-VBPP BPPDRV 0 pwl(0 0.9
-+ {0.5*tclk} 0.9 {0.5*tclk+1n} 1.1
-+ {2*tclk+1n} 1.1 {2*tclk+2n} 1.125
-+ {tconv+0.5*tclk} 1.125 {tconv+0.5*tclk+1n} 0.6
-+ {tconv+2*tclk+1n} 0.6 {tconv+2*tclk+2n} 0.575
-+ {2*tconv+0.5*tclk} 0.575 {2*tconv+0.5*tclk+1n} 0.9
-+ {2*tconv+2*tclk+1n} 0.9 {2*tconv+2*tclk+2n} 0.925
-+ {3*tconv+0.5*tclk} 0.925 {3*tconv+0.5*tclk+1n} 1.3
-+ {3*tconv+2*tclk+1n} 1.3 {3*tconv+2*tclk+2n} 1.275
-+ {4*tconv+0.5*tclk} 1.275 {4*tconv+0.5*tclk+1n} 0.9
-+ {4*tconv+2*tclk+1n} 0.9 {4*tconv+2*tclk+2n} 0.9)
-VBPN BPNDRV 0 pwl(0 0.9
-+ {0.5*tclk} 0.9 {0.5*tclk+1n} 0.7
-+ {2*tclk+1n} 0.7 {2*tclk+2n} 0.675
-+ {tconv+0.5*tclk} 0.675 {tconv+0.5*tclk+1n} 1.2
-+ {tconv+2*tclk+1n} 1.2 {tconv+2*tclk+2n} 1.225
-+ {2*tconv+0.5*tclk} 1.225 {2*tconv+0.5*tclk+1n} 0.9
-+ {2*tconv+2*tclk+1n} 0.9 {2*tconv+2*tclk+2n} 0.875
-+ {3*tconv+0.5*tclk} 0.875 {3*tconv+0.5*tclk+1n} 0.5
-+ {3*tconv+2*tclk+1n} 0.5 {3*tconv+2*tclk+2n} 0.525
-+ {4*tconv+0.5*tclk} 0.525 {4*tconv+0.5*tclk+1n} 0.9
-+ {4*tconv+2*tclk+1n} 0.9 {4*tconv+2*tclk+2n} 0.9)
-XRTAPP BPPDRV BP1P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-XRTAPN BPNDRV BP1N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-XCHP TOPP BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-XCHN TOPN BP1N sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-xshifttrk1 TRK1 GATETRK1 VDD VB 0 lvlshift
-XMVCMP TOPP GATETRK1 VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMVCMN TOPN GATETRK1 VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* STAGE 1
+* The top-plate half of th on each side: C_H and the VCM switch behind its own level shifter. BP1 follows the
+* input from 1T to the 2T sample and takes the residue tap at 3T. The tap is the input plus or minus 25 mV a side,
+* so the outputs go to 1.3 V and 0.5 V with the sign swapped each conversion. The stage-1 comparator sits on
+* TOP1 as in the loop, because its input takes part in the charge sharing that sets the gain.
+VBPP BPPDRV 0 pwl(0 1.1 {3*tclk} 1.1 {3*tclk+1n} 1.125
++ {tconv+tclk} 1.125 {tconv+tclk+1n} 0.6 {tconv+3*tclk} 0.6 {tconv+3*tclk+1n} 0.575
++ {2*tconv+tclk} 0.575 {2*tconv+tclk+1n} 0.9 {2*tconv+3*tclk} 0.9 {2*tconv+3*tclk+1n} 0.925
++ {3*tconv+tclk} 0.925 {3*tconv+tclk+1n} 1.3 {3*tconv+3*tclk} 1.3 {3*tconv+3*tclk+1n} 1.275)
+VBPN BPNDRV 0 pwl(0 0.7 {3*tclk} 0.7 {3*tclk+1n} 0.675
++ {tconv+tclk} 0.675 {tconv+tclk+1n} 1.2 {tconv+3*tclk} 1.2 {tconv+3*tclk+1n} 1.225
++ {2*tconv+tclk} 1.225 {2*tconv+tclk+1n} 0.9 {2*tconv+3*tclk} 0.9 {2*tconv+3*tclk+1n} 0.875
++ {3*tconv+tclk} 0.875 {3*tconv+tclk+1n} 0.5 {3*tconv+3*tclk} 0.5 {3*tconv+3*tclk+1n} 0.525)
+XRBPP BPPDRV BP1P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
+XRBPN BPNDRV BP1N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
+XCHP TOP1P BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+XCHN TOP1N BP1N sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+xshifttrk1p TRK1 GATETRK1P VDD VB 0 lvlshift
+xshifttrk1n TRK1 GATETRK1N VDD VB 0 lvlshift
+XMVCMP TOP1P GATETRK1P VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+XMVCMN TOP1N GATETRK1N VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+xcmp1 TOP1P TOP1N STRB1 OUTP1 OUTN1 DP1 DN1 0 0 0 0 0 0 VDD VB 0 comparator
 
-* AMPLIFIER AND STAGE-2 LOAD
-xamp TOPP TOPN AOUTP AOUTN AZ CONN JOIN VCM NBIAS VDD VB 0 resamp
-xsh2n AOUTP TOP2N BP2N TRK VCM VDD VB 0 sh2
-xsh2p AOUTN TOP2P BP2P TRK VCM VDD VB 0 sh2
+* AMPLIFIER AND STAGE 2
+* AOUTP feeds the N side of stage 2, as in the channel.
+xamp TOP1P TOP1N AOUTP AOUTN AZ CONN JOIN VCM NBIAS VDD VB 0 resamp
+xsh2p AOUTN TOP2P BP2P TRK2 VCM VDD VB 0 sh2
+xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 
-* STAGE-2 LADDER
-* From 1 ns after the 8T sample until 0.5 ns before tracking, the stage-2 loop holds BP2 on a tap. The tap here is
+* STAGE-2 TAPS
+* From 8T the UP hold gate of stage 2 puts a tap on BP2 in every high clock half until 4.5T. The tap here is
 * the ideal amplified residue, so TOP2 returns to VCM within a few mV as it does after a real stage-2 search.
-VTAP2N TAP2NSRC 0 pwl(0 0.9
-+ {1*tconv+8*tclk} 0.9 {1*tconv+8*tclk+1n} 1.3
-+ {2*tconv+8*tclk} 1.3 {2*tconv+8*tclk+1n} 0.5
-+ {3*tconv+8*tclk} 0.5 {3*tconv+8*tclk+1n} 1.3
-+ {4*tconv+8*tclk} 1.3 {4*tconv+8*tclk+1n} 0.5)
-VTAP2P TAP2PSRC 0 pwl(0 0.9
-+ {1*tconv+8*tclk} 0.9 {1*tconv+8*tclk+1n} 0.5
-+ {2*tconv+8*tclk} 0.5 {2*tconv+8*tclk+1n} 1.3
-+ {3*tconv+8*tclk} 1.3 {3*tconv+8*tclk+1n} 0.5
-+ {4*tconv+8*tclk} 0.5 {4*tconv+8*tclk+1n} 1.3)
-XRTAP2N TAP2NSRC TAP2N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-XRTAP2P TAP2PSRC TAP2P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-xshifthold2 HOLD2 GATEHOLD2 VDD VB 0 lvlshift
-XMTAP2N TAP2N GATEHOLD2 BP2N 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-XMTAP2P TAP2P GATEHOLD2 BP2P 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=2.5 as=2.5 pd=11 ps=11
-
-* MEASUREMENTS
-* Conversions 2 to 4 amplify the residues set in 1 to 3. Start is the auto-zero level, final is at 18.5T.
-.csparam start2={2*tconv-1n} early2={2*tconv+300n} final2={2*tconv+18.5*tclk}
-.csparam start3={3*tconv-1n} early3={3*tconv+300n} final3={3*tconv+18.5*tclk}
-.csparam start4={4*tconv-1n} early4={4*tconv+300n} final4={4*tconv+18.5*tclk}
+VUP2N UP2NSRC 0 pwl(0 0.9 {tconv+6*tclk} 0.9 {tconv+6*tclk+1n} 1.3
++ {2*tconv+6*tclk} 1.3 {2*tconv+6*tclk+1n} 0.5
++ {3*tconv+6*tclk} 0.5 {3*tconv+6*tclk+1n} 1.3)
+VUP2P UP2PSRC 0 pwl(0 0.9 {tconv+6*tclk} 0.9 {tconv+6*tclk+1n} 0.5
++ {2*tconv+6*tclk} 0.5 {2*tconv+6*tclk+1n} 1.3
++ {3*tconv+6*tclk} 1.3 {3*tconv+6*tclk+1n} 0.5)
+XRUP2N UP2NSRC UP2N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
+XRUP2P UP2PSRC UP2P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
+xshifthold2 H2U GATEHOLD2 VDD VB 0 lvlshift
+XMHOLD2N BP2N GATEHOLD2 UP2N 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XMHOLD2P BP2P GATEHOLD2 UP2P 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 .control
 set num_threads=1
-save v(AOUTP) v(AOUTN)
-tran 0.5n $&tstop
-meas tran p2_start find v(AOUTP) at=$&start2 > /dev/null
-meas tran p2_early find v(AOUTP) at=$&early2 > /dev/null
-meas tran p2_final find v(AOUTP) at=$&final2 > /dev/null
-meas tran n2_start find v(AOUTN) at=$&start2 > /dev/null
-meas tran n2_early find v(AOUTN) at=$&early2 > /dev/null
-meas tran n2_final find v(AOUTN) at=$&final2 > /dev/null
-meas tran p3_start find v(AOUTP) at=$&start3 > /dev/null
-meas tran p3_early find v(AOUTP) at=$&early3 > /dev/null
-meas tran p3_final find v(AOUTP) at=$&final3 > /dev/null
-meas tran n3_start find v(AOUTN) at=$&start3 > /dev/null
-meas tran n3_early find v(AOUTN) at=$&early3 > /dev/null
-meas tran n3_final find v(AOUTN) at=$&final3 > /dev/null
-meas tran p4_start find v(AOUTP) at=$&start4 > /dev/null
-meas tran p4_early find v(AOUTP) at=$&early4 > /dev/null
-meas tran p4_final find v(AOUTP) at=$&final4 > /dev/null
-meas tran n4_start find v(AOUTN) at=$&start4 > /dev/null
-meas tran n4_early find v(AOUTN) at=$&early4 > /dev/null
-meas tran n4_final find v(AOUTN) at=$&final4 > /dev/null
-let cases = vector(6)
-let cases[0] = abs(p2_early - p2_final) / abs(p2_final - p2_start)
-let cases[1] = abs(n2_early - n2_final) / abs(n2_final - n2_start)
-let cases[2] = abs(p3_early - p3_final) / abs(p3_final - p3_start)
-let cases[3] = abs(n3_early - n3_final) / abs(n3_final - n3_start)
-let cases[4] = abs(p4_early - p4_final) / abs(p4_final - p4_start)
-let cases[5] = abs(n4_early - n4_final) / abs(n4_final - n4_start)
-let settle_error_pct = 100 * vecmax(cases)
+option klu
+save v(AOUTP) v(AOUTN) v(BP1P) v(BP1N)
+tran 1n $&tstop
+
+* MEASURES
+* Conversion 0 starts from the operating point, so only conversions 1 to 3 are measured. Every value starts
+* as a sentinel, because a failed measure keeps the old one.
+let sentinel = 1e30
+let missing = 0
+let settle_worst = 0
+let gain_worst = 0
+foreach conversion 1 2 3
+  let amplify = $conversion * tconv
+  let t_before = amplify - 1.5*tclk
+  let t_start = amplify - 1n
+  let t_early = amplify + 300n
+  let t_final = amplify + 18.5*tclk
+  let t_sample = amplify + 8*tclk
+  let t_input = amplify - tconv + 2*tclk
+
+  foreach side p n
+    let before$side$conversion = sentinel
+    let start$side$conversion = sentinel
+    let early$side$conversion = sentinel
+    let final$side$conversion = sentinel
+    let sample$side$conversion = sentinel
+    let input$side$conversion = sentinel
+    let tap$side$conversion = sentinel
+    meas tran before$side$conversion find v(aout$side) at=$&t_before
+    meas tran start$side$conversion find v(aout$side) at=$&t_start
+    meas tran early$side$conversion find v(aout$side) at=$&t_early
+    meas tran final$side$conversion find v(aout$side) at=$&t_final
+    meas tran sample$side$conversion find v(aout$side) at=$&t_sample
+    meas tran input$side$conversion find v(bp1$side) at=$&t_input
+    meas tran tap$side$conversion find v(bp1$side) at=$&amplify
+    let missing = missing + (before$side$conversion >= sentinel) + (start$side$conversion >= sentinel)
+    let missing = missing + (early$side$conversion >= sentinel) + (final$side$conversion >= sentinel)
+    let missing = missing + (sample$side$conversion >= sentinel) + (input$side$conversion >= sentinel)
+    let missing = missing + (tap$side$conversion >= sentinel)
+
+    * settling, from the auto-zero level to the value at 18.5T
+    let settle = abs(early$side$conversion - final$side$conversion)
+    let settle = settle / abs(final$side$conversion - start$side$conversion)
+    if settle > settle_worst
+      let settle_worst = settle
+    end
+  end
+
+  * GAIN
+  * The residue is the differential step of BP1 from the 2T sample to the end of auto-zero, the tap minus the
+  * input as the stimulus sets it. The decode weighs stage 1 by exactly 16, so the output at 8T, when stage 2
+  * samples, is compared with 16 times the residue. C_in/C_f is 24, and in clock 9 the residue on C_H (53 units)
+  * shares its charge with C_in and about 3 units of parasitics on TOP1: 24 * 53/(53 + 24 + 3) is 15.9, and 16.0
+  * with 2.5 units. The output before auto-zero is printed beside it, since a carried residue follows it.
+  let residue = (tapp$conversion - tapn$conversion) - (inputp$conversion - inputn$conversion)
+  let previous = beforep$conversion - beforen$conversion
+  let output = samplep$conversion - samplen$conversion
+  let gain = output / residue
+  let gain_error = gain/16 - 1
+  echo "conversion $conversion: residue $&residue V, output before auto-zero $&previous V, output at 8T $&output V, gain $&gain"
+  if abs(gain_error) > abs(gain_worst)
+    let gain_worst = gain_error
+  end
+end
+
+if missing > 0
+  echo "amp: $&missing measures failed"
+  quit 1
+end
+
+* FIGURES
+* The gain error keeps its sign, from the conversion farthest from 16.
+let settle_error_pct = 100 * settle_worst
+let gain_error_pct = 100 * gain_worst
 echo "settle_error_pct = $&settle_error_pct"
+echo "gain_error_pct = $&gain_error_pct"
+quit
 .endc
 .end
