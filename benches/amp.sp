@@ -84,17 +84,17 @@ xclk CLK EN1 EN2 HL1U HL1D BYP1 HL2U HL2D TR1 TR2 AZI CNI JNI CKL STRB1 STRB2 H1
 
 * STAGE 1
 * The top-plate half of th on each side: C_H and the VCM switch behind its own level shifter. BP1 follows the
-* input from 1T to the 2T sample and takes the residue tap at 3T. The tap is the input plus or minus 25 mV a side,
-* so the outputs go to 1.3 V and 0.5 V with the sign swapped each conversion. The stage-1 comparator sits on
-* TOP1 as in the loop, because its input takes part in the charge sharing that sets the gain.
-VBPP BPPDRV 0 pwl(0 1.1 {3*tclk} 1.1 {3*tclk+1n} 1.125
-+ {tconv+tclk} 1.125 {tconv+tclk+1n} 0.6 {tconv+3*tclk} 0.6 {tconv+3*tclk+1n} 0.575
-+ {2*tconv+tclk} 0.575 {2*tconv+tclk+1n} 0.9 {2*tconv+3*tclk} 0.9 {2*tconv+3*tclk+1n} 0.925
-+ {3*tconv+tclk} 0.925 {3*tconv+tclk+1n} 1.3 {3*tconv+3*tclk} 1.3 {3*tconv+3*tclk+1n} 1.275)
-VBPN BPNDRV 0 pwl(0 0.7 {3*tclk} 0.7 {3*tclk+1n} 0.675
-+ {tconv+tclk} 0.675 {tconv+tclk+1n} 1.2 {tconv+3*tclk} 1.2 {tconv+3*tclk+1n} 1.225
-+ {2*tconv+tclk} 1.225 {2*tconv+tclk+1n} 0.9 {2*tconv+3*tclk} 0.9 {2*tconv+3*tclk+1n} 0.875
-+ {3*tconv+tclk} 0.875 {3*tconv+tclk+1n} 0.5 {3*tconv+3*tclk} 0.5 {3*tconv+3*tclk+1n} 0.525)
+* input from 1T to the 2T sample and takes the residue tap at 3T. In conversions 1 and 2 the tap is the input
+* plus or minus 25 mV a side, so the outputs go to 1.3 V and 0.5 V with the sign swapped. The stage-1
+* comparator sits on TOP1 as in the loop, because its input takes part in the charge sharing that sets the gain.
+VBPP BPPDRV 0 pwl(0 0.9
++ {tconv+tclk} 0.9 {tconv+tclk+1n} 1.1 {tconv+3*tclk} 1.1 {tconv+3*tclk+1n} 1.125
++ {2*tconv+tclk} 1.125 {2*tconv+tclk+1n} 0.6 {2*tconv+3*tclk} 0.6 {2*tconv+3*tclk+1n} 0.575
++ {3*tconv+tclk} 0.575 {3*tconv+tclk+1n} 0.9)
+VBPN BPNDRV 0 pwl(0 0.9
++ {tconv+tclk} 0.9 {tconv+tclk+1n} 0.7 {tconv+3*tclk} 0.7 {tconv+3*tclk+1n} 0.675
++ {2*tconv+tclk} 0.675 {2*tconv+tclk+1n} 1.2 {2*tconv+3*tclk} 1.2 {2*tconv+3*tclk+1n} 1.225
++ {3*tconv+tclk} 1.225 {3*tconv+tclk+1n} 0.9)
 XRBPP BPPDRV BP1P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 XRBPN BPNDRV BP1N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 XCHP TOP1P BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
@@ -114,12 +114,12 @@ xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 * STAGE-2 TAPS
 * From 8T the UP hold gate of stage 2 puts a tap on BP2 in every high clock half until 4.5T. The tap here is
 * the ideal amplified residue, so TOP2 returns to VCM within a few mV as it does after a real stage-2 search.
-VUP2N UP2NSRC 0 pwl(0 0.9 {tconv+6*tclk} 0.9 {tconv+6*tclk+1n} 1.3
-+ {2*tconv+6*tclk} 1.3 {2*tconv+6*tclk+1n} 0.5
-+ {3*tconv+6*tclk} 0.5 {3*tconv+6*tclk+1n} 1.3)
-VUP2P UP2PSRC 0 pwl(0 0.9 {tconv+6*tclk} 0.9 {tconv+6*tclk+1n} 0.5
-+ {2*tconv+6*tclk} 0.5 {2*tconv+6*tclk+1n} 1.3
+VUP2N UP2NSRC 0 pwl(0 0.9
++ {2*tconv+6*tclk} 0.9 {2*tconv+6*tclk+1n} 1.3
 + {3*tconv+6*tclk} 1.3 {3*tconv+6*tclk+1n} 0.5)
+VUP2P UP2PSRC 0 pwl(0 0.9
++ {2*tconv+6*tclk} 0.9 {2*tconv+6*tclk+1n} 0.5
++ {3*tconv+6*tclk} 0.5 {3*tconv+6*tclk+1n} 1.3)
 XRUP2N UP2NSRC UP2N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 XRUP2P UP2PSRC UP2P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 xshifthold2 H2U GATEHOLD2 VDD VB 0 lvlshift
@@ -133,13 +133,14 @@ save v(AOUTP) v(AOUTN) v(BP1P) v(BP1N)
 tran 1n $&tstop
 
 * MEASURES
-* Conversion 0 starts from the operating point, so only conversions 1 to 3 are measured. Every value starts
-* as a sentinel, because a failed measure keeps the old one.
+* Conversions 0 and 1 start VB, which rises only while the clock runs, and the zero residue of conversion 1 gives
+* conversion 2 an output of zero before auto-zero. Conversions 2 and 3 are measured. Every value starts as a
+* sentinel, because a failed measure keeps the old one.
 let sentinel = 1e30
 let missing = 0
 let settle_worst = 0
 let gain_worst = 0
-foreach conversion 1 2 3
+foreach conversion 2 3
   let amplify = $conversion * tconv
   let t_before = amplify - 1.5*tclk
   let t_start = amplify - 1n
@@ -156,13 +157,13 @@ foreach conversion 1 2 3
     let sample$side$conversion = sentinel
     let input$side$conversion = sentinel
     let tap$side$conversion = sentinel
-    meas tran before$side$conversion find v(aout$side) at=$&t_before
-    meas tran start$side$conversion find v(aout$side) at=$&t_start
-    meas tran early$side$conversion find v(aout$side) at=$&t_early
-    meas tran final$side$conversion find v(aout$side) at=$&t_final
-    meas tran sample$side$conversion find v(aout$side) at=$&t_sample
-    meas tran input$side$conversion find v(bp1$side) at=$&t_input
-    meas tran tap$side$conversion find v(bp1$side) at=$&amplify
+    meas tran before$side$conversion find v(aout$side) at=$&t_before > /dev/null
+    meas tran start$side$conversion find v(aout$side) at=$&t_start > /dev/null
+    meas tran early$side$conversion find v(aout$side) at=$&t_early > /dev/null
+    meas tran final$side$conversion find v(aout$side) at=$&t_final > /dev/null
+    meas tran sample$side$conversion find v(aout$side) at=$&t_sample > /dev/null
+    meas tran input$side$conversion find v(bp1$side) at=$&t_input > /dev/null
+    meas tran tap$side$conversion find v(bp1$side) at=$&amplify > /dev/null
     let missing = missing + (before$side$conversion >= sentinel) + (start$side$conversion >= sentinel)
     let missing = missing + (early$side$conversion >= sentinel) + (final$side$conversion >= sentinel)
     let missing = missing + (sample$side$conversion >= sentinel) + (input$side$conversion >= sentinel)
