@@ -112,8 +112,10 @@ xsh2p AOUTN TOP2P BP2P TRK2 VCM VDD VB 0 sh2
 xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 
 * STAGE-2 TAPS
-* From 8T the UP hold gate of stage 2 puts a tap on BP2 in every high clock half until 4.5T. The tap here is
-* the ideal amplified residue, so TOP2 returns to VCM within a few mV as it does after a real stage-2 search.
+* From 8T the UP hold gate of stage 2 puts a tap on BP2 in every high clock half until 4.5T. The tap is the
+* ideal amplified residue, so BP2 ends near the sampled output, less the charge that the gate leaves on it as it
+* opens: at typical TOP2 then sits 0.35 to 0.5 V below VCM until tracking starts, and the kick that stage 2
+* gives the amplifier at 5.5T depends on that state and on the previous output.
 VUP2N UP2NSRC 0 pwl(0 0.9
 + {2*tconv+6*tclk} 0.9 {2*tconv+6*tclk+1n} 1.3
 + {3*tconv+6*tclk} 1.3 {3*tconv+6*tclk+1n} 0.5)
