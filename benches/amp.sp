@@ -111,6 +111,19 @@ xamp TOP1P TOP1N AOUTP AOUTN AZ CONN JOIN VCM NBIAS VDD VB 0 resamp
 xsh2p AOUTN TOP2P BP2P TRK2 VCM VDD VB 0 sh2
 xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 
+* WIRE LOADS
+* As in the channel's floorplan. TOP1 also carries th's top-plate strap and the loop's TOP port.
+CTOP1P TOP1P 0 42.1f ; 160 um x 0.19 fF/um, 5.7 fF strap, 6.0 fF port
+CTOP1N TOP1N 0 42.1f
+CAOUTP AOUTP 0 76f ; 400 um x 0.19 fF/um
+CAOUTN AOUTN 0 76f
+CTOP2P TOP2P 0 22.8f ; 120 um x 0.19 fF/um
+CTOP2N TOP2N 0 22.8f
+CBP2P BP2P 0 47.5f ; 250 um x 0.19 fF/um
+CBP2N BP2N 0 39.9f ; 210 um x 0.19 fF/um
+CVCM VCM 0 129f ; 680 um x 0.19 fF/um
+CNBIAS NBIAS 0 26.6f ; 140 um x 0.19 fF/um
+
 * STAGE-2 TAPS
 * From 8T the UP hold gate of stage 2 puts a tap on BP2 in every high clock half until 4.5T. The tap is the
 * ideal amplified residue, so BP2 ends near the sampled output, less the charge that the gate leaves on it as it
@@ -182,9 +195,10 @@ foreach conversion 2 3
   * GAIN
   * The residue is the differential step of BP1 from the 2T sample to the end of auto-zero, the tap minus the
   * input as the stimulus sets it. The decode weighs stage 1 by exactly 16, so the output at 8T, when stage 2
-  * samples, is compared with 16 times the residue. C_in/C_f is 24, and in clock 9 the residue on C_H (53 units)
-  * shares its charge with C_in and about 3 units of parasitics on TOP1: 24 * 53/(53 + 24 + 3) is 15.9, and 16.0
-  * with 2.5 units. The output before auto-zero is printed beside it, since a carried residue follows it.
+  * samples, is compared with 16 times the residue. C_in/C_f is 26, and in clock 9 the residue on C_H (53 units)
+  * shares its charge with C_in and about 5.6 units on TOP1: 26 * 53/(53 + 26 + 5.6) is 16.3, and the op-amp's
+  * finite gain takes about 1.6 % off that. The output before auto-zero is printed beside it, since a carried
+  * residue follows it.
   let residue = (tapp$conversion - tapn$conversion) - (inputp$conversion - inputn$conversion)
   let previous = beforep$conversion - beforen$conversion
   let output = samplep$conversion - samplen$conversion

@@ -44,6 +44,14 @@ IINJN 0 AOUTN dc 0 ac 0
 xsh2n AOUTP TOP2N BP2N TRK VCM VDD VB 0 sh2
 xsh2p AOUTN TOP2P BP2P TRK VCM VDD VB 0 sh2
 
+* TOP-PLATE AND OUTPUT LOADS
+* The stage-1 comparator in reset, and the channel's wire loads with th's strap and the loop's TOP port
+xcmp1 TOPP TOPN 0 CMPOUTP CMPOUTN CMPDP CMPDN 0 0 0 0 0 0 VDD VB 0 comparator
+CTOPP TOPP 0 42.1f ; 160 um x 0.19 fF/um, 5.7 fF strap, 6.0 fF port
+CTOPN TOPN 0 42.1f
+CAOUTP AOUTP 0 76f ; 400 um x 0.19 fF/um
+CAOUTN AOUTN 0 76f
+
 * DC PATHS
 * The summing and far-plate nodes hold charge in amplify and have no DC path. These inductors set their operating
 * point (outputs at VCM plus the level source) and are open at the loop crossover.

@@ -1,6 +1,6 @@
 .subckt opamp INM INP OUT NBIAS VDD VSS
 * TAIL AND INPUT PAIR
-XM5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3x the bias diode, 30 uA
+XM5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 4.5x the bias diode, 45 uA, for 0.4 % in 300 ns at slow_hot
 XM1 D INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt keeps the tail out of triode at 1.62 V
 XM2 V1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -18,6 +18,6 @@ XM7 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=1
 XCB V1 G7 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
 
 * COMPENSATION
-XRZ V1 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=20 ; about 4.7 kOhm, a left-half-plane zero for the auto-zero loop at fast_hot
+XRZ V1 CZ VSS sky130_fd_pr__res_high_po w=1.41 l=28 ; about 6.6 kOhm, a left-half-plane zero for the auto-zero loop at fast_hot
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=16
 .ends opamp

@@ -5,8 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 only the requirements and the plan. They worked concrete cases through it by reading and
 arithmetic, and two claims about device strength were checked with DC sweeps of single devices at
 slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), and
-a review of the first cut another (14). The table keeps each failing case, its severity, the
-fix, and the run that covers it.
+a review of the first cut another six (14 to 19). The table keeps each failing case, its
+severity, the fix, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -118,5 +118,44 @@ fix, and the run that covers it.
      - fatal
      - At 9T and 10T the amplifier phases take taps of one delay chain in clkgen, so JOIN opens
        before CONN and auto-zero close, and auto-zero and CONN open before JOIN closes. The
-       other ordered pairs and a bench that prints their margins at every corner are pending.
+       phases bench prints the margin of every ordered pair at the boosted gates.
+     - phases bench (own row, every corner); conversion bench, every corner
+   * - 15
+     - The amp bench drove AZ, CONN and JOIN from ideal sources in the intended order and took
+       its reference from the same output half a clock earlier, so a residue carried through
+       auto-zero cancelled and finding 14 stayed hidden. Its alternating outputs were also the
+       kindest case for settling.
+     - serious
+     - The phases come from a clkgen instance driven at the control's edge times, and the
+       output at 8T is compared with 16 times the residue (amp.gain_error_pct, printed). The
+       bench then showed 0.45 to 0.64% of settling error at slow_hot, and the op-amp's tail
+       went from 30 to 45 uA.
+     - amp bench, every corner
+   * - 16
+     - No schematic carried a wire load. Every 11 fF on TOP1 moves the residue gain by 1.25%,
+       and the comparator's input was missing from the amp bench's top plate.
+     - serious
+     - Estimated loads from a floorplan of the channel on every net outside the drawn loops
+       (doc/floorplan.md), C_in re-derived with them (26 units), and the comparator bench's
+       outputs loaded as in the loop. The amp and amp_ac benches carry the same top-plate loads.
+     - every bench, every corner
+   * - 17
+     - A whole-channel conversion took 21 to 60 CPU-minutes against 15, and CI would not fit two
+       cores in 120 minutes.
+     - serious
+     - ngspice's trtol of 1 for decks with XSPICE devices is set back to 7, and the strobe
+       delay is one slow inverter in place of five delay cells. Together they take a 23-clock
+       run from 33,791 to 14,202 Newton iterations.
+     - README (recorded runs)
+   * - 18
+     - The maximum step was never compared with 0.1 ns on a netlist free of finding 14.
+     - serious
+     - Runs at 0.1, 0.5, 1 and 2 ns gave the same codes after finding 14 was fixed. The check
+       is repeated on the final netlist (make step-check).
+     - README
+   * - 19
+     - The level at a common mode of 0.95 V read 4.6 to 7.9 LSB high.
+     - serious
+     - It came from the residue carried through auto-zero (finding 14) and went with it. The
+       deck now converts a stage-1 threshold at each common-mode limit (0.85 and 0.95 V).
      - conversion bench, every corner

@@ -9,7 +9,8 @@ ngspice stops in BSIM4 parameter checking (Dsub and Pclm negative) on the cell's
 unless the start-up file sets ng_nomodcheck, as signoff's does. clkgen uses chains of
 clkdlybuf4s50_1 instead, which pass the check, about 0.40 ns a stage at typical, 0.66 ns at
 slow_cold and 0.30 ns at fast_hot (scratch runs of the cell alone). sh2 still has one
-dlygate4sd3_1, which runs under signoff's start-up file.
+dlygate4sd3_1, which runs under signoff's start-up file. The strobe delay has since left the
+chain for one slow inverter (see whole-channel run time).
 
 ## d_cosim ports wider than 31 bits
 The control first had one 91-bit output vector. vlnggen's shim does not handle Verilator's wide
@@ -69,18 +70,42 @@ look-ahead gate has already settled, so it is now 1 um. The settling error of th
 from 3.0 to 0.006 LSB1 at typical.
 
 ## Whole-channel run time
-The first cut's whole-channel run took 55 to 60 CPU-minutes under CI's load, against the 15
-minutes planned, with about 370 time points a clock, three quarters of them within 4 ns of a clock
-edge. KLU cuts the time by about 1.7 against the default sparse solver (scratch runs of 1.3 us).
-A looser trtol gave nothing, gear integration was slower, and device bypass gained about 15%,
-which is not used.
+The first cut's whole-channel conversion took 21 to 36 CPU-minutes in CI (55 to 60 under an
+earlier, heavier load), against the 15 minutes planned. We counted its time points in a
+scratch run of the first 23 clocks at typical with every node saved: about 340 a clock, nine
+in ten of them within 4 ns of a clock edge. The step before each accepted point was charged to
+the node that strayed furthest from a straight line through the two points before it. From
+0.25 to 2 ns after every edge that node was an internal node of the strobe's five delay cells,
+whose twenty stages switch one after another.
 
-The eight-level deck gave the same codes at typical with maximum steps of 0.1, 0.5, 1 and 2 ns
-(scratch runs, 46, 34, 29 and 28 CPU-minutes on a shared machine), so the deck now runs at 1 ns.
-In three clean-clone runs of .ci/run each conversion took 21 to 23, then 31 to 36 minutes of one
-core, and the whole of .ci/run 188, 276 and 295 CPU-minutes (24, 36 and 39 minutes on 8 cores),
-with the same figures each time. At slow_cold the level at 0, which sits on a tap, read 511 at 1 ns where a 0.5 ns run of
-the same netlist read 512; both are within half an LSB.
+Two causes were found, and both were acted on.
+- ngspice cuts trtol from 7 to 1 in any deck that holds XSPICE devices, and says so in its log,
+  because a code model keeps no truncation error of its own. That made the steps everywhere
+  about half as long as the usual setting allows. Our code models are the bridges, whose outputs
+  are straight ramps with breakpoints at both ends, and d_cosim, whose outputs are events. The
+  configuration now restores 7 through signoff's start-up file (set xtrtol=7). A looser trtol
+  had earlier seemed to do nothing for exactly this reason.
+- The strobe delay is now one inverter with a 2.5 um NMOS and a 0.6 um PMOS on a 35 fF MiM load,
+  followed by a kit inverter. The slow node ramps smoothly, so it costs a few steps where the
+  chain cost about 25. Both edges take about 2.4 ns at typical, against 2.5 and 2.2 ns for the
+  chain, and 1.4 to 4.1 ns over the corners (chain 1.7 to 3.9 ns). Scratch runs of clkgen alone.
+
+Scratch runs of the same 23 clocks at typical (Newton iterations, which the solver's statistics
+count exactly, and CPU time on a shared machine):
+
+| Deck | Iterations | Accepted points | CPU |
+|---|---|---|---|
+| first cut | 33,791 | 6,031 | 641 s |
+| strobe from one slow inverter | 27,442 | 5,172 | 544 s |
+| the same with xtrtol = 7 | 14,202 | 2,613 | 206 s |
+
+A larger itl4 and a looser abstol and vntol changed nothing that mattered. Device bypass saved
+about a fifth of the CPU time but moved six of the eight codes by one or two LSB, probably
+through stale charge on the floating plates, so it is not used. The whole eight-level deck at
+typical with the new strobe and xtrtol = 7 (scratch run before the wire loads) read 512, 768,
+255, 1022, 1, 672, 364, 531, worst 0.50 LSB, in 90,592 iterations.
+
+The loop bench keeps the whole channel, since it is now cheap enough.
 
 ## Previous residue carried through auto-zero
 The first whole run missed its level rows: 7.6 LSB at typical and 4.5 to 8.6 LSB over the
@@ -163,8 +188,26 @@ Figures from the amp and amp_ac benches and scratch runs of the op-amp alone.
 - sh2 first let the stage-2 hold gates kick VCM as it started tracking. It now closes its input
   switch before its VCM switch.
 - The open-loop gain is 64 to 69 dB against the 70 dB target, which leaves a static gain error
-  of 1.2 to 1.4%. C_in of 24 units was chosen on the amp bench's own top plate and gives a gain
-  of 16.1 to 16.2 there.
+  of 1.2 to 1.6%. C_in is 26 units, chosen with the estimated loads on TOP1 (doc/floorplan.md)
+  and that loss, for a gain of 16.02 at typical.
+- The amp bench first drove AZ, CONN and JOIN from ideal sources and alternated the sign of the
+  output, which is the kindest case for settling. With its phases from clkgen at the control's
+  edge times, the slow_hot settling read 0.45% and then 0.64% with the wire loads and C_in of
+  26 units, against 0.4%. A scratch run showed that the residue left at 7.5T depends on the
+  kick that stage 2 gives at 5.5T: 0.31% after an output of the other sign, 0.45% after zero,
+  0.59% after the same sign. We tried three fixes, each a scratch run of amp at slow_hot and
+  amp_ac at fast_hot, with the wire loads:
+
+  | Tail | R_z | Settling, slow_hot | Auto-zero margin, fast_hot | Gain error, slow_hot |
+  |---|---|---|---|---|
+  | 30 uA (first cut) | 4.7 kOhm | 0.64% | 45.2 deg | -0.04% |
+  | 40 uA | 4.7 kOhm | 0.39% | 44.9 deg | -1.2% |
+  | 50 uA | 4.7 to 7.5 kOhm | 0.29 to 0.31% | 44.5 to 45.5 deg | -2.2% |
+  | 45 uA | 6.6 kOhm | 0.34% | 46.1 deg | -1.7% |
+
+  The tail is now 45 uA with R_z of 6.6 kOhm. More current costs open-loop gain, and the
+  auto-zero margin is held down by the larger C_in and the top-plate loads rather than by R_z,
+  so both rows are met with little room.
 
 ## Comparator and its trim search
 Figures from the comparator bench and scratch runs.
