@@ -122,7 +122,8 @@ xloop2 top2p top2n bp2p bp2n strb2 h2u h2d above2 up2p_tap dn2p_tap up2n_tap dn2
 * The lines that the first proposal of a search moves whatever the decisions (the middle tap out,
 * taps 50 and 14 in), each with its shifter and the tap switch gates that it has in the DAC: two
 * 20 um row switches, or eighteen 12 um column switches on column 0 and sixteen on the others.
-* The other select lines are left out to keep the run short.
+* The other 56 lines are left out to keep the run short. With them in place, VB sat 1.8% lower
+* and no margin moved by more than 15 ps (typical, schematic).
 .subckt phases_row IN GATE TAP VDD VB VSS
 xshift IN GATE VDD VB VSS lvlshift
 XMROW TAP GATE TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
@@ -181,8 +182,8 @@ save v(vb) v(sweep) i(vdrefn) i(vdlow) i(vdvcm) i(vdhigh) i(vdrefp) i(vdtail) v(
 + v(xloop1.hupb) v(xloop1.hdnb) v(xloop1.outp) v(xloop1.outn) v(xloop2.hupb) v(xloop2.hdnb) v(xloop2.outp) v(xloop2.outn)
 + v(s1r4) v(s1r6) v(s1c0) v(s1c2) v(s1r1) v(s1c6) v(s2r4) v(s2r6) v(s2c0) v(s2c2) v(s2r1) v(s2c6)
 * The bridges lower trtol to 1 for the whole circuit. The clocks before the measured ones keep the
-* default of 7, which halves their cost, and the measured clocks run at 1, where every margin came
-* within 20 ps of a run at a tenth of the step.
+* default of 7, which halves their cost. The measured clocks run at 1, since at 7 the margins moved
+* by up to 130 ps, and at 1 they came within 20 ps of a run at a tenth of the step (typical, schematic).
 let second = 11*period
 let third = 21*period
 let quiet = second + 4.75*period
