@@ -8,7 +8,7 @@ from pathlib import Path
 TEMPLATE = Path(__file__).with_name("comparator_search.sp")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BOUND_V = 0.064  # search range, about 9 sigma of the untrimmed offset
-STEPS = 11  # 0.0625 mV resolution over the range
+STEPS = 8  # 0.5 mV resolution over the range, an eighth of the 4 mV limit
 CYCLES_BOOST = 4  # VB starts from twice VDD
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
