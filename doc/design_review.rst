@@ -118,7 +118,9 @@ severity, the fix, and the run that covers it.
      - fatal
      - At 9T and 10T the amplifier phases take taps of one delay chain in clkgen, so JOIN opens
        before CONN and auto-zero close, and auto-zero and CONN open before JOIN closes. The
-       phases bench prints the margin of every ordered pair at the boosted gates.
+       phases bench prints the margin of every ordered pair at the boosted gates. It shows the
+       strobe ahead of the slowest column select at three corners, which stays open until the
+       select's shifter falls as fast as it rises.
      - phases bench (own row, every corner); conversion bench, every corner
    * - 15
      - The amp bench drove AZ, CONN and JOIN from ideal sources in the intended order and took

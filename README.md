@@ -72,8 +72,9 @@ corners with a bench load that switches half as much again as the channel does o
 
 ## Tools
 
-The project needs ngspice (with d_cosim), Verilator, Icarus Verilog, GNU make, Python 3 with
-pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine.
+The project needs ngspice (with d_cosim), Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU
+make, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+of this machine.
 `signoff run` judges every row of the specification table and prints a verdict as its last line.
 Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
 signoff/pending, which CI prints.
@@ -83,8 +84,10 @@ signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the control for d_cosim and runs the main simulation, a conversion of eight DC levels through the whole transistor channel at the typical corner |
-| `bash .ci/run` | installs what the tests use and runs the tests: RTL lint, the unit tests of the bench code, and `signoff run` on signoff/outstep.toml |
+| `bash .ci/run` | installs what the tests use and runs the tests: RTL lint, the unit tests of the bench code, the loop layout, and `signoff run` on signoff/outstep.toml and signoff/loop.toml |
 | `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 1 ns run |
+| `make layout` | draws stage 1's decision loop from layout/loop.tcl into build/layout/loop.gds |
+| `make layout-image` | renders doc/loop_layout.png from that GDS |
 
 ## Pins
 
@@ -101,33 +104,46 @@ signoff/pending, which CI prints.
 
 ## Benches
 
-Every bench is an ngspice run on the schematic netlists with estimated junction areas; nothing is
-extracted yet. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot
-(ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V, 85 C), with the slow corners on high resistance and
-capacitance and the fast one on low.
+Every bench of signoff/outstep.toml is an ngspice run on the schematic netlists with junction
+areas and the estimated wire loads of doc/floorplan.md. The stage-1 loop is also drawn (see
+below), but the channel's benches still take its schematic. The corners are typical (tt, 1.8 V,
+27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V,
+85 C), with the slow corners on high resistance and capacitance and the fast one on low.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back, codes read at DONE | level_error_lsb, power_mw, each level's code |
+| conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE | level_error_lsb, power_mw, each level's code |
 | loop | deck | the whole channel for three conversions whose searches are known, bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
-| amp | deck | residue amplifier with two sh2 loads and the channel's phase timing, steps to 0.5 V and 1.3 V | settle_error_pct |
+| amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
+| phases | deck | clkgen, boost, th, resamp, sh2, both stages' gates and twelve select paths with their tap switches, driven by the control in d_cosim | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | stage-1 ladder with mismatch, 50 seeds | tap_error_mv |
-| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, 30 seeds | offset_untrimmed_mv, offset_trimmed_mv |
+| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, 30 seeds, outputs loaded as in the loop | offset_untrimmed_mv, offset_trimmed_mv |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock | startup_clocks, vb_final_v, vb_min_v |
 
-The conversion deck runs with a 1 ns maximum time step. At typical, scratch runs of the
-eight-level deck at 0.1, 0.5, 1 and 2 ns gave the same eight codes (512 768 255 1022 1 671 364
-531) and took 46, 34, 29 and 28 CPU-minutes. The four runs shared the 8 cores with other work
-in different amounts, so their times compare only roughly. Above 1 ns the step is set by the
-clock edges rather than by its limit, so 1 ns is kept. `make step-check` repeats the 0.1 ns run.
+The conversion deck runs with a 1 ns maximum time step. Before this netlist, at typical, the
+eight-level deck gave the same codes at 0.1, 0.5, 1 and 2 ns. The check has not been repeated
+on this netlist; `make step-check` runs the 0.1 ns case.
 
-Three clean-clone runs of .ci/run with the same figures took 24, 36 and 39 minutes on 8 cores,
-and 188, 276 and 295 CPU-minutes of user plus system time (from `/usr/bin/time` around each; the
-last is the run of the final commit). Each whole-channel conversion took 21 to 23 minutes of one
-core in the first and 31 to 36 in the others, against the 15 CPU-minutes of the plan. So CI does
-not stay within the 200 CPU-minutes that let two cores finish within 120 minutes. Both misses
-stand in signoff/pending.
+ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it back to
+7 (set xtrtol=7 in signoff's start-up file), and the strobe delay is now one slow inverter in
+place of five delay cells. In scratch runs of 23 clocks at typical the two together took the
+Newton iterations from 33,791 to 14,202 with the same codes (doc/notes.md).
+
+## Drawn loop
+
+Stage 1's decision loop is drawn by one Magic script, layout/loop.tcl, from the kit's device
+generators. The ladder and its tap switches form a unit array of 66 rows of 12 um, one ladder
+unit and the four switches of its tap a row, with a dummy unit at each end. The comparator's
+input pair and trim capacitors sit in common-centroid order in the decision row below the
+array. The cell is 300 by 895 um.
+
+signoff/loop.toml judges it as an analog block: DRC in the kit's KLayout deck and Magic's rules,
+LVS by Magic and Netgen, and one row on the extracted loop alone (benches/loop_alone.sp, bottom
+plates against the selected taps 20 ns after each strobe, at most 0.5 LSB1). A planted fault
+gives the N side's tap switches the P side's column selects, and LVS must catch it.
+
+![Stage-1 decision loop](doc/loop_layout.png)
 
 ## Repository
 
@@ -138,4 +154,5 @@ stand in signoff/pending.
 | benches/ | ngspice decks and the Python of the command benches |
 | signoff/ | the configuration, the locked specification table and the open items |
 | tests/ | unit tests of the bench code, with their inputs in tests/cases/ |
-| doc/ | design review table and design notes |
+| layout/ | the Magic script of the drawn loop and the script that renders its picture |
+| doc/ | design review table, design notes, floorplan and wire loads, layout picture |

@@ -1,7 +1,7 @@
 # Design notes
 
-Failures met while building the first cut of the channel, with their cause and fix. Figures come
-from schematic simulations at the corner named; none is from an extracted layout.
+Failures met while building the channel, with their cause and fix. Figures come from schematic
+simulations at the corner named, except where a note says that the drawn loop was extracted.
 
 ## Kit delay cell that fails the model check at slow_cold
 The strobe and hold delays were first built from sky130_fd_sc_hd__dlygate4sd3_1. At ss and -40 C
@@ -220,3 +220,31 @@ Figures from the comparator bench and scratch runs.
   width.
 - Signoff's start-up file sets ngbehavior=hsa, which changes the mismatch draw, so hand runs
   take signoff's start-up folder to reproduce a seed.
+
+## Strobe before the column selects (open)
+The phases bench reads every ordered pair of the timing at the boosted gates, with each switch
+counted as open while its gate is below its channel voltage plus its threshold. Every pair holds
+0.28 ns or more at every corner except one: the strobe fires before the last column select has
+opened its tap switches, by 0.59 ns at typical and 1.18 ns at fast_hot, and only 0.07 ns after it
+at slow_hot (schematic, before the wire loads and the new strobe delay). With both, typical reads
+-0.27 ns; the other corners were not rerun. A column select drives
+18 gates of 12 um. The level shifter's output falls only as its weak PMOS pulls the core node up,
+so the select opens its switches about 3 ns after the edge at every corner, while the strobe
+follows the clock by 1.8 to 3.6 ns.
+
+The decision itself is not yet disturbed: the bottom plates float from the hold gate's opening
+and the loop bench meets both its rows. But a bus that still moves while the latch decides can
+couple into the plates, which the plan rules out. Six more delay cells in the strobe path gave
+0.49 ns at fast_hot and 0.34 ns at slow_cold in scratch runs, at the cost of 3.7 ns of settling
+time at slow_cold, so the fix belongs in the select driver: a level shifter whose fall is as
+fast as its rise, which also answers the first finding of the review of the first cut at its
+cause. It is not done yet, and the row stands in signoff/pending.
+
+## Drawn loop, first cut
+The loop is drawn as a straight chain of 66 row cells with the decision row below it. Every net
+of the array takes its own metal3 track beside the rows, so the extraction holds about 12 pF of
+wiring in all: about 320 fF on each UP and DN bus, 55 fF on each comparator output and 720 fF of
+VB. The loop alone meets its settling row on the extraction at every corner (0.035 LSB1 worst, at
+slow_cold). The buses carry about as much wire as the plan's whole bus budget of 0.3 pF, so the
+array's tracks should be shortened before the extraction goes into the channel.
+
