@@ -30,45 +30,51 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 
 ## Results
 
-The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` on a clean clone
-(the last run of .ci/run, 39 minutes and 295 CPU-minutes on 8 cores). Every figure comes from the
-schematic netlists; no block is drawn or extracted yet. The verdict is SIGNOFF OPEN: every miss
-below stands in signoff/pending with its reason.
+The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` in two clean-clone
+runs of .ci/run, which gave the same figures. The second, on the commit with this table's open
+items, took 40.8 minutes and 290 CPU-minutes on 8 cores with signoff/loop.toml included. Every
+figure comes from the schematic netlists with estimated wire loads; the drawn loop's own figures
+follow in its section. The verdict is SIGNOFF OPEN: every miss below
+stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | 8 DC levels, error at typical | at most 1 LSB | 0.566 LSB | typical | conversion | met, schematic |
-| 8 DC levels, error at every corner | at most 2 LSB | 0.591 LSB | slow_hot (0.560 to 0.591) | conversion | met, schematic |
-| Power from VDD and the references | at most 8 mW | 1.46 mW | typical | conversion | met, schematic |
-| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 11.5 LSB | typical | conversion | missed, schematic |
-| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.012 LSB1 | slow_hot | loop | met, schematic |
-| Residue amplifier settling at 300 ns | at most 0.4 % | 0.28 % | slow_hot | amp | met, schematic |
-| Phase margin in amplify | at least 55 deg | 92.5 deg | fast_hot | amp_ac | met, schematic |
-| Phase margin in auto-zero | at least 45 deg | 53.1 deg | fast_hot | amp_ac | met, schematic |
-| Charge-pump start-up | at most 10 clocks | 12 clocks | slow_hot (6 to 12) | boost | missed, schematic |
+| 8 DC levels, error at every corner | at most 2 LSB | 1.18 LSB | slow_hot (0.560 to 1.18) | conversion | met, schematic |
+| Power from VDD and the references | at most 8 mW | 1.77 mW | typical | conversion | met, schematic |
+| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.44 LSB | typical | conversion | missed, schematic |
+| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 10.0 LSB1 | slow_hot (0.009 to 10.0) | loop | missed, schematic |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.344 % | slow_hot | amp | met, schematic |
+| Phase margin in amplify | at least 55 deg | 83.6 deg | fast_hot | amp_ac | met, schematic |
+| Phase margin in auto-zero | at least 45 deg | 46.1 deg | fast_hot | amp_ac | met, schematic |
+| Charge-pump start-up | at most 10 clocks | 12 clocks | slow_cold and slow_hot (6 to 12) | boost | missed, schematic |
 | Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.453 mV | typical | ladder | met, schematic |
-| Comparator offset after trim, 30 seeds | at most 4 mV | 1.09 mV | typical | comparator | met, schematic |
-| Comparator offset before trim (reported) | none | 13.0 mV | typical | comparator | measured, schematic |
+| Comparator offset after trim, 30 seeds | at most 4 mV | 1.25 mV | typical | comparator | met, schematic |
+| Comparator offset before trim (reported) | none | 12.75 mV | typical | comparator | measured, schematic |
 | Model SNDR, model SFDR, model agreement | | | | model | not built |
 | Control bench, reset test, flow | | | | logic, reset, flow | not built |
-| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.192 LSB1 | slow_cold | loop | met, schematic |
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 39.0 LSB1 | typical (0.15 to 39.0) | loop | missed, schematic |
+| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | -0.89 ns | fast_hot (-0.89 to 0.35) | phases | missed, schematic |
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
-364.9, 531.5):
+367.9, 531.5):
 
 | Corner | Codes | Power |
 |---|---|---|
-| typical | 512 768 255 1022 1 671 364 531 | 1.46 mW |
-| slow_cold | 511 768 255 1022 1 671 364 531 | 1.27 mW |
-| slow_hot | 512 767 255 1022 1 671 364 531 | 1.24 mW |
-| fast_hot | 512 768 255 1022 1 671 364 531 | 1.72 mW |
-| typical, 5 MS/s | 500 759 256 1022 1 671 366 531 | 1.90 mW |
+| typical | 511 768 255 1022 1 671 367 531 | 1.77 mW |
+| slow_cold | 512 768 255 1022 1 671 367 531 | 1.57 mW |
+| slow_hot | 511 768 255 1022 2 671 367 532 | 1.49 mW |
+| fast_hot | 511 767 255 1022 1 671 367 531 | 2.06 mW |
+| typical, 5 MS/s | 512 767 255 1022 0 673 366 531 | 2.31 mW |
 
-Every level converts within 0.6 LSB at every corner. The first level sits exactly on a tap, so
-511 and 512 are both within half an LSB of it. At 5 MS/s the levels at 0 and +0.5 miss by 11.5 and
-8.6 LSB, which no run has traced yet. The charge pump misses its start-up row at the slow
-corners with a bench load that switches half as much again as the channel does on average
-(doc/notes.md).
+The amp bench prints the gain at 8T against 16 times the residue: -0.42 % at typical, +0.88 % at
+slow_cold, -1.65 % at slow_hot and -3.10 % at fast_hot. The loop bench's two rows, met before the
+wire loads and the new strobe delay, are missed in this run: its strobe count starts at time zero,
+and STRB1 now fires during reset because the ICG in clkgen passes the strobe clock with its
+enable low, and at slow_hot two of its three searches leave the bench's list of taps. Neither is
+traced to its end yet (doc/notes.md). The charge pump misses
+its start-up row at the slow corners with a bench load that switches half as much again as the
+channel does on average. The phases row shows the strobe ahead of the slowest column select.
 
 ## Tools
 
@@ -130,6 +136,12 @@ ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuratio
 place of five delay cells. In scratch runs of 23 clocks at typical the two together took the
 Newton iterations from 33,791 to 14,202 with the same codes (doc/notes.md).
 
+In the first clean-clone run of .ci/run on this netlist (8 cores, `/usr/bin/time` around it) the
+signoff run of signoff/outstep.toml took 39.7 minutes and 298 CPU-minutes of user plus system
+time, and the second, which also ran signoff/loop.toml, 40.8 minutes and 290 CPU-minutes. Each whole-channel conversion took about 25 minutes of one core, the comparator's 30 seeds
+58 CPU-minutes in all, the loop bench 40 and the boost bench 36. Both the 15 CPU-minutes of a
+conversion and the 200 CPU-minutes of CI are still missed, and stand in signoff/pending.
+
 ## Drawn loop
 
 Stage 1's decision loop is drawn by one Magic script, layout/loop.tcl, from the kit's device
@@ -142,6 +154,11 @@ signoff/loop.toml judges it as an analog block: DRC in the kit's KLayout deck an
 LVS by Magic and Netgen, and one row on the extracted loop alone (benches/loop_alone.sp, bottom
 plates against the selected taps 20 ns after each strobe, at most 0.5 LSB1). A planted fault
 gives the N side's tap switches the P side's column selects, and LVS must catch it.
+
+In the second clean-clone run of .ci/run the loop passed every check (SIGNOFF PASS): DRC clean,
+LVS matched, 268,000 um2 and 12.2 pF of extracted wiring, and the settling row at 0.0094 LSB1 at
+typical, 0.035 at slow_cold, 0.0068 at slow_hot and 0.0029 at fast_hot (extracted), with the
+planted fault caught.
 
 ![Stage-1 decision loop](doc/loop_layout.png)
 

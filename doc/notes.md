@@ -248,3 +248,16 @@ VB. The loop alone meets its settling row on the extraction at every corner (0.0
 slow_cold). The buses carry about as much wire as the plan's whole bus budget of 0.3 pF, so the
 array's tracks should be shortened before the extraction goes into the channel.
 
+## Strobes during reset and the loop bench (open)
+In the clean-clone run of .ci/run the loop bench missed both its rows: 39 LSB1 before the strobe
+at typical, and 10 LSB1 of settling at slow_hot, where both were within 0.2 LSB1 before the wire
+loads, the new strobe delay and xtrtol. The bench counts STRB1's rising edges from time zero and
+takes the first as decision 1 of its first conversion. A rerun of its deck at typical with the
+clock tree probed shows STRB1 rising at 11.56T, 12.56T and 13.56T, while reset is still low and
+EN1 is held at 0. The ICG's output follows SCK from 11.5T on, and before that it rose to 0.49 V
+at every SCK edge, so the ICG's latch seems to hold a level between 0 and 1 from power-up until
+it tips over. At slow_hot one extra strobe comes at 14.5T, and conversions 1 and 2 also take
+other searches than the bench's list. The conversion bench meets its rows at every corner, since
+a strobe before the first sample changes no code. We have not traced this further. The ICG
+latch should be cleared by reset, and the bench should count strobes from the first conversion.
+
