@@ -134,7 +134,9 @@ on this netlist; `make step-check` runs the 0.1 ns case.
 ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it back to
 7 (set xtrtol=7 in signoff's start-up file), and the strobe delay is now one slow inverter in
 place of five delay cells. In scratch runs of 23 clocks at typical the two together took the
-Newton iterations from 33,791 to 14,202 with the same codes (doc/notes.md).
+Newton iterations from 33,791 to 14,202. A scratch run of the whole eight-level deck at typical with
+both (schematic, before the wire loads) read 512 768 255 1022 1 672 364 531, worst 0.50 LSB,
+where the 1 ns run at trtol 1 had read 671 for the sixth level (doc/notes.md).
 
 In the first clean-clone run of .ci/run on this netlist (8 cores, `/usr/bin/time` around it) the
 signoff run of signoff/outstep.toml took 39.7 minutes and 298 CPU-minutes of user plus system
