@@ -9,7 +9,8 @@ TEMPLATE = Path(__file__).with_name("comparator_search.sp")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BOUND_V = 0.064  # search range, about 9 sigma of the untrimmed offset
 STEPS = 8  # 0.5 mV resolution over the range, an eighth of the 4 mV limit
-CYCLES_BOOST = 4  # VB starts from twice VDD
+WINDOW_V = 0.004  # trimmed searches, beyond the largest trim step of 2.2 mV
+CYCLES = 1  # the first decision, within 0.04 mV of the fourth
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -25,11 +26,11 @@ def build_deck(template, header, netlist_path, netlist_text, stdcells, vdd, fclk
     # VB comes from the charge pump, started at twice VDD to save the pump's start-up
     if not re.search(r"(?im)^\.subckt\s+boost\s", netlist_text):
         raise BenchError("the netlist holds no boost subcircuit for VB")
-    boost, cycles = "xboost clockb vdd vb 0 boost\n.ic v(vb)={2*vdd}", CYCLES_BOOST
+    boost = "xboost clockb vdd vb 0 boost\n.ic v(vb)={2*vdd}"
 
     fields = {"HEADER": header, "NETLIST": netlist_path, "STDCELLS": stdcells, "BOOST": boost,
-              "FCLK": repr(float(fclk)), "VDD": repr(float(vdd)), "CYCLES": str(cycles),
-              "BOUND": repr(BOUND_V), "STEPS": str(STEPS)}
+              "FCLK": repr(float(fclk)), "VDD": repr(float(vdd)), "CYCLES": str(CYCLES),
+              "BOUND": repr(BOUND_V), "WINDOW": repr(WINDOW_V), "STEPS": str(STEPS)}
     deck = re.sub(r"@(\w+)@", lambda match: fields[match[1]], template)
     return deck
 
@@ -39,11 +40,14 @@ def parse_log(text):
     for name, value in re.findall(rf"(?m)^(search_\w+) = ({NUMBER})\s*$", text):
         values[name] = float(value)
 
-    needed = ["search_offset_0", "search_code", "search_offset_2", "search_failed", "search_done"]
+    needed = ["search_offset_0", "search_code", "search_offset_2", "search_failed", "search_undecided",
+              "search_widened", "search_done"]
     if missing := [name for name in needed if name not in values]:
         raise BenchError("the ngspice log lacks " + ", ".join(missing))
     if values["search_failed"] != 0:
         raise BenchError(f"{values['search_failed']:g} decisions could not be read from the transient")
+    if values["search_undecided"] != 0:
+        raise BenchError(f"{values['search_undecided']:g} decisions were still open when read")
     if any(not math.isfinite(value) for value in values.values()):
         raise BenchError("the ngspice log holds a value that is not finite")
     return values
@@ -51,16 +55,16 @@ def parse_log(text):
 
 def figures(values):
     limit_mv = (BOUND_V - 2 * BOUND_V / 2**STEPS) * 1e3
-    untrimmed = abs(values["search_offset_0"]) * 1e3
-    if untrimmed >= limit_mv:
-        raise BenchError(f"the untrimmed offset lies at the edge of the +-{BOUND_V * 1e3:g} mV search")
+    offsets = {name: abs(value) * 1e3 for name, value in values.items() if name.startswith("search_offset_")}
+    for name, offset in offsets.items():
+        if offset >= limit_mv:
+            raise BenchError(f"{name} lies at the edge of the +-{BOUND_V * 1e3:g} mV search")
 
     # The successive approximation stops between two codes, so the better of the pair is kept
-    candidates = [abs(values["search_offset_2"]) * 1e3]
-    if "search_offset_3" in values:
-        candidates.append(abs(values["search_offset_3"]) * 1e3)
-    trimmed = min(candidates)
-    return {"offset_untrimmed_mv": untrimmed, "offset_trimmed_mv": trimmed}
+    candidates = [offsets["search_offset_2"]]
+    if "search_offset_3" in offsets:
+        candidates.append(offsets["search_offset_3"])
+    return {"offset_untrimmed_mv": offsets["search_offset_0"], "offset_trimmed_mv": min(candidates)}
 
 
 def main():
@@ -92,7 +96,7 @@ def main():
         print(f"comparator bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"trim code {values['search_code']:g}, {values.get('search_undecided', 0):g} undecided trials", file=sys.stderr)
+    print(f"trim code {values['search_code']:g}, {values['search_widened']:g} trimmed searches widened", file=sys.stderr)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
     return 0

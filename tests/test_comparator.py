@@ -19,7 +19,8 @@ GOOD_LOG = (CASES / "comparator_search_output.txt").read_text()
 
 def values(**changes):
     base = {"search_offset_0": 0.0134, "search_code": 8, "search_offset_2": 0.0002,
-            "search_offset_3": -0.0016, "search_failed": 0, "search_done": 1}
+            "search_offset_3": -0.0016, "search_failed": 0, "search_undecided": 0, "search_widened": 0,
+            "search_done": 1}
     base.update(changes)
     return base
 
@@ -29,11 +30,12 @@ def test_recorded_log():
     parsed = bench.parse_log(GOOD_LOG)
     assert parsed["search_code"] == -1
     result = bench.figures(parsed)
-    assert result["offset_untrimmed_mv"] == pytest.approx(2.03125, abs=1e-4)
-    assert result["offset_trimmed_mv"] == pytest.approx(0.15625, abs=1e-4)
+    assert result["offset_untrimmed_mv"] == pytest.approx(1.25, abs=1e-4)
+    assert result["offset_trimmed_mv"] == pytest.approx(0.75, abs=1e-4)
 
 
-@pytest.mark.parametrize("line", ["search_offset_2 = 0.00015625", "search_done = 1"])
+@pytest.mark.parametrize("line", ["search_offset_2 = 0.00075", "search_undecided = 0", "search_widened = 0",
+                                  "search_done = 1"])
 def test_missing_value_fails(line):
     with pytest.raises(bench.BenchError):
         bench.parse_log(GOOD_LOG.replace(line + "\n", ""))
@@ -41,12 +43,22 @@ def test_missing_value_fails(line):
 
 def test_garbled_value_fails():
     with pytest.raises(bench.BenchError):
-        bench.parse_log(GOOD_LOG.replace("search_offset_0 = -0.00203125", "search_offset_0 = -0.00x203"))
+        bench.parse_log(GOOD_LOG.replace("search_offset_0 = -0.00125", "search_offset_0 = -0.00x125"))
 
 
 def test_failed_measure_fails():
     with pytest.raises(bench.BenchError):
         bench.parse_log(GOOD_LOG.replace("search_failed = 0", "search_failed = 2"))
+
+
+def test_undecided_trial_fails():
+    with pytest.raises(bench.BenchError):
+        bench.parse_log(GOOD_LOG.replace("search_undecided = 0", "search_undecided = 1"))
+
+
+def test_widened_search_is_kept():
+    parsed = bench.parse_log(GOOD_LOG.replace("search_widened = 0", "search_widened = 1"))
+    assert bench.figures(parsed)["offset_trimmed_mv"] == pytest.approx(0.75, abs=1e-4)
 
 
 def test_empty_log_fails():
@@ -73,9 +85,10 @@ def test_top_code_has_no_neighbour():
     assert bench.figures(parsed)["offset_trimmed_mv"] == pytest.approx(2.5)
 
 
-def test_offset_at_search_edge_fails():
+@pytest.mark.parametrize("name", ["search_offset_0", "search_offset_2", "search_offset_3"])
+def test_offset_at_search_edge_fails(name):
     with pytest.raises(bench.BenchError):
-        bench.figures(values(search_offset_0=-0.0639688))
+        bench.figures(values(**{name: -0.06375}))
 
 
 # DECK
@@ -85,6 +98,7 @@ def test_deck_takes_vb_from_boost():
                                   "cells.spice", "1.8", "25e6")
     assert "xboost clockb vdd vb 0 boost" in with_boost
     assert "@" not in with_boost
+    assert "let window = 0.004" in with_boost
     with pytest.raises(bench.BenchError):
         bench.build_deck(template, "h.spice", "c.spice", ".subckt comparator A\n", "cells.spice", "1.8", "25e6")
 
@@ -116,8 +130,8 @@ def test_script_prints_figures(tmp_path):
     done = run_script(tmp_path, GOOD_LOG)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(printed["offset_untrimmed_mv"]) == pytest.approx(2.03125, abs=1e-3)
-    assert float(printed["offset_trimmed_mv"]) == pytest.approx(0.15625, abs=1e-3)
+    assert float(printed["offset_untrimmed_mv"]) == pytest.approx(1.25, abs=1e-3)
+    assert float(printed["offset_trimmed_mv"]) == pytest.approx(0.75, abs=1e-3)
 
 
 def test_script_fails_when_ngspice_fails(tmp_path):
