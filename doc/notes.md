@@ -220,6 +220,12 @@ Figures from the comparator bench and scratch runs.
   width.
 - Signoff's start-up file sets ngbehavior=hsa, which changes the mismatch draw, so hand runs
   take signoff's start-up folder to reproduce a seed.
+- Each trial of the search now simulates one clock and reads its first decision, which lay
+  within 0.03 mV of the fourth decision on seven seeds. The search reuses the decisions at zero
+  input and searches the trimmed offsets within +-4 mV, widening to +-64 mV at the window's edge,
+  so the 30 seeds at typical take about 6 CPU-minutes in place of 51, with the same codes and
+  the same 0.5 mV grid (hand runs and signoff sim, schematic). Two seeds whose offset at the
+  chosen code lies on a bin edge (0.473 and 0.496 mV at four clocks) read one bin higher.
 
 ## Strobe before the column selects (open)
 The phases bench reads every ordered pair of the timing at the boosted gates, with each switch
@@ -248,16 +254,36 @@ VB. The loop alone meets its settling row on the extraction at every corner (0.0
 slow_cold). The buses carry about as much wire as the plan's whole bus budget of 0.3 pF, so the
 array's tracks should be shortened before the extraction goes into the channel.
 
-## Strobes during reset and the loop bench (open)
-In the clean-clone run of .ci/run the loop bench missed both its rows: 39 LSB1 before the strobe
-at typical, and 10 LSB1 of settling at slow_hot, where both were within 0.2 LSB1 before the wire
-loads, the new strobe delay and xtrtol. The bench counts STRB1's rising edges from time zero and
-takes the first as decision 1 of its first conversion. A rerun of its deck at typical with the
-clock tree probed shows STRB1 rising at 11.56T, 12.56T and 13.56T, while reset is still low and
-EN1 is held at 0. The ICG's output follows SCK from 11.5T on, and before that it rose to 0.49 V
-at every SCK edge, so the ICG's latch seems to hold a level between 0 and 1 from power-up until
-it tips over. At slow_hot one extra strobe comes at 14.5T, and conversions 1 and 2 also take
-other searches than the bench's list. The conversion bench meets its rows at every corner, since
-a strobe before the first sample changes no code. We have not traced this further. The ICG
-latch should be cleared by reset, and the bench should count strobes from the first conversion.
+## Latch decisions and the truncation tolerance
+In the clean-clone run of .ci/run with trtol at 7 the loop bench missed both its rows: 39 LSB1
+before the strobe at typical, and 10 LSB1 of settling at slow_hot. Both came from the solver,
+not the circuit.
 
+- At typical STRB1 rose at 11.56T, 12.56T and 13.56T with reset low. A scratch run of the loop
+  deck to 600 ns with the ICG probed shows EN1 at 0 within 5 mV throughout, and the ICG's latch
+  clean for nine clocks. At 11.5T one 0.5 ns step took SCK from 0 to 1.2 V, and in the next the
+  latch's storage node fell from 1.79 V to 0.11 V. The trapezoidal rule rang on the latch's few
+  femtofarads, which the truncation check at trtol 7 did not catch. clkgen alone, whose steps
+  stay short, never flipped.
+- At slow_hot the seventh decision of the first conversion (8.62T) went the wrong way with
+  +19.4 mV on the top plates, the same input on which the third decision had gone the right way.
+  Scratch runs of the same deck to 900 ns at trtol 3 and at trtol 1 both decide it correctly,
+  and their strobes agree within 0.03 ns, where the run at 7 put one 0.4 ns early.
+
+Scratch runs of the loop deck to 520 ns at typical, and of the conversion deck's first 30 clocks
+at typical (Newton iterations):
+
+| Setting | Latch in reset | Loop deck, 520 ns | Conversion, 30 clocks |
+|---|---|---|---|
+| trtol 7 | flips | 6,965 | 20,654 |
+| trtol 7, Gear | clean | 7,798 | 28,005 |
+| trtol 7, chgtol 1e-16 | clean | 9,967 | not run |
+| trtol 7, xmu 0.4 | clean | 6,489 | 20,271 |
+| trtol 3, xmu 0.4 | clean | not run | 26,977 |
+| trtol 2, xmu 0.4 | not run | not run | 30,887 |
+| trtol 1 | clean | 11,035 | not run |
+
+The configuration now sets xmu = 0.4, which damps the ringing at no cost, and trtol 3, which
+costs a third more iterations than 7 but decides as trtol 1 does. With xmu alone at trtol 7,
+signoff sim of the loop bench read 0.0077 and 0.157 LSB1 at typical, but 1.0 LSB1 of settling
+at slow_hot from that wrong decision.
