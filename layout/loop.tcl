@@ -221,13 +221,15 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
 
 proc shifter {prefix in out} {
     return [list \
-        [list nfet_01v8 0.5 0.15 ${prefix}INB $in VSS VSS] \
-        [list pfet_01v8 1 0.15 ${prefix}INB $in VDD VDD] \
-        [list nfet_g5v0d10v5 3 0.5 ${prefix}XB $in VSS VSS] \
-        [list nfet_g5v0d10v5 3 0.5 ${prefix}X ${prefix}INB VSS VSS] \
-        [list nfet_g5v0d10v5 2 0.5 $out ${prefix}XB VSS VSS] \
-        [list pfet_g5v0d10v5 0.42 0.5 ${prefix}XB ${prefix}X VB VB] \
-        [list pfet_g5v0d10v5 0.42 0.5 ${prefix}X ${prefix}XB VB VB] \
+        [list nfet_01v8 0.75 0.15 ${prefix}INB $in VSS VSS] \
+        [list pfet_01v8 1.5 0.15 ${prefix}INB $in VDD VDD] \
+        [list nfet_g5v0d10v5 4 0.5 ${prefix}XB $in VSS VSS] \
+        [list nfet_g5v0d10v5 2 0.5 ${prefix}X ${prefix}INB VSS VSS] \
+        [list nfet_g5v0d10v5 3 0.5 $out ${prefix}XB VSS VSS] \
+        [list pfet_g5v0d10v5 2 0.5 ${prefix}XBM ${prefix}X VB VB] \
+        [list pfet_g5v0d10v5 2 0.5 ${prefix}XB $in ${prefix}XBM VB] \
+        [list pfet_g5v0d10v5 0.5 0.5 ${prefix}XM ${prefix}XB VB VB] \
+        [list pfet_g5v0d10v5 0.5 0.5 ${prefix}X ${prefix}INB ${prefix}XM VB] \
         [list pfet_g5v0d10v5 4 0.5 $out ${prefix}XB VB VB]]
 }
 
@@ -253,7 +255,7 @@ set trim [concat $trim {
     {nfet_01v8 0.42 0.15 VDD XN VDD VSS} {nfet_01v8 0.42 0.15 VSS XP VSS VSS}} [lreverse $trim]]
 
 set shifters {SP DP OUTP SN DN OUTN SU HUP HUPB SD HDN HDNB}
-foreach part {thin thick pull} range {{0 1} {2 4} {5 7}} {
+foreach part {thin thick pull} range {{0 1} {2 4} {5 9}} {
     set $part {}
     foreach {prefix in out} $shifters {lappend $part {*}[lrange [shifter $prefix $in $out] {*}$range]}
 }
