@@ -130,7 +130,7 @@ XMROW TAP GATE TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 p
 .ends phases_row
 
 .subckt phases_column IN GATE TAP VDD VB VSS switches=16
-xshift IN GATE VDD VB VSS lvlshift
+xshift IN GATE VDD VB VSS lvlshift_column
 XMCOL TAP GATE TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m={switches} ad=6 as=6 pd=25 ps=25
 .ends phases_column
 

@@ -261,6 +261,7 @@ XU63C T63 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=5
 XU63D T63 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=5
 
 * SELECT LEVEL SHIFTERS
+* A column select drives 16 or 18 switch gates, a row select two, so the columns take the stronger cell.
 XLUR0 UR0 UR0H VDD VB VSS lvlshift
 XLUR1 UR1 UR1H VDD VB VSS lvlshift
 XLUR2 UR2 UR2H VDD VB VSS lvlshift
@@ -270,14 +271,14 @@ XLUR5 UR5 UR5H VDD VB VSS lvlshift
 XLUR6 UR6 UR6H VDD VB VSS lvlshift
 XLUR7 UR7 UR7H VDD VB VSS lvlshift
 XLUR8 UR8 UR8H VDD VB VSS lvlshift
-XLUC0 UC0 UC0H VDD VB VSS lvlshift
-XLUC1 UC1 UC1H VDD VB VSS lvlshift
-XLUC2 UC2 UC2H VDD VB VSS lvlshift
-XLUC3 UC3 UC3H VDD VB VSS lvlshift
-XLUC4 UC4 UC4H VDD VB VSS lvlshift
-XLUC5 UC5 UC5H VDD VB VSS lvlshift
-XLUC6 UC6 UC6H VDD VB VSS lvlshift
-XLUC7 UC7 UC7H VDD VB VSS lvlshift
+XLUC0 UC0 UC0H VDD VB VSS lvlshift_column
+XLUC1 UC1 UC1H VDD VB VSS lvlshift_column
+XLUC2 UC2 UC2H VDD VB VSS lvlshift_column
+XLUC3 UC3 UC3H VDD VB VSS lvlshift_column
+XLUC4 UC4 UC4H VDD VB VSS lvlshift_column
+XLUC5 UC5 UC5H VDD VB VSS lvlshift_column
+XLUC6 UC6 UC6H VDD VB VSS lvlshift_column
+XLUC7 UC7 UC7H VDD VB VSS lvlshift_column
 XLDR0 DR0 DR0H VDD VB VSS lvlshift
 XLDR1 DR1 DR1H VDD VB VSS lvlshift
 XLDR2 DR2 DR2H VDD VB VSS lvlshift
@@ -287,14 +288,14 @@ XLDR5 DR5 DR5H VDD VB VSS lvlshift
 XLDR6 DR6 DR6H VDD VB VSS lvlshift
 XLDR7 DR7 DR7H VDD VB VSS lvlshift
 XLDR8 DR8 DR8H VDD VB VSS lvlshift
-XLDC0 DC0 DC0H VDD VB VSS lvlshift
-XLDC1 DC1 DC1H VDD VB VSS lvlshift
-XLDC2 DC2 DC2H VDD VB VSS lvlshift
-XLDC3 DC3 DC3H VDD VB VSS lvlshift
-XLDC4 DC4 DC4H VDD VB VSS lvlshift
-XLDC5 DC5 DC5H VDD VB VSS lvlshift
-XLDC6 DC6 DC6H VDD VB VSS lvlshift
-XLDC7 DC7 DC7H VDD VB VSS lvlshift
+XLDC0 DC0 DC0H VDD VB VSS lvlshift_column
+XLDC1 DC1 DC1H VDD VB VSS lvlshift_column
+XLDC2 DC2 DC2H VDD VB VSS lvlshift_column
+XLDC3 DC3 DC3H VDD VB VSS lvlshift_column
+XLDC4 DC4 DC4H VDD VB VSS lvlshift_column
+XLDC5 DC5 DC5H VDD VB VSS lvlshift_column
+XLDC6 DC6 DC6H VDD VB VSS lvlshift_column
+XLDC7 DC7 DC7H VDD VB VSS lvlshift_column
 
 * UP BUS, P SIDE
 XCOLUPP0 UPPR0 UC0H REFN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25 ; column and row give 0.77 kOhm at 1.4 V, slow_cold, VB 3.04 V

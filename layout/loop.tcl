@@ -219,22 +219,28 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
     return [dict create width $edge bottom $bottom top $ceiling tracks [array get track] reach [array get reach] columns [array get column]]
 }
 
-proc shifter {prefix in out} {
+# Device widths in list order, for the common cell and the column-select cell
+set strength(common) {0.75 1.5 4 2 3 2 2 0.5 0.5 4}
+set strength(column) {1 2 6 3 8 5 5 0.5 0.5 7}
+
+proc shifter {prefix in out {kind common}} {
+    lassign $::strength($kind) n0 p0 n1 n2 n3 p1 p1l p2 p2l p3
     return [list \
-        [list nfet_01v8 0.75 0.15 ${prefix}INB $in VSS VSS] \
-        [list pfet_01v8 1.5 0.15 ${prefix}INB $in VDD VDD] \
-        [list nfet_g5v0d10v5 4 0.5 ${prefix}XB $in VSS VSS] \
-        [list nfet_g5v0d10v5 2 0.5 ${prefix}X ${prefix}INB VSS VSS] \
-        [list nfet_g5v0d10v5 3 0.5 $out ${prefix}XB VSS VSS] \
-        [list pfet_g5v0d10v5 2 0.5 ${prefix}XBM ${prefix}X VB VB] \
-        [list pfet_g5v0d10v5 2 0.5 ${prefix}XB $in ${prefix}XBM VB] \
-        [list pfet_g5v0d10v5 0.5 0.5 ${prefix}XM ${prefix}XB VB VB] \
-        [list pfet_g5v0d10v5 0.5 0.5 ${prefix}X ${prefix}INB ${prefix}XM VB] \
-        [list pfet_g5v0d10v5 4 0.5 $out ${prefix}XB VB VB]]
+        [list nfet_01v8 $n0 0.15 ${prefix}INB $in VSS VSS] \
+        [list pfet_01v8 $p0 0.15 ${prefix}INB $in VDD VDD] \
+        [list nfet_g5v0d10v5 $n1 0.5 ${prefix}XB $in VSS VSS] \
+        [list nfet_g5v0d10v5 $n2 0.5 ${prefix}X ${prefix}INB VSS VSS] \
+        [list nfet_g5v0d10v5 $n3 0.5 $out ${prefix}XB VSS VSS] \
+        [list pfet_g5v0d10v5 $p1 0.5 ${prefix}XBM ${prefix}X VB VB] \
+        [list pfet_g5v0d10v5 $p1l 0.5 ${prefix}XB $in ${prefix}XBM VB] \
+        [list pfet_g5v0d10v5 $p2 0.5 ${prefix}XM ${prefix}XB VB VB] \
+        [list pfet_g5v0d10v5 $p2l 0.5 ${prefix}X ${prefix}INB ${prefix}XM VB] \
+        [list pfet_g5v0d10v5 $p3 0.5 $out ${prefix}XB VB VB]]
 }
 
-# SELECT LEVEL SHIFTER
+# SELECT LEVEL SHIFTERS
 set lvlshift [block lvlshift [shifter "" IN OUT] {VSS VDD VB} {IN} {OUT}]
+set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD VB} {IN} {OUT}]
 
 # DECISION ROW
 # The comparator, its trim, the look-ahead and hold gates and their level shifters. The input
@@ -417,35 +423,37 @@ foreach name $names {
     strap m3 0.4 $x($name) [expr {$floor - ($name in {UPP DNP UPN DNN} ? 1.0 : 0)}] $x($name) $ceiling
 }
 
-# Select level shifters, two rows apart, left of the ladder
-set shift [expr {-12.0 - [dict get $lvlshift width]}]
-set part [dict get $lvlshift tracks]
-set rail [dict get $lvlshift columns]
+# Select level shifters, two rows apart, left of the ladder: the column selects, then the rows.
+# Both cells are placed flush right, where their rails stand at the same offsets.
+set right -12.0
+foreach net {VSS VDD VB} {set rail($net) [expr {$right - [dict get $lvlshift width] + [dict get $lvlshift columns $net]}]}
 set index 0
-foreach name [lrange $names 0 15] {lappend selects $name}
-foreach name [lrange $names 24 end] {lappend selects $name}
-foreach name $selects {
+foreach name [lrange $names 0 15] {lappend selects $name lvlshift_column}
+foreach name [lrange $names 24 end] {lappend selects $name lvlshift}
+foreach {name cell} $selects {
+    set shape [set $cell]
+    set shift [expr {$right - [dict get $shape width]}]
     set y [expr {$floor + 6.0 + 2 * $row * $index}]
-    place lvlshift $shift $y
-    set out [expr {[dict get $part below,OUT] + $y}]
-    set reach [expr {$shift + [dict get $lvlshift width] + 0.5}]
+    place $cell $shift $y
+    set out [expr {[dict get $shape tracks below,OUT] + $y}]
+    set reach [expr {$right + 0.5}]
     strap m3 0.4 [expr {$reach - 1.0}] $out $reach $out
     via via3 $reach $out x
     strap m4 0.4 $reach $out $x($name) $out
     via via3 $x($name) $out
-    pin [string range $name 0 end-1] m3 [expr {$shift - 0.5}] [expr {[dict get $part above,IN] + $y}]
+    pin [string range $name 0 end-1] m3 [expr {$shift - 0.5}] [expr {[dict get $shape tracks above,IN] + $y}]
     incr index
 }
-foreach net {VSS VDD VB} {strap m2 0.3 [expr {$shift + [dict get $rail $net]}] [expr {$floor - 1.0}] [expr {$shift + [dict get $rail $net]}] [expr {$y + [dict get $lvlshift top]}]}
+foreach net {VSS VDD VB} {strap m2 0.3 $rail($net) [expr {$floor - 1.0}] $rail($net) [expr {$y + [dict get $shape top]}]}
 
 # DECISION ROW BELOW THE ARRAY
 set base [expr {$floor - 5.0 - [dict get $decision top]}]
-set left [expr {$shift - 1.0}]
+set left [expr {$right - [dict get $lvlshift width] - 1.0}]
 place decision $left $base
 set lanes [dict get $decision tracks]
 set spans [dict get $decision reach]
 foreach net {UPP DNP UPN DNN VSS VDD VB} {
-    set at [expr {$net in {VSS VDD VB} ? $shift + [dict get $rail $net] : $x($net)}]
+    set at [expr {$net in {VSS VDD VB} ? $rail($net) : $x($net)}]
     set from [expr {$floor - 1.0}]
     if {$net in {VSS VDD VB}} {via via2 $at $from}
     set y [expr {[dict get $lanes above,$net] + $base}]
@@ -457,7 +465,7 @@ foreach net {UPP DNP UPN DNN VSS VDD VB} {
 # PINS
 pin REFN m1 5.0 [expr {$row + [lindex $plate(bottom) 1] + 0.5}]
 pin REFP m1 5.0 [expr {65 * $row + [lindex $plate(bottom) 1] + 0.5}]
-foreach net {VSS VDD VB} {pin $net m2 [expr {$shift + [dict get $rail $net]}] [expr {$floor - 0.5}]}
+foreach net {VSS VDD VB} {pin $net m2 $rail($net) [expr {$floor - 0.5}]}
 foreach net {TOPP TOPN STRB T5 T4 T3 T2 T1 T0 HUP HDN} {pin $net m3 [expr {[lindex [dict get $spans above,$net] 0] + $left + 0.3}] [expr {[dict get $lanes above,$net] + $base}]}
 foreach net {BPP BPN ABOVE} {pin $net m3 [expr {[lindex [dict get $spans below,$net] 0] + $left + 0.3}] [expr {[dict get $lanes below,$net] + $base}]}
 
