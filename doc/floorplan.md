@@ -1,14 +1,14 @@
 # Channel floorplan
 
-The channel is placed around its two decision loops, which are one drawn cell of 300 by 895 um (the tap array of 140 by 816 um above a decision row of 299 by 73 um). The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump is as large as a loop and sits at the right end of that strip. The channel is about 1120 by 1235 um.
+The channel is placed around its two decision loops, which are one drawn cell of 325 by 900 um (the tap array above a decision row, with the select level shifters along one edge). The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump is as large as a loop and sits at the right end of that strip. The channel is about 1145 by 1240 um. The wire lengths below were taken when the loop was 300 um wide, before the column selects got their own shifter, and the wider cell moves no run by more than 25 um (about 6 fF).
 
 Block sizes come from their MiM arrays at a 3.04 um unit pitch (2.2 um units 0.84 um apart, rule capm.2a) and their devices. Coordinates are in um from the lower-left corner of the channel.
 
 | Block | Size | Lower-left corner | Placement |
 |---|---|---|---|
-| loop, stage 1 | 300 x 895 | (0, 340) | mirrored, selects on its right edge |
-| control | 150 x 200 | (320, 730) | centred on the 34 select pins of each loop |
-| loop, stage 2 | 300 x 895 | (490, 340) | as drawn, selects on its left edge |
+| loop, stage 1 | 325 x 900 | (0, 340) | mirrored, selects on its right edge |
+| control | 150 x 200 | (345, 730) | centred on the 34 select pins of each loop |
+| loop, stage 2 | 325 x 900 | (515, 340) | as drawn, selects on its left edge |
 | clkgen | 60 x 40 | (365, 360) | between the two decision rows |
 | th, N and P | 70 x 50 each | (190, 270), (265, 270) | under stage 1's TOPP and TOPN pins, top-plate straps on the inner edges |
 | resamp | 150 x 110 | (190, 150) | op-amp N, then C_in, C_f and the switches, then op-amp P |
