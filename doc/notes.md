@@ -254,6 +254,15 @@ VB. The loop alone meets its settling row on the extraction at every corner (0.0
 slow_cold). The buses carry about as much wire as the plan's whole bus budget of 0.3 pF, so the
 array's tracks should be shortened before the extraction goes into the channel.
 
+A scratch copy of the configuration that gives the loop its layout key ran the loop bench at
+typical on the extraction of both loops in 19.5 CPU-minutes, where the schematic took 8.8 at
+trtol 7 (signoff sim, lightly loaded machine). The extraction holds 4,653 capacitors, 3,945 of
+them between signal nets (6.7 pF, 686 of them above 1 fF), and the coupled nets hold the time
+step down. Its tap probes also need the flattened names (xdac_t50 in place of xdac.t50). At that
+cost each whole-channel conversion would take about 45 CPU-minutes, so the channel still runs the
+loop's schematic until the tracks are shorter or small couplings are lumped to ground in an
+extraction of our own.
+
 ## Latch decisions and the truncation tolerance
 In the clean-clone run of .ci/run with trtol at 7 the loop bench missed both its rows: 39 LSB1
 before the strobe at typical, and 10 LSB1 of settling at slow_hot. Both came from the solver,
