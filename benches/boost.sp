@@ -2,12 +2,12 @@ Outstep boosted rail, charge-pump start-up with the channel's level shifters as 
 
 * RAMPS AND RUN LENGTH
 * Both ramps run in turn. The final value is the mean of VB over the last 16 clocks, two periods
-* of the slowest toggle of the load. VB repeats itself every 8 clocks within about 12 clocks of
-* the ramp (300-clock run at typical), so each run stops 80 clocks after its ramp, and a run whose
-* last two 16-clock means differ by more than 0.5% counts as not started.
+* of the slowest toggle of the load. VB repeats itself every 8 clocks to within 1 mV from about
+* 12 clocks after the ramp (300-clock run at slow_cold), so each run stops 48 clocks after its
+* ramp, and a run whose last two 16-clock means differ by more than 0.5% counts as not started.
 .param period={1/fclk}
 .param ramp=100n
-.param after=80
+.param after=48
 .csparam period={period} ramp_end={ramp} after={after}
 
 * SUPPLIES
@@ -32,7 +32,9 @@ xboost clk vdd vb 0 boost
 * edges, its row on about a third of them, so the channel raises about 620 um of switch gate a
 * clock. Here every falling edge swaps each bus's column pair and every second one its row pair,
 * from the first clock on, which raises about 900 um a clock. The 56 shifters left out only charge
-* their own output stages once, about 0.7 pF against the 30 pF on VB.
+* their own output stages once, about 0.7 pF against the 30 pF on VB. The channel holds its
+* selects low until reset ends, but reset can be released while VB is still rising, so the bench
+* keeps this heavier pattern from the first clock.
 
 * CLOCK TREE AND TOGGLES
 * QA toggles on every falling edge, QB on every second, QD on every fourth, and QC on every
