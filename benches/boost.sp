@@ -28,7 +28,8 @@ xboost clk vdd vb 0 boost
 * VB feeds 85 level shifters: 34 in each DAC, 2 hold gates and 2 comparator outputs in each
 * loop, 1 in each th, 2 in each sh2 and 3 in resamp. The column selects dominate, with 16 tap
 * switches of 12 um each, against 40 um for a row select, 24 um for a comparator output and 2 um
-* for a hold gate (nfet_g5v0d10v5, l = 0.5 um). The control moves each bus on 8 of 10 falling
+* for a hold gate (nfet_g5v0d10v5, l = 0.5 um), and their shifters are the DAC's own
+* (lvlshift_column for the columns). The control moves each bus on 8 of 10 falling
 * edges, its row on about a third of them, so the channel raises about 620 um of switch gate a
 * clock. Here every falling edge swaps each bus's column pair and every second one its row pair,
 * from the first clock on, which raises about 900 um a clock. The 56 shifters left out only charge
@@ -56,10 +57,10 @@ xbop ckb qc 0 0 vdd vdd op sky130_fd_sc_hd__and2_1
 xbon ckb qcn 0 0 vdd vdd on sky130_fd_sc_hd__and2_1
 xbhu ck qa 0 0 vdd vdd hu sky130_fd_sc_hd__and2_1
 xbhd ck qan 0 0 vdd vdd hd sky130_fd_sc_hd__and2_1
-xluca ca guca vdd vb 0 lvlshift
-xlucb cb gucb vdd vb 0 lvlshift
-xldca ca gdca vdd vb 0 lvlshift
-xldcb cb gdcb vdd vb 0 lvlshift
+xluca ca guca vdd vb 0 lvlshift_column
+xlucb cb gucb vdd vb 0 lvlshift_column
+xldca ca gdca vdd vb 0 lvlshift_column
+xldcb cb gdcb vdd vb 0 lvlshift_column
 xlura ra gura vdd vb 0 lvlshift
 xlurb rb gurb vdd vb 0 lvlshift
 xldra ra gdra vdd vb 0 lvlshift
