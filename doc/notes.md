@@ -53,6 +53,11 @@ The first level shifter had ten devices, and the two DACs alone held about 1,920
 level shifter now drives its output inverter from the core directly (eight devices), and the tap
 selection is a row and column tree with 17 selects a bus, not 65.
 
+The shifter is back at ten devices, since its limited pull-ups need a series PMOS each, and the
+charge pump's gate pumps add about 50. The channel now holds 2,671 kit devices (transistors,
+ladder units and MiM capacitors, counted through the hierarchy of blocks/), above the plan's
+2,500, of which 1,784 are in the two loops.
+
 ## Wrapper path for d_cosim
 A first run of the whole channel converted nothing: the conversion bench filled in $ROOT only in
 its own deck, so d_cosim could not load the control from the wrapper and ngspice ran on with a
@@ -141,19 +146,46 @@ Scratch runs at typical on the schematic with this clkgen:
 The clean-clone run of .ci/run confirmed it at every corner: worst 0.566 LSB at typical and 0.560
 to 0.591 LSB at the other three.
 
-## Charge-pump start-up at the slow corners (open)
+## Charge-pump start-up at the slow corners
 The boost bench counts the clocks from the end of the supply ramp until VB stays within 5% of
-its final value. It reads 7 clocks at typical and 6 at fast_hot, but 11 at slow_cold and 12 at
-slow_hot after the 100 ns ramp, against 10 (clean-clone run, schematic). After the 10 us ramp VB
-is already inside the band as the ramp ends. VB settles at 3.05 V at the slow corners and dips to
-2.93 V, below the 3.0 V on which the look-ahead gates were sized and just above the 2.9 V floor
-of the plan.
+its final value. The first pump needed 12 clocks at slow_cold and slow_hot after the 100 ns
+ramp, against 10. Its node waveforms in scratch runs at slow_cold showed the cause. The charging
+pair took its gates from B and A, which sit near VB when high, so while VB was low the
+thick-oxide NMOS had little overdrive over a threshold raised by its body on VSS. A and B were
+recharged only part of the way to VDD each half clock (1.1 V of 1.62 V at the third clock), and
+VB gained about a fifth of the remaining way a clock. The load dips VB about 0.12 V below its
+mean, so VB had to come within about 30 mV of its final value before the count stopped.
 
-During start-up the bench's load takes about 7 pC a clock, near half of what the pump delivers,
-so the count depends on that load. It swaps every bus from the first clock and raises about
-900 um of switch gate a clock, half as much again as the channel's average, while the channel
-holds its selects low until reset ends. Neither a load closer to the channel's nor a stronger
-pump has been tried yet.
+Scratch runs of the bench's deck (100 ns ramp, 50 clocks after it, schematic):
+
+| Attempt | Change | slow_cold | slow_hot | Supply current at typical |
+|---|---|---|---|---|
+| first cut | | 12 | 12 | 372 uA |
+| 1 | switches three times wider | 7 | 7 | 419 uA |
+| 2 | the charging pair gets its own 1 pF gate pump | 5 | 5 | 437 uA |
+| 3 | both pairs get gate pumps with non-overlapping phases, drivers as before | 5 | 5 | 393 uA |
+
+The pump now gives each switch pair its own gate pump between VDD and 2 VDD (1 pF for the
+charging pair, 2 pF for the output pair), which settles within two clocks whatever VB is. The
+gate phases come from CK0 and CKB0 through kit OR and AND gates that also sense PA and PB, and
+the pump drivers sit three inverters behind. A switch therefore turns on only after its pump
+node has settled and turns off before the node moves. The pump capacitors and the decoupling
+are unchanged, and the gate pumps add 6.6% to the capacitor area.
+
+| Corner | Clocks | VB final, V | VB lowest after start-up, V |
+|---|---|---|---|
+| typical | 4 | 3.47 | 3.36 |
+| fast_hot | 4 | 3.79 | 3.65 |
+| slow_cold | 5 | 3.13 | 3.00 |
+| slow_hot | 5 | 3.12 | 2.99 |
+
+These come from the boost bench at each corner (signoff sim, schematic, before the column
+selects got their own shifter and before trtol 3). After the 10 us ramp VB is inside the band
+as the ramp ends at every corner. In scratch runs the highest VB at fast_hot was 3.86 V, and the
+steady ripple fell by 9 to 16% at every corner. The bench keeps its load, because reset can be
+released while VB is still rising. It now stops 48 clocks after each ramp in place of 80; a
+300-clock run at slow_cold gave the same count and levels. The new pump switches more, so the
+bench still takes 7 to 9 CPU-minutes a corner.
 
 ## Comparator kickback on the floating plates
 The loop bench first read the bottom plates 0.1 ns before the strobe crossed VDD/2 and found
@@ -227,24 +259,42 @@ Figures from the comparator bench and scratch runs.
   the same 0.5 mV grid (hand runs and signoff sim, schematic). Two seeds whose offset at the
   chosen code lies on a bin edge (0.473 and 0.496 mV at four clocks) read one bin higher.
 
-## Strobe before the column selects (open)
-The phases bench reads every ordered pair of the timing at the boosted gates, with each switch
-counted as open while its gate is below its channel voltage plus its threshold. Every pair holds
-0.28 ns or more at every corner except one: the strobe fires before the last column select has
-opened its tap switches, by 0.59 ns at typical and 1.18 ns at fast_hot, and only 0.07 ns after it
-at slow_hot (schematic, before the wire loads and the new strobe delay). With both, typical reads
--0.27 ns; the other corners were not rerun. A column select drives
-18 gates of 12 um. The level shifter's output falls only as its weak PMOS pulls the core node up,
-so the select opens its switches about 3 ns after the edge at every corner, while the strobe
-follows the clock by 1.8 to 3.6 ns.
+## Level shifter edges
+The level shifter's output fell late because the gate of its output inverter (XB) rose only
+through the 0.42 um PMOS of a ratioed cross-coupled pair, which had to stay weak so that the
+3 um NMOS could overpower it. Every boosted switch opened 0.4 to 0.8 ns later than it closed
+(design review, finding 13), and a column select opened its tap switches 1.8 ns after its input
+at typical, after the strobe at typical and fast_hot.
 
-The decision itself is not yet disturbed: the bottom plates float from the hold gate's opening
-and the loop bench meets both its rows. But a bus that still moves while the latch decides can
-couple into the plates, which the plan rules out. Six more delay cells in the strobe path gave
-0.49 ns at fast_hot and 0.34 ns at slow_cold in scratch runs, at the cost of 3.7 ns of settling
-time at slow_cold, so the fix belongs in the select driver: a level shifter whose fall is as
-fast as its rise, which also answers the first finding of the review of the first cut at its
-cause. It is not done yet, and the row stands in signoff/pending.
+Each pull-up of the pair now has a series PMOS gated from the VDD side. While the pull-down on
+that side fights it, this gate sits at VDD and passes only a small part of the full current, so
+the pull-ups are sized for the edge they drive (2 um on the XB side) and the crowbar current of
+the ratioed pair is gone. The output NMOS went from 2 to 3 um. Scratch runs of the shifter alone
+(schematic), from the input's midpoint to the gate crossing the threshold of a switch on the
+lowest tap:
+
+| Load | Corner | Rise before | Rise after | Fall before | Fall after |
+|---|---|---|---|---|---|
+| one 2 um gate | typical | 0.16 ns | 0.15 ns | 0.58 ns | 0.39 ns |
+| one 2 um gate | slow_hot | 0.22 ns | 0.21 ns | 0.84 ns | 0.55 ns |
+| 18 column gates and 80 fF | typical | 0.79 ns | 0.80 ns | 2.02 ns | 1.35 ns |
+| 18 column gates and 80 fF | fast_hot | 0.61 ns | 0.62 ns | 2.11 ns | 1.44 ns |
+
+With a small load the fall still trails the rise by 0.2 to 0.3 ns, since it waits for the input
+inverter and for X. The charge drawn from VB over a rise and a fall with a hold gate moved by -4
+to +3% over the corners, and the input capacitance doubled to about 16 fF.
+
+With it the phases bench read 0.31 ns at typical but -0.31 ns at fast_hot (signoff sim), where
+the strobe follows a select's input by 0.93 ns and even the rising column select reached the top
+of the tap range only 0.03 ns before the strobe. The column selects therefore have their own
+cell, lvlshift_column, with the same limited core and the XB side scaled up: core pull-downs of
+6 and 3 um, an XB pull-up pair of 5 + 5 um and an output inverter of 7 um PMOS and 8 um NMOS.
+Alone with 18 column gates its output falls to the tap threshold in 0.67 ns at fast_hot, against
+1.25 ns for the common cell. It draws 12 to 17% more charge from VB per edge pair and has about
+29 fF of input capacitance, so the row selects keep the common cell. The phases bench then read
+0.26 ns at fast_hot and 0.46 ns at typical (signoff sim, schematic), where the smallest margin
+is the stage-2 VCM switch against its input switch. The drawn loop grows to 325 by 900 um and
+still passes DRC and LVS, and the loop alone settles to 0.009 LSB1 at typical on the extraction.
 
 ## Drawn loop, first cut
 The loop is drawn as a straight chain of 66 row cells with the decision row below it. Every net
