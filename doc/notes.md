@@ -56,7 +56,7 @@ selection is a row and column tree with 17 selects a bus, not 65.
 The shifter is back at ten devices, since its limited pull-ups need a series PMOS each, and the
 charge pump's gate pumps add about 50. The channel now holds 2,671 kit devices (transistors,
 ladder units and MiM capacitors, counted through the hierarchy of blocks/), above the plan's
-2,500, of which 1,784 are in the two loops.
+2,500, of which 2,002 are in the two loops.
 
 ## Wrapper path for d_cosim
 A first run of the whole channel converted nothing: the conversion bench filled in $ROOT only in
