@@ -118,9 +118,11 @@ severity, the fix, and the run that covers it.
      - fatal
      - At 9T and 10T the amplifier phases take taps of one delay chain in clkgen, so JOIN opens
        before CONN and auto-zero close, and auto-zero and CONN open before JOIN closes. The
-       phases bench prints the margin of every ordered pair at the boosted gates. It shows the
-       strobe ahead of the slowest column select at three corners, which stays open until the
-       select's shifter falls as fast as it rises.
+       shifter's pull-ups are now limited by series PMOS gated from the VDD side, so they can be
+       strong, and its fall trails its rise by 0.2 to 0.3 ns with a small load. The column
+       selects, whose 18 gates still opened after the strobe at fast_hot, have a stronger cell
+       of their own (lvlshift_column). The phases bench prints the margin of every ordered
+       pair at the boosted gates.
      - phases bench (own row, every corner); conversion bench, every corner
    * - 15
      - The amp bench drove AZ, CONN and JOIN from ideal sources in the intended order and took
@@ -145,9 +147,11 @@ severity, the fix, and the run that covers it.
      - A whole-channel conversion took 21 to 60 CPU-minutes against 15, and CI would not fit two
        cores in 120 minutes.
      - serious
-     - ngspice's trtol of 1 for decks with XSPICE devices is set back to 7, and the strobe
-       delay is one slow inverter in place of five delay cells. Together they take a 23-clock
-       run from 33,791 to 14,202 Newton iterations.
+     - The strobe delay is one slow inverter in place of five delay cells, and ngspice's trtol
+       of 1 for decks with XSPICE devices is raised to 3 with xmu = 0.4. At 7 a latch flipped
+       within one step and a comparator decided the wrong way at slow_hot, so 7 is not used.
+       The comparator bench simulates one clock a trial and reuses decisions, which took its
+       30 seeds from 51 to 6 CPU-minutes. The conversion still misses its budget.
      - README (recorded runs)
    * - 18
      - The maximum step was never compared with 0.1 ns on a netlist free of finding 14.
