@@ -57,7 +57,9 @@ XMH2 VDD GA HB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMS VDD VDD VB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * decoupling
-XCD VB VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=2720
+* 3600 units (about 40 pF), because with 2720 the dips from the column shifters reached the
+* edge of the 5% band at fast_hot and the start-up count ran on to 44 clocks.
+XCD VB VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=3600
 
 * WIRE LOADS
 CPA PA VSS 348f ; bottom plate of XCB (311 fF area, 26 fF edge) and 50 um x 0.22 fF/um

@@ -1,6 +1,6 @@
 # Channel floorplan
 
-The channel is placed around its two decision loops, which are one drawn cell of 325 by 900 um (the tap array above a decision row, with the select level shifters along one edge). The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump is as large as a loop and sits at the right end of that strip. The channel is about 1145 by 1240 um. The wire lengths below were taken when the loop was 300 um wide, before the column selects got their own shifter, and the wider cell moves no run by more than 25 um (about 6 fF).
+The channel is placed around its two decision loops, which are one drawn cell of 325 by 900 um (the tap array above a decision row, with the select level shifters along one edge). The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump sits at the right end of that strip. The channel is about 1145 by 1240 um. The wire lengths below were taken when the loop was 300 um wide, before the column selects got their own shifter, and the wider cell moves no run by more than 25 um (about 6 fF).
 
 Block sizes come from their MiM arrays at a 3.04 um unit pitch (2.2 um units 0.84 um apart, rule capm.2a) and their devices. Coordinates are in um from the lower-left corner of the channel.
 
@@ -14,7 +14,7 @@ Block sizes come from their MiM arrays at a 3.04 um unit pitch (2.2 um units 0.8
 | resamp | 150 x 110 | (190, 150) | op-amp N, then C_in, C_f and the switches, then op-amp P |
 | sh2, P and N | 40 x 30 each | (495, 290), (540, 290) | under stage 2's TOPP and TOPN pins |
 | bias | 100 x 90 | (215, 40) | under resamp |
-| boost | 320 x 320 | (800, 0) | three arrays of 2720 units |
+| boost | 340 x 330 | (805, 0) | two pump arrays of 2720 units, a decoupling array of 3600 and the gate pumps (540) |
 
 ## Wire loads
 

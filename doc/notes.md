@@ -187,6 +187,13 @@ released while VB is still rising. It now stops 48 clocks after each ramp in pla
 300-clock run at slow_cold gave the same count and levels. The new pump switches more, so the
 bench still takes 7 to 9 CPU-minutes a corner.
 
+The whole signoff run that followed, with the column selects on their own shifter and trtol 3,
+read 4 and 5 clocks at typical and the slow corners but 44 at fast_hot. There VB settled at
+3.764 V and its lowest dip was 3.576 V, on the edge of the 5% band, because each falling edge
+raises four column shifters that draw about 1.7 pC each from VB. The decoupling grew from 2720
+to 3600 MiM units (about 40 pF), and signoff sim of the boost bench then read 4 clocks at
+fast_hot (lowest dip 3.621 V against a final 3.767 V) and 6 at slow_hot (schematic).
+
 ## Comparator kickback on the floating plates
 The loop bench first read the bottom plates 0.1 ns before the strobe crossed VDD/2 and found
 1.3 to 4.3 LSB1 of differential error. A scratch run at typical with the buses and plates probed
