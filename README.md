@@ -131,11 +131,12 @@ charge pump's gate pumps (commit b175eaa), `make step-check` at 0.1 ns and the s
 
 | Maximum step | Codes | Error | Power |
 |---|---|---|---|
-| 0.1 ns | STEP01_CODES | 0.566 LSB | 1.83 mW |
-| 1 ns | STEP1_CODES | STEP1_ERROR | STEP1_POWER |
+| 0.1 ns | 511 768 255 1022 1 671 367 531 | 0.566 LSB | 1.83 mW |
+| 1 ns | 511 768 255 1022 1 671 367 531 | 0.566 LSB | 1.83 mW |
 
-The 0.1 ns run took 56 CPU-minutes. The pump changed after it, and the check has not been
-repeated on that netlist, whose 1 ns run above reads the same codes.
+The 0.1 ns run took 56 CPU-minutes and the 1 ns run 32, most of it on a lightly loaded
+machine. The pump changed after them, and the check has not been repeated on that netlist,
+whose 1 ns run in the table above reads the same codes.
 
 ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it to 3
 and damps the trapezoidal rule with xmu = 0.4. At 7 the strobe's ICG latch flipped within one
