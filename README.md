@@ -34,8 +34,10 @@ The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` w
 8 cores, run in a clean worktree of the commit before the charge pump's decoupling grew (see
 the boost row). It took 54 minutes and 363 CPU-minutes of user plus system time. Every figure
 comes from the schematic netlists with estimated wire loads; the drawn loop's own figures follow
-in its section. The verdict is SIGNOFF OPEN: every miss below stands in signoff/pending with its
-reason.
+in its section. That run ended SIGNOFF FAIL, because three rows that signoff/pending still listed
+were met and the boost row was missed at fast_hot. signoff/pending now lists only what is not
+built, the loop's extraction in the channel and the run time, so the expected verdict is
+SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
