@@ -88,8 +88,9 @@ Two causes were found, and both were acted on.
   because a code model keeps no truncation error of its own. That made the steps everywhere
   about half as long as the usual setting allows. Our code models are the bridges, whose outputs
   are straight ramps with breakpoints at both ends, and d_cosim, whose outputs are events. The
-  configuration now restores 7 through signoff's start-up file (set xtrtol=7). A looser trtol
-  had earlier seemed to do nothing for exactly this reason.
+  configuration first restored 7 through signoff's start-up file (set xtrtol=7). At 7, though,
+  latches decided wrongly within single long steps, so it now sets 3 (see Latch decisions and
+  the truncation tolerance). A looser trtol had earlier seemed to do nothing for this reason.
 - The strobe delay is now one inverter with a 2.5 um NMOS and a 0.6 um PMOS on a 35 fF MiM load,
   followed by a kit inverter. The slow node ramps smoothly, so it costs a few steps where the
   chain cost about 25. Both edges take about 2.4 ns at typical, against 2.5 and 2.2 ns for the
@@ -111,6 +112,13 @@ typical with the new strobe and xtrtol = 7 (scratch run before the wire loads) r
 255, 1022, 1, 672, 364, 531, worst 0.50 LSB, in 90,592 iterations.
 
 The loop bench keeps the whole channel, since it is now cheap enough.
+
+At trtol 3, with the ten-device shifters and the column shifter, the typical conversion took 32
+CPU-minutes (signoff sim, mostly on a lightly loaded machine), and each conversion of a signoff
+run with seven jobs on eight cores 45 to 55. The budget of 15 is missed by a factor of two even
+alone. Three quarters of the analysis time is the loading of the devices (ngspice's statistics,
+30-clock scratch run), so the next steps are fewer simulated devices per stage, for which a
+stage-1-only loop bench is the first candidate, and fewer time points per edge.
 
 ## Previous residue carried through auto-zero
 The first whole run missed its level rows: 7.6 LSB at typical and 4.5 to 8.6 LSB over the
