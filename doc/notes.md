@@ -353,7 +353,7 @@ at typical (Newton iterations):
 | trtol 7, Gear | clean | 7,798 | 28,005 |
 | trtol 7, chgtol 1e-16 | clean | 9,967 | not run |
 | trtol 7, xmu 0.4 | clean | 6,489 | 20,271 |
-| trtol 3, xmu 0.4 | clean | not run | 26,977 |
+| trtol 3, xmu 0.4 | clean (slow_hot, to 900 ns) | not run | 26,977 |
 | trtol 2, xmu 0.4 | not run | not run | 30,887 |
 | trtol 1 | clean | 11,035 | not run |
 
