@@ -30,33 +30,31 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 
 ## Results
 
-The table is the `spec/table.md` of a whole `signoff run signoff/outstep.toml` with 7 jobs on
-8 cores, run in a clean worktree of the commit before the charge pump's decoupling grew (see
-the boost row). It took 54 minutes and 363 CPU-minutes of user plus system time. Every figure
-comes from the schematic netlists with estimated wire loads; the drawn loop's own figures follow
-in its section. That run ended SIGNOFF FAIL, because three rows that signoff/pending still listed
-were met and the boost row was missed at fast_hot. signoff/pending now lists only what is not
-built, the loop's extraction in the channel and the run time, so the expected verdict is
-SIGNOFF OPEN.
+The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
+run of .ci/run (commit 47ef21b, 8 cores, empty HOME). The whole .ci/run took 46.5 minutes and
+351 CPU-minutes of user plus system time, with signoff/loop.toml included, and ended with exit 0:
+SIGNOFF OPEN for the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for
+the drawn loop. Every figure comes from the schematic netlists with estimated wire loads; the
+drawn loop's own figures follow in its section.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | 8 DC levels, error at typical | at most 1 LSB | 0.566 LSB | typical | conversion | met, schematic |
-| 8 DC levels, error at every corner | at most 2 LSB | 0.820 LSB | slow_hot (0.566 to 0.820) | conversion | met, schematic |
+| 8 DC levels, error at every corner | at most 2 LSB | 0.619 LSB | fast_hot (0.500 to 0.619) | conversion | met, schematic |
 | Power from VDD and the references | at most 8 mW | 1.87 mW | typical | conversion | met, schematic |
 | 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.61 LSB | typical | conversion | missed, schematic |
-| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.014 LSB1 | slow_hot (0.003 to 0.014) | loop | met, schematic |
-| Residue amplifier settling at 300 ns | at most 0.4 % | 0.367 % | slow_hot | amp | met, schematic |
+| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.013 LSB1 | slow_hot (0.003 to 0.013) | loop | met, schematic |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.366 % | slow_hot | amp | met, schematic |
 | Phase margin in amplify | at least 55 deg | 83.6 deg | fast_hot | amp_ac | met, schematic |
 | Phase margin in auto-zero | at least 45 deg | 46.1 deg | fast_hot | amp_ac | met, schematic |
-| Charge-pump start-up | at most 10 clocks | 6 clocks | slow_hot (4 at fast_hot) | boost | met, schematic, signoff sim after the decoupling grew |
+| Charge-pump start-up | at most 10 clocks | 7 clocks | slow_cold (4 to 7) | boost | met, schematic |
 | Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.453 mV | typical | ladder | met, schematic |
 | Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, schematic |
 | Comparator offset before trim (reported) | none | 10.75 mV | typical | comparator | measured, schematic |
 | Model SNDR, model SFDR, model agreement | | | | model | not built |
 | Control bench, reset test, flow | | | | logic, reset, flow | not built |
 | Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.176 LSB1 | fast_hot (0.159 to 0.176) | loop | met, schematic |
-| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.248 ns | fast_hot (0.248 to 0.497) | phases | met, schematic |
+| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.250 ns | fast_hot (0.250 to 0.497) | phases | met, schematic |
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
 367.9, 531.5):
@@ -64,17 +62,16 @@ The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 102
 | Corner | Codes | Power |
 |---|---|---|
 | typical | 511 768 255 1022 1 671 367 531 | 1.87 mW |
-| slow_cold | 512 768 255 1022 0 672 367 531 | 1.64 mW |
-| slow_hot | 511 767 255 1022 0 672 367 531 | 1.57 mW |
+| slow_cold | 512 768 255 1022 1 672 367 531 | 1.64 mW |
+| slow_hot | 511 767 255 1022 1 672 367 531 | 1.57 mW |
 | fast_hot | 511 767 255 1022 1 671 367 531 | 2.19 mW |
 | typical, 5 MS/s | 511 766 254 1022 0 673 366 531 | 2.54 mW |
 
 The amp bench prints the gain at 8T against 16 times the residue: -0.42 % at typical, +0.88 % at
-slow_cold, -1.60 % at slow_hot and -3.08 % at fast_hot. In the signoff run the boost bench read 4
-and 5 clocks at typical and the slow corners but 44 at fast_hot, where the dips that the column
-shifters draw from VB touched the edge of the 5% band. The pump's decoupling then grew from 2720
-to 3600 units, and signoff sim of the boost bench read 4 clocks at fast_hot and 6 at slow_hot;
-typical and slow_cold were not rerun.
+slow_cold, -1.60 % at slow_hot and -3.08 % at fast_hot. The boost bench reads 5, 7, 6 and 4
+clocks at typical, slow_cold, slow_hot and fast_hot. An earlier signoff run with 2720 units of
+decoupling on VB read 44 at fast_hot, where the dips that the column shifters draw touched the
+edge of the 5% band, so the decoupling is now 3600 units.
 
 ## Tools
 
@@ -146,10 +143,11 @@ time step during reset, and at slow_hot a comparator decided the wrong way with 
 input; runs at 3 and at 1 decide alike (doc/notes.md). The strobe delay is one slow inverter in
 place of five delay cells.
 
-In the signoff run above each whole-channel conversion took 45 to 55 minutes of one core, the
-loop bench about 12 a corner, the boost bench 8 to 10 a corner and the comparator's 30 seeds
-about 6 in all. Both the 15 CPU-minutes of a conversion and the 200 CPU-minutes of CI are
-missed, and stand in signoff/pending. The CI time of the commit itself is given with its run.
+In a signoff run of signoff/outstep.toml with seven jobs on eight cores, just before that CI
+run, each whole-channel conversion took 45 to 55 minutes of one core, the loop bench about 12 a
+corner, the boost bench 8 to 10 a corner and the comparator's 30 seeds about 6 in all. Both the
+15 CPU-minutes of a conversion and the 200 CPU-minutes of CI are missed, and stand in
+signoff/pending.
 
 ## Drawn loop
 
@@ -165,8 +163,7 @@ LVS by Magic and Netgen, and one row on the extracted loop alone (benches/loop_a
 plates against the selected taps 20 ns after each strobe, at most 0.5 LSB1). A planted fault
 gives the N side's tap switches the P side's column selects, and LVS must catch it.
 
-In a `signoff run signoff/loop.toml` of the same commit as the table above, the loop passed every
-check (SIGNOFF PASS): DRC clean, LVS matched, 292,000 um2 and 13.4 pF of extracted wiring, and
+In the same clean-clone run of .ci/run, the loop passed every check (SIGNOFF PASS): DRC clean, LVS matched, 292,000 um2 and 13.4 pF of extracted wiring, and
 the settling row at 0.0092 LSB1 at typical, 0.026 at slow_cold, 0.024 at slow_hot and 0.011 at
 fast_hot (extracted), with the planted fault caught. The channel's own benches still take the
 loop's schematic, because its extraction made the loop bench more than twice as slow
