@@ -361,3 +361,26 @@ The configuration now sets xmu = 0.4, which damps the ringing at no cost, and tr
 costs a third more iterations than 7 but decides as trtol 1 does. With xmu alone at trtol 7,
 signoff sim of the loop bench read 0.0077 and 0.157 LSB1 at typical, but 1.0 LSB1 of settling
 at slow_hot from that wrong decision.
+
+## Crossed corners
+Each block's shortest bench was run once at the four crossings that the specification's ranges
+allow, outside CI, from tests/cases/crossed_corners.toml and tests/cases/crossed_loop.toml
+(signoff sim, one bench and one corner a run, schematic except loop_alone, which runs on the
+extracted loop). The ladder and comparator ran without mismatch, so they show only that both
+work there. The conversion and loop benches, which take the whole channel, were not run.
+
+| Bench, figure | slow, -40 C, 1.98 V, high R and C | fast, 85 C, 1.62 V, low R and C | fast, 27 C, 1.8 V, high R and C | slow, 27 C, 1.8 V, low R and C |
+|---|---|---|---|---|
+| phases, min_margin_ns | 0.303 | 0.448 | 0.376 | 0.387 |
+| amp_ac, amplify / auto-zero margin (deg) | 101.5 / 48.0 | 82.9 / 48.9 | 97.1 / 65.9 | 84.9 / 48.8 |
+| amp, settle_error_pct | 0.199 | 0.209 | 0.194 | 0.224 |
+| amp, gain_error_pct (printed) | +1.64 | -5.74 | +0.93 | -1.87 |
+| boost, startup_clocks | 5 | 4 | 4 | 5 |
+| loop_alone, settle_error_lsb1 (extracted) | 0.018 | 0.0098 | 0.021 | 0.021 |
+| ladder, tap_error_mv, no mismatch | 0.00003 | 0.00003 | 0.00003 | 0.00002 |
+| comparator, trimmed offset, no mismatch (mV) | 0.25 | 0.25 | 0.25 | 0.25 |
+
+No block stopped working, and every row held. The one figure to watch is the amplifier's gain
+at fast transistors, hot and 1.62 V: 5.7% low, against 3.1% at fast_hot. The residue then spans
+less of stage 2's range, which the overrange absorbs, but the conversion itself was not run
+there.
