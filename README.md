@@ -180,6 +180,6 @@ loop's schematic, because its extraction made the loop bench more than twice as 
 | rtl/ | the conversion control and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python of the command benches |
 | signoff/ | the configuration, the locked specification table and the open items |
-| tests/ | unit tests of the bench code, with their inputs in tests/cases/ |
+| tests/ | unit tests of the bench code, with their inputs and the crossed-corner configurations in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | the Magic script of the drawn loop and the script that renders its picture |
 | doc/ | design review table, design notes, floorplan and wire loads, layout picture |
