@@ -17,5 +17,5 @@ XMP2L X INB XM VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 
 
 * OUTPUT INVERTER
 XMP3 OUT XB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMN3 OUT XB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7 ; 18 column gates fall to the tap threshold in 1.2 ns, typical
+XMN3 OUT XB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7 ; the falling edge opens the switches, so it is not the weaker side
 .ends lvlshift

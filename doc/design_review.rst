@@ -151,7 +151,8 @@ severity, the fix, and the run that covers it.
        of 1 for decks with XSPICE devices is raised to 3 with xmu = 0.4. At 7 a latch flipped
        within one step and a comparator decided the wrong way at slow_hot, so 7 is not used.
        The comparator bench simulates one clock a trial and reuses decisions, which took its
-       30 seeds from 51 to 6 CPU-minutes. The conversion still misses its budget.
+       30 seeds from 51 to 6 CPU-minutes (hand runs and signoff sim, schematic). The conversion
+       still misses its budget.
      - README (recorded runs)
    * - 18
      - The maximum step was never compared with 0.1 ns on a netlist free of finding 14.

@@ -1,39 +1,1 @@
-include = "signoff/outstep.toml"
-
-# CROSSED CORNERS
-# Run by hand outside CI, a bench and a corner at a time, from the project's root.
-[[corner]]
-name = "slow_cold_high_supply"
-process = "ss"
-vdd = 1.98
-temp = -40
-res = "high"
-cap = "high"
-params = {refp = 1.4, refn = 0.4, ibias = 10e-6, fclk = 25e6}
-
-[[corner]]
-name = "fast_hot_low_supply"
-process = "ff"
-vdd = 1.62
-temp = 85
-res = "low"
-cap = "low"
-params = {refp = 1.4, refn = 0.4, ibias = 10e-6, fclk = 25e6}
-
-[[corner]]
-name = "fast_devices_high_rc"
-process = "ff"
-vdd = 1.8
-temp = 27
-res = "high"
-cap = "high"
-params = {refp = 1.4, refn = 0.4, ibias = 10e-6, fclk = 25e6}
-
-[[corner]]
-name = "slow_devices_low_rc"
-process = "ss"
-vdd = 1.8
-temp = 27
-res = "low"
-cap = "low"
-params = {refp = 1.4, refn = 0.4, ibias = 10e-6, fclk = 25e6}
+include = ["signoff/outstep.toml", "tests/cases/crossed.corners.toml"]
