@@ -48,9 +48,9 @@ proc descend {x y1 y2} {
     via via3 $x $y2 x
 }
 
-proc place {cell x y} {
+proc place {cell x y {turn 0}} {
     box values [snapped $x] [snapped $y] [snapped $x] [snapped $y]
-    getcell $cell child 0 0 parent [snapped $x] [snapped $y]
+    getcell $cell $turn child 0 0 parent [snapped $x] [snapped $y]
 }
 
 # A label lies on paint of the top cell, so each gets a small patch of its metal.
@@ -97,11 +97,11 @@ proc outline {name pattern} {
     return $found
 }
 
-# One finger in its own guard ring, gate contact on top. Terminals: left contact column (d),
+# One finger in its own guard ring, gate contact on top (or below when flipped). Terminals: left contact column (d),
 # gate contact (g) and right contact column (s), each as {x bottom top}.
-proc mos {type w l} {
+proc mos {type w l {flip 0}} {
     global terminal
-    set name [pcell $type w $w l $l nf 1 guard 1 topc 1 botc 0]
+    set name [pcell $type w $w l $l nf 1 guard 1 topc [expr {!$flip}] botc $flip]
     if {[info exists terminal($name)]} {return $name}
     global shapes
     foreach r [dict get $shapes($name) viali] {
@@ -116,13 +116,30 @@ proc mos {type w l} {
     return $name
 }
 
+# A device turned a quarter clockwise, so its contact columns become rows: the drain row above
+# the centre line, the source row below, the gate contact at the right end.
+proc turned {name} {
+    global terminal
+    lassign [dict get $terminal($name) d] dx from to
+    lassign [dict get $terminal($name) s] sx
+    lassign [dict get $terminal($name) g] gx gy1 gy2
+    lassign [dict get $terminal($name) ring] rx1 ry1 rx2 ry2
+    return [dict create drain [expr {-$dx}] source [expr {-$sx}] from $from to $to gate [expr {($gy1 + $gy2) / 2}] left $ry1 right $ry2]
+}
+
 # DEVICE ROWS WITH TRACK CHANNELS
 # Devices stand side by side. Gates go up on metal2 to a channel above, sources, drains and guard
-# rings go down to a channel below, and each net has one metal3 track a channel. A net in both
-# channels is joined by a riser right of the devices, and rails run through the whole cell height.
-# Devices wider than 7 um are split into equal fingers, each in its own ring.
-proc block {cell entries rails {left {}} {right {}} {up {}}} {
+# rings go down to a channel below, and nets share metal3 tracks there wherever their spans leave
+# room. A net in both channels is joined by a riser, placed where the entries ask ({riser NET})
+# or else right of the devices, and rails run through the whole cell height.
+# Options: split (widest finger), first (tracks nearest the devices, in order, for each side; a
+# group shares one track and "-" is a VSS shield), pairs (nets given the same span, on one side
+# if it is named first), deep (a
+# net whose wires run on, past its own track, as far as another's), extra (track length added
+# after the pairs are matched) and reach.
+proc block {cell entries rails {left {}} {right {}} {up {}} {options {}}} {
     global terminal pitch
+    set split [expr {[dict exists $options split] ? [dict get $options split] : 7.0}]
     load [set ::current $cell] -silent
     set x 0
     set below {}
@@ -131,6 +148,11 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
     set last ""
     foreach entry $entries {
         lassign $entry type
+        if {$type eq "riser"} {
+            set column([lindex $entry 1]) [expr {$x + 0.35}]
+            set x [expr {$x + 0.85}]
+            continue
+        }
         if {[string match sky130_fd_sc_* $type]} {
             lassign $entry type pins
             if {$last ne "" && ![string match sky130_fd_sc_* $last]} {set x [expr {$x + 2.0}]}
@@ -150,9 +172,10 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
             set last $type
             continue
         }
-        lassign $entry type w l d g s b
-        set fingers [expr {int(ceil($w / 7.0))}]
-        set name [mos $type [expr {$w / $fingers}] $l]
+        lassign $entry type w l d g s b flip
+        if {$flip eq ""} {set flip 0}
+        set fingers [expr {int(ceil(double($w) / $split))}]
+        set name [mos $type [expr {$fingers > 1 ? double($w) / $fingers : $w}] $l $flip]
         lassign [dict get $terminal($name) ring] rx1 ry1 rx2 ry2
         set thick [string match *g5v0d10v5 $type]
         set kind [string index $type 0]
@@ -167,16 +190,21 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
             set dx [expr {$x - $rx1 + 0.2}]
             set dy [expr {-$ry1}]
             place $name $dx $dy
+            lassign [dict get $terminal($name) well] wx1 wy1 wx2 wy2
             if {$kind eq "p" && $last eq $type} {
-                lassign [dict get $terminal($name) well] wx1 wy1 wx2 wy2
-                rect nwell [expr {$x - 0.4}] [expr {$wy1 + $dy}] [expr {$wx1 + $dx + 0.01}] [expr {$wy2 + $dy}]
+                rect nwell [expr {min($x - 0.4, $wellend - 0.01)}] [expr {$wy1 + $dy}] [expr {$wx1 + $dx + 0.01}] [expr {$wy2 + $dy}]
             }
+            if {$kind eq "p"} {set wellend [expr {$wx2 + $dx}]}
             foreach net [list $d $s] key {d s} {
-                lassign [dict get $terminal($name) $key] sx y1
-                lappend below [list $net [expr {$sx + $dx}] [expr {$y1 + $dy + 0.13}]]
+                lassign [dict get $terminal($name) $key] sx y1 y2
+                if {$flip} {
+                    lappend above [list $net [expr {$sx + $dx}] [expr {$y2 + $dy - 0.13}] y]
+                } else {
+                    lappend below [list $net [expr {$sx + $dx}] [expr {$y1 + $dy + 0.13}] y]
+                }
             }
             lassign [dict get $terminal($name) g] gx y1 y2
-            lappend above [list $g [expr {$gx + $dx}] [expr {($y1 + $y2) / 2 + $dy}]]
+            lappend [expr {$flip ? "below" : "above"}] [list $g [expr {$gx + $dx}] [expr {($y1 + $y2) / 2 + $dy}] x]
             set cx [expr {$rx1 + $dx + 0.145}]
             via mcon $cx 0.145
             lappend below [list $b $cx 0.145]
@@ -187,33 +215,94 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
     }
     set nets(below) [lsort -unique [lmap t $below {lindex $t 0}]]
     set nets(above) [lsort -unique [lmap t $above {lindex $t 0}]]
-    set risers [lmap net $nets(above) {expr {$net in $nets(below) && $net ni $rails ? $net : [continue]}}]
-    set bottom [expr {-0.8 - $pitch * [llength $nets(below)]}]
-    set ceiling [expr {$top + 0.8 + $pitch * [llength $nets(above)]}]
+    set risers [lmap net $nets(above) {expr {$net in $nets(below) && $net ni $rails && ![info exists column($net)] ? $net : [continue]}}]
     set edge [expr {$x + 0.6 + $pitch * ([llength $risers] + [llength $rails])}]
     foreach net [concat $risers $rails] {set column($net) [expr {$x + 0.4 + $pitch * [incr count]}]}
+    set joined [lmap net $nets(above) {expr {$net in $nets(below) && $net ni $rails ? $net : [continue]}}]
 
-    foreach side {below above} sign {-1 1} base [list 0 $top] along {y x} {
-        foreach net $nets($side) {set track($side,$net) [expr {$base + $sign * (0.8 + $pitch * [lsearch $nets($side) $net])}]}
+    # Spans, then tracks: the ordered ones first, the rest packed from the left
+    foreach side {below above} {
         foreach t [set $side] {
             lassign $t net tx ty
-            if {$ty eq ""} continue
-            via via1 $tx $ty $along
-            strap m2 0.26 $tx $ty $tx $track($side,$net)
-            via via2 $tx $track($side,$net)
-            lappend span($side,$net) $tx
+            if {$ty ne ""} {lappend span($side,$net) $tx}
         }
         foreach net $nets($side) {
-            if {[info exists column($net)]} {lappend span($side,$net) $column($net); via via2 $column($net) $track($side,$net)}
+            if {[info exists column($net)]} {lappend span($side,$net) $column($net)}
             if {$net in $left} {lappend span($side,$net) -0.6}
             if {$net in $right} {lappend span($side,$net) $edge}
+            if {[dict exists $options reach $side,$net]} {lappend span($side,$net) {*}[dict get $options reach $side,$net]}
             set from [expr {min([::tcl::mathfunc::min {*}$span($side,$net)] - 0.2, [::tcl::mathfunc::max {*}$span($side,$net)] - 0.6)}]
             set to [expr {max([::tcl::mathfunc::max {*}$span($side,$net)] + 0.2, $from + 0.8)}]
-            strap m3 0.4 $from $track($side,$net) $to $track($side,$net)
-            set reach($side,$net) [list $from $to]
+            set extent($side,$net) [list $from $to]
+        }
+        if {[dict exists $options pairs]} {
+            foreach pair [dict get $options pairs] {
+                if {[llength $pair] == 3} {
+                    lassign $pair only a b
+                    if {$only ne $side} continue
+                } else {
+                    lassign $pair a b
+                }
+                if {![info exists extent($side,$a)] || ![info exists extent($side,$b)]} continue
+                set both [list [expr {min([lindex $extent($side,$a) 0], [lindex $extent($side,$b) 0])}] [expr {max([lindex $extent($side,$a) 1], [lindex $extent($side,$b) 1])}]]
+                set extent($side,$a) $both
+                set extent($side,$b) $both
+            }
+        }
+        if {[dict exists $options extra]} {
+            dict for {key length} [dict get $options extra] {
+                if {[info exists extent($key)] && [string match $side,* $key]} {lset extent($key) 1 [expr {[lindex $extent($key) 1] + $length}]}
+            }
+        }
+        set index 0
+        set shields($side) {}
+        if {[dict exists $options first $side]} {
+            foreach group [dict get $options first $side] {
+                foreach net $group {
+                    if {$net eq "-"} {lappend shields($side) $index} elseif {$net in $nets($side)} {set slot($side,$net) $index}
+                }
+                incr index
+            }
+        }
+        set order [lsort -real -index 0 [lmap net $nets($side) {expr {[info exists slot($side,$net)] ? [continue] : [list [lindex $extent($side,$net) 0] $net]}}]]
+        set ends {}
+        foreach item $order {
+            lassign $item from net
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 0.6 > $from} {incr k}
+            if {$k == [llength $ends]} {lappend ends 0}
+            lset ends $k [lindex $extent($side,$net) 1]
+            set slot($side,$net) [expr {$index + $k}]
+        }
+        set used($side) [expr {$index + [llength $ends]}]
+    }
+    set bottom [expr {-0.8 - $pitch * $used(below)}]
+    set ceiling [expr {$top + 0.8 + $pitch * $used(above)}]
+
+    foreach side {below above} sign {-1 1} base [list 0 $top] {
+        foreach net $nets($side) {set track($side,$net) [expr {$base + $sign * (0.8 + $pitch * $slot($side,$net))}]}
+        foreach t [set $side] {
+            lassign $t net tx ty along
+            if {$ty eq ""} continue
+            if {$along eq ""} {set along [expr {$side eq "below" ? "y" : "x"}]}
+            set end $track($side,$net)
+            if {[dict exists $options deep $side,$net]} {set end $track($side,[dict get $options deep $side,$net])}
+            via via1 $tx $ty $along
+            strap m2 0.26 $tx $ty $tx $end
+            via via2 $tx $track($side,$net)
+        }
+        foreach net $nets($side) {
+            if {[info exists column($net)]} {via via2 $column($net) $track($side,$net)}
+            strap m3 0.4 {*}[lindex $extent($side,$net) 0] $track($side,$net) [lindex $extent($side,$net) 1] $track($side,$net)
+            set reach($side,$net) $extent($side,$net)
+        }
+        foreach index $shields($side) {
+            set y [expr {$base + $sign * (0.8 + $pitch * $index)}]
+            strap m3 0.4 -0.6 $y $edge $y
+            via via2 $column(VSS) $y
         }
     }
-    foreach net $risers {strap m2 0.3 $column($net) $track(below,$net) $column($net) $track(above,$net)}
+    foreach net $joined {strap m2 0.3 $column($net) $track(below,$net) $column($net) $track(above,$net)}
     foreach net $rails {strap m2 0.3 $column($net) $bottom $column($net) $ceiling}
     save $cell
     return [dict create width $edge bottom $bottom top $ceiling tracks [array get track] reach [array get reach] columns [array get column]]
@@ -223,78 +312,103 @@ proc block {cell entries rails {left {}} {right {}} {up {}}} {
 set strength(common) {0.75 1.5 4 2 3 2 2 0.5 0.5 4}
 set strength(column) {1 2 6 3 8 5 5 0.5 0.5 7}
 
+# Devices in the order of the switching path, each internal net rising between the devices
+# that it joins
 proc shifter {prefix in out {kind common}} {
     lassign $::strength($kind) n0 p0 n1 n2 n3 p1 p1l p2 p2l p3
     return [list \
         [list nfet_01v8 $n0 0.15 ${prefix}INB $in VSS VSS] \
         [list pfet_01v8 $p0 0.15 ${prefix}INB $in VDD VDD] \
-        [list nfet_g5v0d10v5 $n1 0.5 ${prefix}XB $in VSS VSS] \
+        [list riser ${prefix}INB] \
         [list nfet_g5v0d10v5 $n2 0.5 ${prefix}X ${prefix}INB VSS VSS] \
-        [list nfet_g5v0d10v5 $n3 0.5 $out ${prefix}XB VSS VSS] \
-        [list pfet_g5v0d10v5 $p1 0.5 ${prefix}XBM ${prefix}X VB VB] \
-        [list pfet_g5v0d10v5 $p1l 0.5 ${prefix}XB $in ${prefix}XBM VB] \
-        [list pfet_g5v0d10v5 $p2 0.5 ${prefix}XM ${prefix}XB VB VB] \
         [list pfet_g5v0d10v5 $p2l 0.5 ${prefix}X ${prefix}INB ${prefix}XM VB] \
+        [list riser ${prefix}X] \
+        [list pfet_g5v0d10v5 $p2 0.5 ${prefix}XM ${prefix}XB VB VB] \
+        [list pfet_g5v0d10v5 $p1 0.5 VB ${prefix}X ${prefix}XBM VB] \
+        [list pfet_g5v0d10v5 $p1l 0.5 ${prefix}XBM $in ${prefix}XB VB] \
+        [list nfet_g5v0d10v5 $n1 0.5 ${prefix}XB $in VSS VSS] \
+        [list riser ${prefix}XB] \
+        [list nfet_g5v0d10v5 $n3 0.5 $out ${prefix}XB VSS VSS] \
         [list pfet_g5v0d10v5 $p3 0.5 $out ${prefix}XB VB VB]]
 }
 
-# SELECT LEVEL SHIFTERS
-set lvlshift [block lvlshift [shifter "" IN OUT] {VSS VDD VB} {IN} {OUT}]
-set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD VB} {IN} {OUT}]
-
-# DECISION ROW
-# The comparator, its trim, the look-ahead and hold gates and their level shifters. The input
-# pair is split ABBA and each trim varactor into halves placed mirror-wise about one centre.
-set trim {}
-set drivers {}
-foreach bit {0 1 2 3 4 5} p {1.68 1.68 1.68 3.36 6.72 13.44} n {0.84 0.84 0.84 1.68 3.36 6.72} {
-    lappend drivers [list pfet_01v8 $p 0.15 T${bit}B T$bit VDD VDD] [list nfet_01v8 $n 0.15 T${bit}B T$bit VSS VSS]
-    lappend drivers [list pfet_01v8 $p 0.15 T${bit}D T${bit}B VDD VDD] [list nfet_01v8 $n 0.15 T${bit}D T${bit}B VSS VSS]
+# The far side of a mirrored row: order reversed, drain and source exchanged, sides renamed
+proc mirrored {entries {names {}}} {
+    lmap entry [lreverse $entries] {
+        if {[lindex $entry 0] eq "riser"} {
+            list riser [expr {[dict exists $names [lindex $entry 1]] ? [dict get $names [lindex $entry 1]] : [lindex $entry 1]}]
+        } else {
+            lassign $entry type w l d g s b flip
+            lmap field [concat [list $type $w $l $s $g $d $b] $flip] {expr {[dict exists $names $field] ? [dict get $names $field] : $field}}
+        }
+    }
 }
+
+# SELECT LEVEL SHIFTERS
+set lvlshift [block lvlshift [shifter "" IN OUT] {VSS VDD VB} {IN} {OUT} {} {split 8.5}]
+set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD VB} {IN} {OUT} {} {split 8.5}]
+
+# COMPARATOR
+# One row, mirror-symmetric about the input pair, with the other side's names on the right. The
+# input pair is split ABBA, with a half of the tail between each A and B, so that both inputs
+# lie beside the strobe alike, and each trim varactor is split into halves placed mirror-wise.
+# The varactors stand with their gate contacts below, so XP and XN stay in the lower channel
+# and need no riser. XP and XN, the latch outputs and the inputs each get two tracks of the same
+# span, placed mirror-wise with a free track between each, and the nearer net's wires run on as
+# far as the farther net's track, so both carry the same metal. The inputs lie clear of the
+# strobe's track. XP and OP get a few microns more track, which balances the 0.7 and 0.4 fF
+# that the outer tracks of XN and ON gain from their neighbours.
+set swap {XP XN XN XP OP ON ON OP DP DN DN DP TOPP TOPN TOPN TOPP}
+set inverting {}
+set delaying {}
+foreach bit {0 1 2 3 4 5} p {1.68 1.68 1.68 3.36 6.72 13.44} n {0.84 0.84 0.84 1.68 3.36 6.72} {
+    lappend inverting [list pfet_01v8 $p 0.15 T${bit}B T$bit VDD VDD] [list nfet_01v8 $n 0.15 T${bit}B T$bit VSS VSS]
+    lappend delaying [list pfet_01v8 $p 0.15 T${bit}D T${bit}B VDD VDD] [list nfet_01v8 $n 0.15 T${bit}D T${bit}B VSS VSS]
+}
+set trim {}
 foreach bit {5 4 3 2 1} w {6.72 3.36 1.68 0.84 0.42} {
     set onp [expr {$bit == 5 ? "T5B" : "T${bit}D"}]
     set onn [expr {$bit == 5 ? "T5D" : "T${bit}B"}]
-    lappend trim [list nfet_01v8 $w 0.15 $onp XP $onp VSS] [list nfet_01v8 $w 0.15 $onn XN $onn VSS]
+    lappend trim [list nfet_01v8 $w 0.15 $onp XP $onp VSS 1] [list nfet_01v8 $w 0.15 $onn XN $onn VSS 1]
 }
-set trim [concat $trim {
-    {nfet_01v8 0.42 0.15 T0D XP T0D VSS} {nfet_01v8 0.42 0.15 T0B XN T0B VSS}
-    {nfet_01v8 0.42 0.15 VDD XN VDD VSS} {nfet_01v8 0.42 0.15 VSS XP VSS VSS}} [lreverse $trim]]
-
-set shifters {SP DP OUTP SN DN OUTN SU HUP HUPB SD HDN HDNB}
-foreach part {thin thick pull} range {{0 1} {2 4} {5 9}} {
-    set $part {}
-    foreach {prefix in out} $shifters {lappend $part {*}[lrange [shifter $prefix $in $out] {*}$range]}
+set latch {
+    {nfet_01v8 0.42 0.15 T0D XP T0D VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}
+    {pfet_01v8 0.42 0.15 DN ON VDD VDD} {nfet_01v8 1 0.15 DN ON VSS VSS}
+    {pfet_01v8 0.5 0.15 XP STRB VDD VDD} {pfet_01v8 0.5 0.15 OP STRB VDD VDD}
+    {pfet_01v8 1 0.15 OP ON VDD VDD} {nfet_01v8 1 0.15 OP ON XP VSS}
+    {riser ON}
 }
-
-set decision [block decision [concat {
+set pair {
+    {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS}
+    {nfet_01v8_lvt 4 0.3 TAIL TOPN XN VSS} {nfet_01v8 1 0.15 VSS STRB TAIL VSS} {nfet_01v8_lvt 4 0.3 TAIL TOPP XP VSS}
+}
+set dummies {{nfet_01v8 0.42 0.15 VDD XN VDD VSS 1} {nfet_01v8 0.42 0.15 VSS XP VSS VSS 1}}
+set comparator [block comparator [concat $inverting $trim $latch $pair [mirrored [lrange $latch 2 end] $swap] $dummies [lreverse $trim] [mirrored $delaying] {
     {sky130_fd_sc_hd__buf_2 {DN 0.23 1.19 ABOVE 1.145 1.87} 1.84}
     {sky130_fd_sc_hd__inv_1 {DP 0.445 1.19} 1.38}
-    {nfet_01v8 1 0.15 DP OP VSS VSS} {pfet_01v8 0.42 0.15 DP OP VDD VDD}
-    {pfet_01v8 0.42 0.15 DN ON VDD VDD} {nfet_01v8 1 0.15 DN ON VSS VSS}
-    {nfet_01v8 1 0.15 OP ON XP VSS} {nfet_01v8 1 0.15 ON OP XN VSS}
-    {pfet_01v8 1 0.15 OP ON VDD VDD} {pfet_01v8 1 0.15 ON OP VDD VDD}
-    {pfet_01v8 0.5 0.15 OP STRB VDD VDD} {pfet_01v8 0.5 0.15 ON STRB VDD VDD}
-    {pfet_01v8 0.5 0.15 XP STRB VDD VDD} {pfet_01v8 0.5 0.15 XN STRB VDD VDD}
-    {nfet_01v8 2 0.15 TAIL STRB VSS VSS}
-    {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS} {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS}
-    {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS} {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS}
-} $trim $drivers $thin $thick {
-    {nfet_g5v0d10v5 12 0.5 BPP OUTP DNP VSS} {nfet_g5v0d10v5 12 0.5 BPN OUTP DNN VSS}
-    {nfet_g5v0d10v5 12 0.5 BPP OUTN UPP VSS} {nfet_g5v0d10v5 12 0.5 BPN OUTN UPN VSS}
-    {nfet_g5v0d10v5 1 0.5 BPP HUPB UPP VSS} {nfet_g5v0d10v5 1 0.5 BPN HUPB UPN VSS}
-    {nfet_g5v0d10v5 1 0.5 BPP HDNB DNP VSS} {nfet_g5v0d10v5 1 0.5 BPN HDNB DNN VSS}
-} $pull] {VSS VDD VB} {} {} {UPP DNP UPN DNN VSS VDD VB}]
+}] {VSS VDD} {} {DP DN} {} {
+    split 4.5
+    first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} TOPP {} TOPN {} -}}
+    pairs {{XP XN} {below OP ON} {TOPP TOPN} {DP DN}}
+    deep {below,XP XN below,OP ON above,TOPP TOPN}
+    extra {below,XP 5.5 below,OP 3.0}
+}]
+
+# LOOK-AHEAD AND HOLD GATES
+# Mirrored like the comparator. Each bus meets its two gates on a track of its own span, and a
+# VSS shield runs between the bus tracks and the bottom-plate tracks.
+set gateside {
+    {nfet_g5v0d10v5 12 0.5 BPP OUTP DNP VSS} {riser DNP} {nfet_g5v0d10v5 1 0.5 DNP HDNB BPP VSS}
+    {nfet_g5v0d10v5 1 0.5 BPP HUPB UPP VSS} {riser UPP} {nfet_g5v0d10v5 12 0.5 UPP OUTN BPP VSS}
+}
 
 # LADDER ROW
-# One ladder unit (four res_high_po in parallel) and the four tap switches of its lower tap, each
-# switch two 6 um fingers: UP and DN of the P side, then UP and DN of the N side. The tap goes to
-# every switch on one metal2 wire. Drains and gates leave on metal2 at their own heights, to the
-# right edge, where the array's wires take them on to their tracks.
+# One ladder unit (four res_high_po in parallel) and the four single-finger tap switches of its
+# lower tap, turned so that each lies along the row: UP and DN of the P side, then of the N side.
+# Each switch takes the tap on its source row. Drains and gates leave on metal2 at their own
+# heights to the right edge, where the array's wires take them on to their tracks.
 set row 12.0
-set edge 49.2
 set tap 3.3
-set drains {4.1 4.6 5.1 5.6}
-set gates {10.45 10.95 11.45 11.95}
 set resistor [pcell res_high_po_5p73 w 5.73 l 5 nx 4]
 lassign [outline $resistor *] rx1 ry1 rx2 ry2
 set rdx [expr {-$rx1}]
@@ -306,76 +420,77 @@ foreach end {bottom top} {
     }
     set plate($end) [lmap value $plate($end) offset [list $rdx $rdy $rdx $rdy] {expr {$value + $offset}}]
 }
-set switch [mos nfet_g5v0d10v5 6 0.5]
-lassign [dict get $terminal($switch) ring] sx1 sy1 sx2 sy2
+set switch [mos nfet_g5v0d10v5 12 0.5]
+set turn [turned $switch]
+set sx [expr {26.5 - [dict get $turn left]}]
+set edge [expr {$sx + [dict get $turn right] + 0.6}]
+set sources [expr {$sx + [dict get $turn from] + 0.25}]
 
 load [set current unit] -silent
 place $resistor $rdx $rdy
 rect m1 {*}$plate(bottom)
 rect m1 {*}$plate(top)
 via via1 [expr {[lindex $plate(bottom) 2] - 0.5}] $tap x
-strap m2 0.3 [expr {[lindex $plate(bottom) 2] - 0.7}] $tap $edge $tap
-for {set finger 0} {$finger < 8} {incr finger} {
-    set dx [expr {26.5 + 2.82 * $finger - $sx1}]
-    set dy [expr {2.2 - $sy1}]
-    place $switch $dx $dy
-    set pair [expr {$finger / 2}]
-    via via1 [expr {[lindex [dict get $terminal($switch) d] 0] + $dx}] $tap
-    set drain [expr {[lindex [dict get $terminal($switch) s] 0] + $dx}]
-    via via1 $drain [lindex $drains $pair]
-    lassign [dict get $terminal($switch) g] gx y1 y2
-    set gx [expr {$gx + $dx}]
-    set gy [expr {($y1 + $y2) / 2 + $dy}]
-    if {$finger % 2 == 0} {
-        strap m2 0.3 $drain [lindex $drains $pair] $edge [lindex $drains $pair]
-        set first $gx
-    } else {
-        strap m1 0.23 $first $gy $gx $gy
-        set middle [expr {($first + $gx) / 2}]
-        strap m1 0.26 $middle $gy $middle [lindex $gates $pair]
-        via via1 $middle [lindex $gates $pair] x
-        strap m2 0.3 $middle [lindex $gates $pair] $edge [lindex $gates $pair]
-    }
+strap m2 0.3 [expr {[lindex $plate(bottom) 2] - 0.7}] $tap $sources $tap
+set drains {}
+set gates {}
+foreach finger {0 1 2 3} {
+    set y [expr {1.75 + 2.82 * $finger}]
+    place $switch $sx $y 90
+    via via1 $sources [expr {$y + [dict get $turn source]}] x
+    set drain [expr {$y + [dict get $turn drain]}]
+    via via1 [expr {$sx + [dict get $turn to] - 0.3}] $drain x
+    strap m2 0.2 [expr {$sx + [dict get $turn to] - 0.3}] $drain $edge $drain
+    via via1 [expr {$sx + [dict get $turn gate] + 0.06}] $y x
+    strap m2 0.26 [expr {$sx + [dict get $turn gate] + 0.06}] $y $edge $y
+    lappend drains $drain
+    lappend gates $y
 }
+strap m2 0.3 $sources [expr {1.75 + [dict get $turn source]}] $sources [expr {1.75 + 8.46 + [dict get $turn source]}]
 save unit
 
 # ROW SWITCH
-# Four 5 um fingers. Source, drain and gate leave to the left at heights that no ladder row uses
-# in the track field.
-set rowsource 7.0
-set rowdrain 8.0
-set switch [mos nfet_g5v0d10v5 5 0.5]
-lassign [dict get $terminal($switch) ring] sx1 sy1 sx2 sy2
+# One 20 um finger, turned like the tap switches. Source, drain and gate leave to the left at
+# heights that no ladder row uses in the track field.
+set switch [mos nfet_g5v0d10v5 20 0.5]
+set wide [turned $switch]
+set rowx [expr {-[dict get $wide left]}]
+set rowy 3.36
 load [set current rowswitch] -silent
-for {set finger 0} {$finger < 4} {incr finger} {
-    set dx [expr {0.5 + 2.82 * $finger - $sx1}]
-    set dy [expr {3.045 - $sy1}]
-    place $switch $dx $dy
-    via via1 [expr {[lindex [dict get $terminal($switch) d] 0] + $dx}] $rowsource
-    via via1 [set last [expr {[lindex [dict get $terminal($switch) s] 0] + $dx}]] $rowdrain
-    lassign [dict get $terminal($switch) g] gx y1 y2
-    lappend pads [expr {$gx + $dx}]
-    set rowgate [expr {($y1 + $y2) / 2 + $dy}]
-}
-strap m2 0.3 0 $rowsource [expr {$last - 0.7}] $rowsource
-strap m2 0.3 0 $rowdrain $last $rowdrain
-strap m1 0.23 [lindex $pads 0] $rowgate [lindex $pads end] $rowgate
-via via1 [lindex $pads 0] $rowgate x
-strap m2 0.3 0 $rowgate [lindex $pads 0] $rowgate
+place $switch $rowx $rowy 90
+set rowsource [expr {$rowy + [dict get $wide source]}]
+set rowdrain [expr {$rowy + [dict get $wide drain]}]
+set start [expr {$rowx + [dict get $wide from] + 0.3}]
+via via1 $start $rowsource x
+via via1 $start $rowdrain x
+via via1 [expr {$rowx + [dict get $wide gate] + 0.06}] $rowy x
+strap m2 0.2 0 $rowsource $start $rowsource
+strap m2 0.2 0 $rowdrain $start $rowdrain
+strap m2 0.2 0 $rowy [expr {$rowx + [dict get $wide gate] + 0.06}] $rowy
 save rowswitch
 
 # ARRAY
 # Tracks run on metal3 right of the rows: column gates, the row buses in pieces of one group of
-# eight taps, the UP and DN buses, and row gates. Rows -1 and 64 hold the dummy units, and row -1
-# dummy switches with every terminal on the tap.
+# eight taps, the UP and DN buses with room either side, and row gates. Each track runs only
+# between its first and last connection. Rows -1 and 64 hold the dummy units, and row -1 dummy
+# switches with every terminal on the tap.
 load [set current loop] -silent
 set names {}
-foreach side {U D} {foreach column {0 1 2 3 4 5 6 7} {lappend names ${side}C${column}H}}
-lappend names UPPR DNPR UPNR DNNR UPP DNP UPN DNN
-foreach side {U D} {foreach group {0 1 2 3 4 5 6 7 8} {lappend names ${side}R${group}H}}
-foreach name $names {set x($name) [expr {50.2 + 0.8 * [llength [array names x]]}]}
-set floor [expr {-1 * $row}]
-set ceiling [expr {67 * $row}]
+set at [expr {$edge + 0.9}]
+foreach side {U D} {foreach column {0 1 2 3 4 5 6 7} {lappend names ${side}C${column}H; set x(${side}C${column}H) $at; set at [expr {$at + 1.2}]}}
+set at [expr {$at + 1.0}]
+foreach name {UPPR DNPR UPNR DNNR} {lappend names $name; set x($name) $at; set at [expr {$at + 1.5}]}
+set at [expr {$at + 0.6}]
+foreach name {DNP UPP UPN DNN} {lappend names $name; set x($name) $at; set at [expr {$at + 2.0}]}
+set at [expr {$at + 0.6}]
+foreach side {U D} {foreach group {0 1 2 3 4 5 6 7 8} {lappend names ${side}R${group}H; set x(${side}R${group}H) $at; set at [expr {$at + 1.2}]}}
+set column [expr {$at + 0.6}]
+set floor -1.5
+
+proc hit {name y} {
+    via via2 $::x($name) $y x
+    lappend ::hits($name) $y
+}
 
 for {set r -1} {$r <= 64} {incr r} {
     set y [expr {($r + 1) * $row}]
@@ -383,21 +498,23 @@ for {set r -1} {$r <= 64} {incr r} {
     if {$r < 64} {rect m1 [lindex $plate(top) 0] [expr {[lindex $plate(top) 1] + $y}] [lindex $plate(top) 2] [expr {[lindex $plate(bottom) 3] + $y + $row}]}
     if {$r == -1 || $r == 64} {rect m1 [lindex $plate(bottom) 0] [expr {[lindex $plate(bottom) 1] + $y}] [expr {[lindex $plate(bottom) 0] + 0.6}] [expr {[lindex $plate(top) 3] + $y}]}
     if {$r == -1} {
-        strap m2 0.3 [expr {$edge - 0.15}] [expr {$tap + $y}] [expr {$edge - 0.15}] [expr {[lindex $gates end] + $y}]
+        strap m2 0.3 [expr {$edge - 0.15}] [expr {[lindex $gates 0] + $y}] [expr {$edge - 0.15}] [expr {[lindex $drains end] + $y}]
+        via via2 [expr {$edge - 0.15}] [expr {$tap + $y}]
+        via via2 $sources [expr {$tap + $y}]
+        strap m3 0.4 $sources [expr {$tap + $y}] [expr {$edge - 0.15}] [expr {$tap + $y}]
         continue
     }
     set mirror [expr {64 - $r}]
     foreach bus {UPPR DNPR UPNR DNNR} gate [list UC[expr {$r % 8}]H DC[expr {$r % 8}]H UC[expr {$mirror % 8}]H DC[expr {$mirror % 8}]H] \
         level $drains high $gates {
-        strap m2 0.3 [expr {$edge - 0.1}] [expr {$level + $y}] $x($bus) [expr {$level + $y}]
-        via via2 $x($bus) [expr {$level + $y}] x
-        strap m2 0.3 [expr {$edge - 0.1}] [expr {$high + $y}] $x($gate) [expr {$high + $y}]
-        via via2 $x($gate) [expr {$high + $y}] x
+        strap m2 0.2 [expr {$edge - 0.1}] [expr {$level + $y}] $x($bus) [expr {$level + $y}]
+        hit $bus [expr {$level + $y}]
+        strap m2 0.26 [expr {$edge - 0.1}] [expr {$high + $y}] $x($gate) [expr {$high + $y}]
+        hit $gate [expr {$high + $y}]
     }
 }
 
 # Row switches: each row bus in pieces, one for each group and its switch
-set column [expr {$x(DR8H) + 1.0}]
 foreach bus {UPP DNP UPN DNN} gate {UR DR UR DR} offset {2 4 6 7} {
     for {set group 0} {$group <= 8} {incr group} {
         if {$bus in {UPP DNP}} {
@@ -412,62 +529,156 @@ foreach bus {UPP DNP UPN DNN} gate {UR DR UR DR} offset {2 4 6 7} {
         set y [expr {($r + 1) * $row}]
         strap m3 0.4 $x(${bus}R) [expr {($first + 1) * $row + 0.2}] $x(${bus}R) [expr {($last + 2) * $row - 0.2}]
         place rowswitch $column $y
-        foreach level [list $rowsource $rowdrain $rowgate] target [list ${bus}R $bus $gate${group}H] {
-            strap m2 0.3 $x($target) [expr {$level + $y}] [expr {$column + 0.2}] [expr {$level + $y}]
-            via via2 $x($target) [expr {$level + $y}] x
+        foreach level [list $rowsource $rowdrain $rowy] target [list ${bus}R $bus $gate${group}H] {
+            strap m2 0.2 $x($target) [expr {$level + $y}] [expr {$column + 0.2}] [expr {$level + $y}]
+            if {$target eq "${bus}R"} {via via2 $x($target) [expr {$level + $y}] x} else {hit $target [expr {$level + $y}]}
         }
     }
 }
-foreach name $names {
-    if {[string match *R $name]} continue
-    strap m3 0.4 $x($name) [expr {$floor - ($name in {UPP DNP UPN DNN} ? 1.0 : 0)}] $x($name) $ceiling
-}
 
-# Select level shifters, two rows apart, left of the ladder: the column selects, then the rows.
-# Both cells are placed flush right, where their rails stand at the same offsets.
+# Select level shifters, two rows apart, left of the ladder. A row select takes the free place
+# nearest its two row switches, and the column selects fill the rest. Each output crosses the
+# array on metal4 between the second and third tap switches of a row, clear of their wires.
 set right -12.0
 foreach net {VSS VDD VB} {set rail($net) [expr {$right - [dict get $lvlshift width] + [dict get $lvlshift columns $net]}]}
-set index 0
-foreach name [lrange $names 0 15] {lappend selects $name lvlshift_column}
-foreach name [lrange $names 24 end] {lappend selects $name lvlshift}
-foreach {name cell} $selects {
+set free {}
+for {set index 0} {$index < 34} {incr index} {lappend free $index}
+set wanted {}
+foreach name [lrange $names 24 end] {
+    set low [::tcl::mathfunc::min {*}$hits($name)]
+    set high [::tcl::mathfunc::max {*}$hits($name)]
+    lappend wanted [list [expr {$high - $low}] $name [expr {($low + $high) / 2}]]
+}
+foreach item [lsort -real -index 0 $wanted] {
+    lassign $item width name middle
+    set best [lindex $free 0]
+    foreach index $free {if {abs(6.0 + 24 * $index - $middle) < abs(6.0 + 24 * $best - $middle)} {set best $index}}
+    set slot($name) $best
+    set free [lsearch -all -inline -not -exact $free $best]
+}
+foreach name [lrange $names 0 15] {set slot($name) [lindex $free 0]; set free [lrange $free 1 end]}
+foreach name [concat [lrange $names 0 15] [lrange $names 24 end]] {
+    set cell [expr {[string match *C*H $name] ? "lvlshift_column" : "lvlshift"}]
     set shape [set $cell]
     set shift [expr {$right - [dict get $shape width]}]
-    set y [expr {$floor + 6.0 + 2 * $row * $index}]
+    set y [expr {6.0 + 24 * $slot($name)}]
     place $cell $shift $y
+    set top($slot($name)) [expr {$y + [dict get $shape top]}]
     set out [expr {[dict get $shape tracks below,OUT] + $y}]
+    set land [expr {round(($out - 5.98) / $row) * $row + 5.98}]
     set reach [expr {$right + 0.5}]
     strap m3 0.4 [expr {$reach - 1.0}] $out $reach $out
     via via3 $reach $out x
-    strap m4 0.4 $reach $out $x($name) $out
-    via via3 $x($name) $out
+    rect m4 [expr {$reach - 0.2}] [expr {min($out, $land) - 0.2}] [expr {$reach + 0.2}] [expr {max($out, $land) + 0.2}]
+    strap m4 0.4 $reach $land $x($name) $land
+    via via3 $x($name) $land
+    lappend hits($name) $land
     pin [string range $name 0 end-1] m3 [expr {$shift - 0.5}] [expr {[dict get $shape tracks above,IN] + $y}]
-    incr index
 }
-foreach net {VSS VDD VB} {strap m2 0.3 $rail($net) [expr {$floor - 1.0}] $rail($net) [expr {$y + [dict get $shape top]}]}
+set summit [::tcl::mathfunc::max {*}[lmap {index value} [array get top] {set value}]]
 
 # DECISION ROW BELOW THE ARRAY
-set base [expr {$floor - 5.0 - [dict get $decision top]}]
-set left [expr {$right - [dict get $lvlshift width] - 1.0}]
-place decision $left $base
-set lanes [dict get $decision tracks]
-set spans [dict get $decision reach]
-foreach net {UPP DNP UPN DNN VSS VDD VB} {
-    set at [expr {$net in {VSS VDD VB} ? $rail($net) : $x($net)}]
-    set from [expr {$floor - 1.0}]
-    if {$net in {VSS VDD VB}} {via via2 $at $from}
-    set y [expr {[dict get $lanes above,$net] + $base}]
-    descend $at $from $y
-    lassign [dict get $spans above,$net] x1 x2
-    strap m3 0.4 [expr {min($at, $x1 + $left) - 0.2}] $y [expr {max($at, $x2 + $left) + 0.2}] $y
+# Supplies cross under the array on metal3. The gates sit under the buses, the four shifters of
+# the decision stand left of them, and the comparator left of those.
+set supply(VSS) -3.2
+set supply(VDD) -4.8
+set supply(VB) -6.4
+set ceiling -10.5
+set gate [block gates [concat $gateside [mirrored $gateside {BPP BPN UPP UPN DNP DNN}]] {VSS} {OUTP OUTN HUPB HDNB} {} {} {
+    split 13 first {below {{DNP UPP UPN DNN} - {BPP BPN}}}
+}]
+load [set current loop] -silent
+
+# Placement: gates centred under the buses, the shifters stacked left of them, the comparator
+# left of the shifters, every block hanging from the same line
+proc hang {shape} {expr {$::ceiling - [dict get $shape top]}}
+proc at {shape side net x y} {
+    list [expr {$x + [lindex [dict get $shape reach] [expr {[lsearch -exact [dict get $shape reach] $side,$net] + 1}] 1]}] \
+        [expr {$y + [dict get $shape tracks $side,$net]}]
+}
+set gx [expr {($x(DNP) + $x(DNN)) / 2 - [dict get $gate width] / 2}]
+set gy [hang $gate]
+place gates $gx $gy
+set height [expr {[dict get $lvlshift top] - [dict get $lvlshift bottom] + 1.0}]
+set lx [expr {$gx - 7.0 - [dict get $lvlshift width]}]
+foreach net {OUTP OUTN HUPB HDNB} in {DP DN HUP HDN} index {0 1 2 3} {
+    set ly($net) [expr {[hang $lvlshift] - $height * $index}]
+    place lvlshift $lx $ly($net)
+}
+set cx [expr {$lx - 7.0 - [dict get $comparator width]}]
+set cy [hang $comparator]
+place comparator $cx $cy
+
+# Joins between blocks: metal3 out of one block, metal4 across, metal3 into the next
+proc jog {x1 y1 middle x2 y2} {
+    strap m3 0.4 $x1 $y1 $middle $y1
+    via via3 $middle $y1 x
+    strap m4 0.4 $middle $y1 $middle $y2
+    via via3 $middle $y2 x
+    strap m3 0.4 $middle $y2 $x2 $y2
+}
+foreach net {DP DN} out {OUTP OUTN} middle {2.5 4.5} {
+    lassign [at $comparator below $net $cx $cy] x1 y1
+    lassign [at $lvlshift above IN $lx $ly($out)] x2 y2
+    jog [expr {[dict get $comparator width] + $cx - 0.2}] $y1 [expr {$cx + [dict get $comparator width] + $middle}] [expr {$lx - 0.4}] $y2
+}
+foreach net {OUTP OUTN HUPB HDNB} middle {1.5 3.0 4.5 6.0} {
+    set y1 [expr {$ly($net) + [dict get $lvlshift tracks below,OUT]}]
+    set y2 [expr {$gy + [dict get $gate tracks above,$net]}]
+    jog [expr {$lx + [dict get $lvlshift width] - 0.2}] $y1 [expr {$lx + [dict get $lvlshift width] + $middle}] [expr {$gx - 0.4}] $y2
+}
+
+# Buses: each riser of the gates rises out of the block, turns on metal3 and climbs on metal4
+foreach bus {DNP UPP UPN DNN} level {-7.3 -8.0 -8.7 -9.4} {
+    set rise [expr {$gx + [dict get $gate columns $bus]}]
+    strap m2 0.3 $rise [expr {$gy + [dict get $gate tracks below,$bus]}] $rise $level
+    via via2 $rise $level x
+    strap m3 0.4 $rise $level $x($bus) $level
+    via via3 $x($bus) $level x
+    strap m4 0.4 $x($bus) $level $x($bus) $floor
+    via via3 $x($bus) $floor
+    lappend hits($bus) $floor
+}
+
+# Supplies: the select rails and every block's rails reach down or up to their line
+foreach net {VSS VDD VB} {
+    strap m2 0.3 $rail($net) [expr {$supply($net) - 0.4}] $rail($net) $summit
+    via via2 $rail($net) $supply($net)
+    set ends [list $rail($net)]
+    foreach {shape bx by cell} [list $comparator $cx $cy comparator $lvlshift $lx $ly(HDNB) lvlshift $gate $gx $gy gates] {
+        if {![dict exists $shape columns $net]} continue
+        set rise [expr {$bx + [dict get $shape columns $net]}]
+        strap m2 0.3 $rise [expr {$by + [dict get $shape top]}] $rise [expr {$supply($net) + 0.4}]
+        via via2 $rise $supply($net)
+        lappend ends $rise
+    }
+    if {$net ne "VSS"} {strap m2 0.3 [expr {$lx + [dict get $lvlshift columns $net]}] [expr {$ly(HDNB) + [dict get $lvlshift bottom]}] [expr {$lx + [dict get $lvlshift columns $net]}] $ceiling}
+    strap m3 0.8 [expr {[::tcl::mathfunc::min {*}$ends] - 0.4}] $supply($net) [expr {[::tcl::mathfunc::max {*}$ends] + 0.4}] $supply($net)
+}
+set vss [expr {$lx + [dict get $lvlshift columns VSS]}]
+strap m2 0.3 $vss [expr {$ly(HDNB) + [dict get $lvlshift bottom]}] $vss $ceiling
+
+# Array tracks, each between its first and last connection
+foreach name $names {
+    if {[string match *R $name]} continue
+    strap m3 0.4 $x($name) [expr {[::tcl::mathfunc::min {*}$hits($name)] - 0.4}] $x($name) [expr {[::tcl::mathfunc::max {*}$hits($name)] + 0.4}]
 }
 
 # PINS
+proc tag {shape net side bx by} {
+    lassign [at $shape $side $net $bx $by] x y
+    set x [expr {$bx + [lindex [dict get $shape reach] [expr {[lsearch -exact [dict get $shape reach] $side,$net] + 1}] 0] + 0.3}]
+    pin $net m3 $x $y
+}
 pin REFN m1 5.0 [expr {$row + [lindex $plate(bottom) 1] + 0.5}]
 pin REFP m1 5.0 [expr {65 * $row + [lindex $plate(bottom) 1] + 0.5}]
-foreach net {VSS VDD VB} {pin $net m2 $rail($net) [expr {$floor - 0.5}]}
-foreach net {TOPP TOPN STRB T5 T4 T3 T2 T1 T0 HUP HDN} {pin $net m3 [expr {[lindex [dict get $spans above,$net] 0] + $left + 0.3}] [expr {[dict get $lanes above,$net] + $base}]}
-foreach net {BPP BPN ABOVE} {pin $net m3 [expr {[lindex [dict get $spans below,$net] 0] + $left + 0.3}] [expr {[dict get $lanes below,$net] + $base}]}
+foreach net {VSS VDD VB} {pin $net m2 $rail($net) [expr {$supply($net) + 1.0}]}
+foreach net {TOPP TOPN STRB T5 T4 T3 T2 T1 T0} {tag $comparator $net above $cx $cy}
+tag $comparator ABOVE below $cx $cy
+foreach net {BPP BPN} {tag $gate $net below $gx $gy}
+foreach net {HUP HDN} out {HUPB HDNB} {
+    pin $net m3 [expr {$lx - 0.3}] [expr {$ly($out) + [dict get $lvlshift tracks above,IN]}]
+}
 
 save loop
 gds write loop.gds
