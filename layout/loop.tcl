@@ -135,8 +135,7 @@ proc turned {name} {
 # Options: split (widest finger), first (tracks nearest the devices, in order, for each side; a
 # group shares one track and "-" is a VSS shield), pairs (nets given the same span, on one side
 # if it is named first), deep (a
-# net whose wires run on, past its own track, as far as another's), extra (track length added
-# after the pairs are matched) and reach.
+# net whose wires and riser run on, past its own track, as far as another's) and reach.
 proc block {cell entries rails {left {}} {right {}} {up {}} {options {}}} {
     global terminal pitch
     set split [expr {[dict exists $options split] ? [dict get $options split] : 7.0}]
@@ -149,7 +148,7 @@ proc block {cell entries rails {left {}} {right {}} {up {}} {options {}}} {
     foreach entry $entries {
         lassign $entry type
         if {$type eq "riser"} {
-            set column([lindex $entry 1]) [expr {$x + 0.35}]
+            set column([lindex $entry 1]) [expr {$x + 0.425}]
             set x [expr {$x + 0.85}]
             continue
         }
@@ -249,11 +248,6 @@ proc block {cell entries rails {left {}} {right {}} {up {}} {options {}}} {
                 set extent($side,$b) $both
             }
         }
-        if {[dict exists $options extra]} {
-            dict for {key length} [dict get $options extra] {
-                if {[info exists extent($key)] && [string match $side,* $key]} {lset extent($key) 1 [expr {[lindex $extent($key) 1] + $length}]}
-            }
-        }
         set index 0
         set shields($side) {}
         if {[dict exists $options first $side]} {
@@ -302,7 +296,11 @@ proc block {cell entries rails {left {}} {right {}} {up {}} {options {}}} {
             via via2 $column(VSS) $y
         }
     }
-    foreach net $joined {strap m2 0.3 $column($net) $track(below,$net) $column($net) $track(above,$net)}
+    foreach net $joined {
+        set end $track(below,$net)
+        if {[dict exists $options deep below,$net]} {set end $track(below,[dict get $options deep below,$net])}
+        strap m2 0.3 $column($net) $end $column($net) $track(above,$net)
+    }
     foreach net $rails {strap m2 0.3 $column($net) $bottom $column($net) $ceiling}
     save $cell
     return [dict create width $edge bottom $bottom top $ceiling tracks [array get track] reach [array get reach] columns [array get column]]
@@ -349,15 +347,15 @@ set lvlshift [block lvlshift [shifter "" IN OUT] {VSS VDD VB} {IN} {OUT} {} {spl
 set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD VB} {IN} {OUT} {} {split 8.5}]
 
 # COMPARATOR
-# One row, mirror-symmetric about the input pair, with the other side's names on the right. The
-# input pair is split ABBA, with a half of the tail between each A and B, so that both inputs
-# lie beside the strobe alike, and each trim varactor is split into halves placed mirror-wise.
-# The varactors stand with their gate contacts below, so XP and XN stay in the lower channel
-# and need no riser. XP and XN, the latch outputs and the inputs each get two tracks of the same
-# span, placed mirror-wise with a free track between each, and the nearer net's wires run on as
-# far as the farther net's track, so both carry the same metal. The inputs lie clear of the
-# strobe's track. XP and OP get a few microns more track, which balances the 0.7 and 0.4 fF
-# that the outer tracks of XN and ON gain from their neighbours.
+# One row, mirror-symmetric about the latch, with the other side's names on the right. The latch
+# and its output inverters stand in the middle, so OP and ON cross over only there, and the
+# input pair is split ABBA about them, with a half of the tail between each A and B so that
+# both inputs lie beside the strobe alike. Each trim varactor is split into halves placed
+# mirror-wise outside the pair, with its gate contact below, so XP and XN stay in the lower
+# channel and need no riser. XP and XN, the latch outputs and the inputs each get two tracks
+# placed mirror-wise with a free track between each, and the nearer net's wires run on as far
+# as the farther net's track, so both carry the same metal. A shield keeps the inputs off the
+# latch outputs.
 set swap {XP XN XN XP OP ON ON OP DP DN DN DP TOPP TOPN TOPN TOPP}
 set inverting {}
 set delaying {}
@@ -371,27 +369,25 @@ foreach bit {5 4 3 2 1} w {6.72 3.36 1.68 0.84 0.42} {
     set onn [expr {$bit == 5 ? "T5D" : "T${bit}B"}]
     lappend trim [list nfet_01v8 $w 0.15 $onp XP $onp VSS 1] [list nfet_01v8 $w 0.15 $onn XN $onn VSS 1]
 }
+set pair {
+    {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS}
+}
 set latch {
-    {nfet_01v8 0.42 0.15 T0D XP T0D VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}
     {pfet_01v8 0.42 0.15 DN ON VDD VDD} {nfet_01v8 1 0.15 DN ON VSS VSS}
     {pfet_01v8 0.5 0.15 XP STRB VDD VDD} {pfet_01v8 0.5 0.15 OP STRB VDD VDD}
     {pfet_01v8 1 0.15 OP ON VDD VDD} {nfet_01v8 1 0.15 OP ON XP VSS}
     {riser ON}
 }
-set pair {
-    {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS}
-    {nfet_01v8_lvt 4 0.3 TAIL TOPN XN VSS} {nfet_01v8 1 0.15 VSS STRB TAIL VSS} {nfet_01v8_lvt 4 0.3 TAIL TOPP XP VSS}
-}
+set ends {{nfet_01v8 0.42 0.15 T0D XP T0D VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}}
 set dummies {{nfet_01v8 0.42 0.15 VDD XN VDD VSS 1} {nfet_01v8 0.42 0.15 VSS XP VSS VSS 1}}
-set comparator [block comparator [concat $inverting $trim $latch $pair [mirrored [lrange $latch 2 end] $swap] $dummies [lreverse $trim] [mirrored $delaying] {
+set comparator [block comparator [concat $inverting $trim $ends $pair $latch [mirrored $latch $swap] [mirrored $pair] $dummies [lreverse $trim] [mirrored $delaying] {
     {sky130_fd_sc_hd__buf_2 {DN 0.23 1.19 ABOVE 1.145 1.87} 1.84}
     {sky130_fd_sc_hd__inv_1 {DP 0.445 1.19} 1.38}
 }] {VSS VDD} {} {DP DN} {} {
     split 4.5
-    first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} TOPP {} TOPN {} -}}
-    pairs {{XP XN} {below OP ON} {TOPP TOPN} {DP DN}}
+    first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} - {} TOPP {} TOPN {} -}}
+    pairs {{XP XN} {TOPP TOPN} {DP DN}}
     deep {below,XP XN below,OP ON above,TOPP TOPN}
-    extra {below,XP 5.5 below,OP 3.0}
 }]
 
 # LOOK-AHEAD AND HOLD GATES
