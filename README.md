@@ -154,21 +154,52 @@ signoff/pending.
 
 Stage 1's decision loop is drawn by one Magic script, layout/loop.tcl, from the kit's device
 generators. The ladder and its tap switches form a unit array of 66 rows of 12 um, one ladder
-unit and the four switches of its tap a row, with a dummy unit at each end. The comparator's
-input pair and trim capacitors sit in common-centroid order in the decision row below the
-array, and the row and column select shifters stand along the array's edge. The cell is 325 by
-900 um.
+unit and the four switches of its tap a row, with a dummy unit at each end. Each tap switch and
+each row switch is one finger turned to lie along its row. The select tracks, the row-bus pieces
+and the UP and DN buses run beside the rows, each only between its first and last connection,
+and the buses stand 1.6 um clear of their neighbours. The select shifters stand along the
+array's left edge, each at the free place nearest its row switches.
+
+Below the array, the look-ahead and hold gates sit under the buses, with a VSS shield between
+the bus tracks and the bottom-plate tracks. The comparator is one row, mirror-symmetric about its
+latch, with the ABBA input pair split about the latch and the trim varactors in halves placed
+mirror-wise outside it. XP and XN, OP and ON and the two inputs each run on two tracks of equal
+wire. The cell is 302 by 877 um.
 
 signoff/loop.toml judges it as an analog block: DRC in the kit's KLayout deck and Magic's rules,
-LVS by Magic and Netgen, and one row on the extracted loop alone (benches/loop_alone.sp, bottom
-plates against the selected taps 20 ns after each strobe, at most 0.5 LSB1). A planted fault
-gives the N side's tap switches the P side's column selects, and LVS must catch it.
+LVS by Magic and Netgen, and two rows on the extracted loop alone (benches/loop_alone.sp). The
+bench samples an input 4 mV above tap 32, holds the plates on tap 32 and makes one look-ahead
+decision, strobed by clkgen after the falling clock edge, with the selects moved by a flop on
+CKL as the control moves them. It reads the plates against the new taps 20 ns after the clock
+edge, and differentially against tap 32 just before the strobe. A planted fault gives the N
+side's tap switches the P side's column selects, and LVS must catch it.
 
-In the same clean-clone run of .ci/run, the loop passed every check (SIGNOFF PASS): DRC clean, LVS matched, 292,000 um2 and 13.4 pF of extracted wiring, and
-the settling row at 0.0092 LSB1 at typical, 0.026 at slow_cold, 0.024 at slow_hot and 0.011 at
-fast_hot (extracted), with the planted fault caught. The channel's own benches still take the
-loop's schematic, because its extraction made the loop bench more than twice as slow
-(signoff/pending).
+`signoff run signoff/loop.toml` (commit d559887, one job, 5.5 CPU-minutes) ended SIGNOFF PASS:
+DRC clean, LVS matched, 264,800 um2 and 9.1 pF of extracted wiring, and the planted fault caught.
+
+| Corner | Settling, LSB1 (max 0.5) | Before the strobe, LSB1 (max 0.5) | Strobe delay |
+|---|---|---|---|
+| typical | 0.0015 | 0.243 | 3.11 ns |
+| slow_cold | 0.0026 | 0.247 | 4.90 ns |
+| slow_hot | 0.0032 | 0.241 | 5.61 ns |
+| fast_hot | 0.0003 | 0.180 | 2.39 ns |
+
+The extraction (`signoff extract`) holds 1,038 device instances and 4,358 capacitors, against
+1,419 and 5,551 for the first cut. Its loads:
+
+| Net | Extracted wire |
+|---|---|
+| UP and DN buses | 161 to 173 fF, plus 75 fF of junctions at 0 V |
+| column selects | 154 to 203 fF |
+| row selects | 37 to 135 fF, mean 85 fF |
+| hold gates (HUPB, HDNB) | 17.0 and 16.5 fF |
+| comparator outputs (OUTP, OUTN) | 13.2 and 14.7 fF |
+| XP and XN | 32.8 and 33.4 fF |
+| OP and ON | 11.0 and 10.5 fF |
+| bottom plate to each bus | 1.5 fF, the switch's own contact rows |
+
+On the extraction alone at typical the comparator's offset at trim code 0 is +0.92 mV, against
+-0.20 mV on the schematic, and it decides 10 mV in 1.54 ns, against 0.61 ns (doc/notes.md).
 
 ![Stage-1 decision loop](doc/loop_layout.png)
 

@@ -1,6 +1,6 @@
 # Channel floorplan
 
-The channel is placed around its two decision loops, which are one drawn cell of 325 by 900 um (the tap array above a decision row, with the select level shifters along one edge). The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump sits at the right end of that strip. The channel is about 1145 by 1240 um. The wire lengths below were taken when the loop was 300 um wide, before the column selects got their own shifter, and the wider cell moves no run by more than 25 um (about 6 fF).
+The channel is placed around its two decision loops, which are one drawn cell on a site of 325 by 900 um (the tap array above a decision row, with the select level shifters along one edge). The drawn cell itself is 302 by 877 um. The loops stand side by side with the control between them. Stage 1 is mirrored, so both select edges face the control. Every analog pin of the loop (TOPP, TOPN, BPP, BPN, STRB, HUP, HDN, ABOVE, VB) lies at the bottom of the cell, in or just above its decision row, so the other analog blocks sit in a strip under the two rows. The boost pump sits at the right end of that strip. The channel is about 1145 by 1240 um. The wire lengths below were taken when the loop was 300 um wide, before the column selects got their own shifter, and the wider cell moves no run by more than 25 um (about 6 fF).
 
 Block sizes come from their MiM arrays at a 3.04 um unit pitch (2.2 um units 0.84 um apart, rule capm.2a) and their devices. Coordinates are in um from the lower-left corner of the channel.
 
@@ -18,7 +18,7 @@ Block sizes come from their MiM arrays at a 3.04 um unit pitch (2.2 um units 0.8
 
 ## Wire loads
 
-Every net longer than a few microns outside the drawn loops carries a capacitor to ground at the end of its subcircuit, with its length and per-micron figure in a comment. The loops themselves carry none, because their extraction holds their real wiring (about 320 fF on each UP and DN bus, 15 fF on each BP port, 6 fF on each TOP port, 55 fF on each comparator output and 720 fF of VB). Lengths between blocks are Manhattan, pin to pin, from the placement above. Pairs whose two sides must match (TOP1, TOP2, AOUT) are both given the longer side's length. Note that the channel's own runs take the loops from their schematic until the models configuration gives the loop its layout, and the schematic has no wiring.
+Every net longer than a few microns outside the drawn loops carries a capacitor to ground at the end of its subcircuit, with its length and per-micron figure in a comment. The loops themselves carry none, because their extraction holds their real wiring (in the second cut, 161 to 173 fF of wire on each UP and DN bus, 10.5 fF on each BP port, 7.5 fF on each TOP port, 13 to 15 fF on each comparator output and 1.03 pF on VB). Lengths between blocks are Manhattan, pin to pin, from the placement above. Pairs whose two sides must match (TOP1, TOP2, AOUT) are both given the longer side's length. Note that the channel's own runs take the loops from their schematic until the models configuration gives the loop its layout, and the schematic has no wiring.
 
 The per-micron figures come from the nominal extraction rules of the kit's Magic technology file (style ngspice): area and fringe capacitance to substrate, and the sidewall term C/(s + offset) to each neighbour, which is counted as ground.
 

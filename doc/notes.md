@@ -384,3 +384,56 @@ No block stopped working, and every row held. The one figure to watch is the amp
 at fast transistors, hot and 1.62 V: 5.7% low, against 3.1% at fast_hot. The residue then spans
 less of stage 2's range, which the overrange absorbs, but the conversion itself was not run
 there.
+
+## Drawn loop, second cut
+On the first cut's extraction one decision at tap 32 went the wrong way at +10 and +20 mV, because
+XP and XN carried 174 and 209 fF of wire in a decision row 325 um long (design review, finding
+20). The loop was redrawn with single-finger tap and row switches turned along their rows,
+tracks cut to their connections, the gates under the buses behind a VSS shield, and the
+comparator as one mirrored row with tracks in matched pairs. The block generator now packs nets onto shared tracks, places risers
+where the row asks, and can match spans and wire lengths of paired nets.
+
+We measured the comparator inside the extracted loop with a scratch deck at typical: the inputs
+behind 10 kOhm and 45 MiM units as in the comparator bench, trim code 0, no mismatch, the
+offset by bisection over nine one-clock trials, and the decision time from the strobe's
+midpoint to DP's midpoint. The same deck on the schematic reads -0.20 mV, 0.61 ns at 10 mV and
+0.65 ns at 1 mV (signoff sim, 3.6 CPU-minutes). Each run on the extraction took about 4.6.
+
+| Drawing | XP, XN (fF) | OP, ON (fF) | Offset | Decision, 10 mV |
+|---|---|---|---|---|
+| tracks between VSS shields, varactor gates in the upper channel | 57.2, 58.3 | 32.6, 32.3 | -3.55 mV | 2.00 ns |
+| varactor gate contacts below, tracks XP, XN, OP, ON outwards | 29.0, 29.8 | 13.4, 13.0 | beyond -8 mV | 1.49 ns |
+| tracks OP, XP, XN, ON, tail halves inside the ABBA pair | 33.1, 33.8 | 13.0, 13.5 | -2.39 mV | 1.56 ns |
+| 5.5 um more track on XP and 3 um on OP | 33.9, 33.9 | 13.4, 13.5 | -1.73 mV | 1.59 ns |
+| latch and inverters in the middle, the pair split about them | 32.8, 33.4 | 11.0, 10.5 | +0.92 mV | 1.54 ns |
+
+- In the first redraw TOPP's track lay beside the strobe's and took 1.3 fF from it, which kicks
+  a top plate of 0.5 pF by about 4 mV as the strobe rises. The inputs now have their own pair of
+  tracks behind a shield, and a half of the tail stands between each A and B device, so both
+  inputs see the strobe alike (0.67 and 0.75 fF).
+- With XP nearer the devices than XN, each of XN's wires ran 1.4 um further, which gave XN 3.4 fF
+  more. The nearer net's wires now run on to the farther net's track.
+- Ordering the tracks XP, XN, OP, ON put XN beside OP but XP far from ON (1.56 against 0.58 fF),
+  and the offset went past the search's 8 mV bound. The mirror order OP, XP, XN, ON fixed it.
+- The last drawing keeps the crossing of OP and ON inside the latch and needs no extra track.
+  Its offset lies within 1.2 mV of the schematic's, but the decision takes 2.5 times as long.
+  At 1 mV it takes 1.82 ns, since that input lies only 0.08 mV past its threshold. The latch's
+  1 um devices carry only a few femtofarads of their own on OP and ON, and the varactors about
+  40 fF on XP, so 11 and 33 fF of wire slow both phases of the decision. The 20% aim needs a
+  hand-placed latch with its cross-coupling in local interconnect, and the varactors packed
+  closer to the pair.
+
+The hold shifter failed next. Its internal nets INB, X and XB carried 16, 13 and 18 fF of
+wire, so HUPB fell about 0.5 ns later than on the schematic, after the UP bus had begun to move,
+and the held plates followed the bus (0.70 LSB1 before the strobe and a wrong decision at
+typical, scratch run of loop_alone). The shifter's devices now stand in the order of their
+switching path with each internal net rising between the devices that it joins: 6.5, 6.0 and
+8.8 fF.
+
+The loop_alone bench itself first moved the selects at the clock edge. Even the schematic then
+let the held bus move before the hold gate opened at slow_cold (2.25 LSB1 before the strobe,
+and a wrong decision), the race of design review finding 2 that the control's output delay
+prevents in the channel. The selects now come from an XSPICE flop on clkgen's CKL with the
+control's 0.8 ns and bridges from blocks/outstep.sp and 44 fF of select wire, and the schematic
+reads 0.0009 LSB1 before the strobe at slow_cold and the extraction 0.247. The extraction's
+margin is thinner because its hold shifter is still slower than the schematic's.
