@@ -588,16 +588,12 @@ load [set current loop] -silent
 # Placement: gates centred under the buses, the shifters stacked left of them, the comparator
 # left of the shifters, every block hanging from the same line
 proc hang {shape} {expr {$::ceiling - [dict get $shape top]}}
-proc at {shape side net x y} {
-    list [expr {$x + [lindex [dict get $shape reach] [expr {[lsearch -exact [dict get $shape reach] $side,$net] + 1}] 1]}] \
-        [expr {$y + [dict get $shape tracks $side,$net]}]
-}
 set gx [expr {($x(DNP) + $x(DNN)) / 2 - [dict get $gate width] / 2}]
 set gy [hang $gate]
 place gates $gx $gy
 set height [expr {[dict get $lvlshift top] - [dict get $lvlshift bottom] + 1.0}]
 set lx [expr {$gx - 7.0 - [dict get $lvlshift width]}]
-foreach net {OUTP OUTN HUPB HDNB} in {DP DN HUP HDN} index {0 1 2 3} {
+foreach net {OUTP OUTN HUPB HDNB} index {0 1 2 3} {
     set ly($net) [expr {[hang $lvlshift] - $height * $index}]
     place lvlshift $lx $ly($net)
 }
@@ -614,8 +610,8 @@ proc jog {x1 y1 middle x2 y2} {
     strap m3 0.4 $middle $y2 $x2 $y2
 }
 foreach net {DP DN} out {OUTP OUTN} middle {2.5 4.5} {
-    lassign [at $comparator below $net $cx $cy] x1 y1
-    lassign [at $lvlshift above IN $lx $ly($out)] x2 y2
+    set y1 [expr {$cy + [dict get $comparator tracks below,$net]}]
+    set y2 [expr {$ly($out) + [dict get $lvlshift tracks above,IN]}]
     jog [expr {[dict get $comparator width] + $cx - 0.2}] $y1 [expr {$cx + [dict get $comparator width] + $middle}] [expr {$lx - 0.4}] $y2
 }
 foreach net {OUTP OUTN HUPB HDNB} middle {1.5 3.0 4.5 6.0} {
@@ -662,9 +658,8 @@ foreach name $names {
 
 # PINS
 proc tag {shape net side bx by} {
-    lassign [at $shape $side $net $bx $by] x y
-    set x [expr {$bx + [lindex [dict get $shape reach] [expr {[lsearch -exact [dict get $shape reach] $side,$net] + 1}] 0] + 0.3}]
-    pin $net m3 $x $y
+    set reach [dict get [dict get $shape reach] $side,$net]
+    pin $net m3 [expr {$bx + [lindex $reach 0] + 0.3}] [expr {$by + [dict get $shape tracks $side,$net]}]
 }
 pin REFN m1 5.0 [expr {$row + [lindex $plate(bottom) 1] + 0.5}]
 pin REFP m1 5.0 [expr {65 * $row + [lindex $plate(bottom) 1] + 0.5}]
