@@ -437,3 +437,11 @@ prevents in the channel. The selects now come from an XSPICE flop on clkgen's CK
 control's 0.8 ns and bridges from blocks/outstep.sp and 44 fF of select wire, and the schematic
 reads 0.0009 LSB1 before the strobe at slow_cold and the extraction 0.247. The extraction's
 margin is thinner because its hold shifter is still slower than the schematic's.
+
+The channel's conversion bench lists its cells without the loop and includes blocks/loop.sp, so
+it still simulates the loop's schematic although the configuration gives the loop its layout
+key. A scratch copy that takes the extraction in both loops (commit dc3ab90, signoff sim at
+typical) read 511, 767, 255, 1022, 1, 671, 367, 531, worst 0.605 LSB, 2.16 mW (schematic: 768 at
+the second level, 0.566 LSB, 1.87 mW), in 47.8 CPU-minutes on a machine shared with four other
+whole-channel conversions, against the 20 CPU-minutes that a conversion with the extraction may
+take.
