@@ -1,4 +1,4 @@
-Outstep stage-1 ladder, differential tap error with mismatch
+Outstep stage-1 ladder, differential tap error with mismatch, in the drawn loop
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -11,17 +11,29 @@ RREFN refn_src refn 0.5
 * select low it only sets the off level of the switch gates, so a DC rail stands in.
 VBOOST vb 0 {2*vdd-0.2}
 
-* SELECTS, ALL LOW
+* SELECTS, HOLDS, STROBE AND TRIM, ALL LOW
 XTIE vss vss vdd vdd tie_hi sel_lo sky130_fd_sc_hd__conb_1
 VSS vss 0 0
 
+* PLATES
+* Top and bottom plates are held at mid-scale, so the open look-ahead and hold gates see the
+* levels of the channel's sampling phase.
+VCM cm 0 {(refp+refn)/2}
+RTOPP cm topp 10k
+RTOPN cm topn 10k
+RBPP cm bpp 10k
+RBPN cm bpn 10k
+
 * DEVICE UNDER TEST
-XDUT refp refn upp dnp upn dnn
+* The taps are read by the extraction's flat names (xdac_t1 to xdac_t63).
+XDUT topp topn bpp bpn sel_lo sel_lo sel_lo
 + sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo
 + sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo
 + sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo
 + sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo
-+ vdd vb vss dac
++ sel_lo sel_lo sel_lo sel_lo sel_lo sel_lo above
++ refp refn vdd vb vss loop
+CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
 
 .control
 set num_threads=1
@@ -34,7 +46,7 @@ let worst = 0
 let k = 1
 while k < 32
   let mirror = 64 - k
-  let diff = v(xdut.t$&k) - v(xdut.t$&mirror)
+  let diff = v(xdut.xdac_t$&k) - v(xdut.xdac_t$&mirror)
   let error = abs(diff - (k - 32) / 32 * span)
   if error > worst
     let worst = error
