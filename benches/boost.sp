@@ -1,14 +1,16 @@
 Outstep boosted rail, charge-pump start-up with the channel's level shifters as load
 
 * RAMPS AND RUN LENGTH
-* Both ramps run in turn. The final value is the mean of VB over the last 16 clocks, two periods
-* of the slowest toggle of the load. VB repeats itself every 8 clocks to within 1 mV from about
-* 12 clocks after the ramp (300-clock run at slow_cold), so each run stops 48 clocks after its
-* ramp, and a run whose last two 16-clock means differ by more than 0.5% counts as not started.
+* Both ramps run in turn. VB repeats itself every 8 clocks, the period of the slowest toggle of
+* the load, to within 1 mV from about 12 clocks after the ramp (300-clock run at slow_cold). The
+* final value is therefore the mean of VB over the last 8 clocks of a run that stops 28 clocks
+* after its ramp, and a run whose last two 8-clock means differ by more than 0.5% counts as not
+* started.
 .param period={1/fclk}
 .param ramp=100n
-.param after=48
-.csparam period={period} ramp_end={ramp} after={after}
+.param after=28
+.param window=8
+.csparam period={period} ramp_end={ramp} after={after} window={window}
 
 * SUPPLIES
 vvdd vdd_src 0 pwl(0 0 {ramp} {vdd})
@@ -126,8 +128,8 @@ foreach ramp 100n 10u
   option klu
   let t_stop = ramp_end + after*period
   tran 0.1n $&t_stop 0 1n
-  let t_last = t_stop - 16*period
-  let t_before = t_stop - 32*period
+  let t_last = t_stop - window*period
+  let t_before = t_stop - 2*window*period
   meas tran final avg v(vb) from=$&t_last to=$&t_stop > /dev/null
   meas tran earlier avg v(vb) from=$&t_before to=$&t_last > /dev/null
 
