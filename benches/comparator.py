@@ -20,8 +20,8 @@ class BenchError(Exception):
 
 
 def build_deck(template, header, netlist_path, netlist_text, stdcells, vdd, fclk):
-    if not re.search(r"(?im)^\.subckt\s+comparator\s", netlist_text):
-        raise BenchError("the netlist holds no comparator subcircuit")
+    if not re.search(r"(?im)^\.subckt\s+loop\s", netlist_text):
+        raise BenchError("the netlist holds no loop subcircuit")
 
     # VB comes from the charge pump, started at twice VDD to save the pump's start-up
     if not re.search(r"(?im)^\.subckt\s+boost\s", netlist_text):

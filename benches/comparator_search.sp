@@ -20,13 +20,33 @@ xstrobe clockb 0 0 vdd vdd strobe_early sky130_fd_sc_hd__inv_2
 xstrobe2 strobe_early 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2
 
 * INPUTS
+* Each input reaches its top plate through 10 kOhm, and the plates carry the loads that the
+* channel gives TOP1: C_H to a bottom plate held at mid-scale through about the resistance of
+* a tap path, the wire to th and resamp, th's open VCM switch, and the open CONN switch with
+* C_in behind it.
 VCM cm 0 {vcm}
 VIP sp cm 0
 VIN sn cm 0
-RIP sp inp 10k
-RIN sn inn 10k
-XCIP inp 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=45
-XCIN inn 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=45
+RIP sp topp 10k
+RIN sn topn 10k
+XCHP topp bpp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+XCHN topn bpn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+RBPP cm bpp 1.3k
+RBPN cm bpn 1.3k
+CTOPP topp 0 36.1f ; 160 um x 0.19 fF/um between blocks and th's 30 um strap
+CTOPN topn 0 36.1f
+XVCMP topp 0 cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+XVCMN topn 0 cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
+XCONNP topp 0 farp 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCONNN topn 0 farn 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCINP cm farp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
+XCINN cm farn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
+CFARP farp 0 9.3f ; C_in bottom plate and 20 um
+CFARN farn 0 9.3f
+
+* REFERENCES
+VREFP refp 0 {refp}
+VREFN refn 0 {refn}
 
 * TRIM CODE
 VT5 s5 0 0
@@ -42,18 +62,13 @@ xt2 s2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
 xt1 s1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
 xt0 s0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 
-* DEVICE UNDER TEST AND LOADS
-* As in the loop: DN drives the ABOVE buffer and DP the BELOW inverter, and each boosted output
-* drives two 12 um look-ahead gates over about 55 fF of wiring, the figure of the loop's extraction.
-xdut inp inn strobe outp outn dp dn t5 t4 t3 t2 t1 t0 vdd vb 0 comparator
-xabove dn 0 0 vdd vdd above sky130_fd_sc_hd__buf_2
-xbelow dp 0 0 vdd vdd below sky130_fd_sc_hd__inv_1
-XGP1 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XGP2 cm outp cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XGN1 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XGN2 cm outn cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-COUTP outp 0 55f
-COUTN outn 0 55f
+* DEVICE UNDER TEST
+* The comparator in the drawn loop, with its look-ahead gates, ABOVE buffer and BELOW inverter.
+* Every select and hold is low, so the buses float on open tap switches.
+xdut topp topn bpp bpn strobe 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ t5 t4 t3 t2 t1 t0 above refp refn vdd vb 0 loop
 CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
 
 .control
@@ -128,8 +143,8 @@ while stage < 4
     * one made before the loop. A failed measure leaves the -1 that is set here.
     let dp_end = -1
     let dn_end = -1
-    meas tran dp_end find v(dp) at=$&tread
-    meas tran dn_end find v(dn) at=$&tread
+    meas tran dp_end find v(xdut.dp) at=$&tread
+    meas tran dn_end find v(xdut.dn) at=$&tread
     if dp_end < -0.5 | dn_end < -0.5
       let failed = failed + 1
     end

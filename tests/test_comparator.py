@@ -94,16 +94,16 @@ def test_offset_at_search_edge_fails(name):
 # DECK
 def test_deck_takes_vb_from_boost():
     template = bench.TEMPLATE.read_text()
-    with_boost = bench.build_deck(template, "h.spice", "c.spice", ".subckt comparator A\n.subckt boost CLK VDD VB VSS\n",
+    with_boost = bench.build_deck(template, "h.spice", "c.spice", ".subckt loop TOPP\n.subckt boost CLK VDD VB VSS\n",
                                   "cells.spice", "1.8", "25e6")
     assert "xboost clockb vdd vb 0 boost" in with_boost
     assert "@" not in with_boost
     assert "let window = 0.004" in with_boost
     with pytest.raises(bench.BenchError):
-        bench.build_deck(template, "h.spice", "c.spice", ".subckt comparator A\n", "cells.spice", "1.8", "25e6")
+        bench.build_deck(template, "h.spice", "c.spice", ".subckt loop TOPP\n", "cells.spice", "1.8", "25e6")
 
 
-def test_deck_needs_comparator():
+def test_deck_needs_loop():
     with pytest.raises(bench.BenchError):
         bench.build_deck(bench.TEMPLATE.read_text(), "h", "c", ".subckt lvlshift IN OUT VDD VB VSS\n", "s", "1.8", "25e6")
 
@@ -117,7 +117,7 @@ def run_script(tmp_path, log_text, exit_code=0, drop=None):
     fake.write_text(f"#!/bin/sh\ncat '{tmp_path / 'recorded.log'}'\nexit {exit_code}\n")
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(".subckt boost CLK VDD VB VSS\n.ends boost\n.subckt comparator INP INN\n.ends comparator\n")
+    (tmp_path / "cells.spice").write_text(".subckt boost CLK VDD VB VSS\n.ends boost\n.subckt loop TOPP TOPN\n.ends loop\n")
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", PDK_ROOT=str(tmp_path),
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_FCLK="25000000.0")
