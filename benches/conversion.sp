@@ -69,9 +69,6 @@ cdone done 0 5f
 .meas tran current_refn avg i(vrefn) from={window_start} to={window_end}
 .meas tran volts_ibias avg v(ibias) from={window_start} to={window_end}
 
-* A reltol of 2e-3 takes about a quarter fewer Newton iterations than the configuration's 1e-3,
-* and every corner read the same codes with it (doc/notes.md).
-.option reltol=2e-3
 .tran 0.1n {first+97*period} 0 {step}
 .param step=1n
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)

@@ -26,21 +26,19 @@ xsb2 G2 VSS VSS VDD VDD STRB2 sky130_fd_sc_hd__clkbuf_4
 * TRACK PHASES
 xtr1 TR1 VSS VSS VDD VDD TRK1 sky130_fd_sc_hd__buf_2
 xtr2 TR2 VSS VSS VDD VDD TRK2 sky130_fd_sc_hd__buf_2
-* Each sampling hold waits for its track phase delayed by a slow inverter on a MiM load, as for
-* the strobe. The edge that lets a hold close after sampling is the NMOS discharge of the slow
-* node, whose spread over the corners is closest to that of the kit delay cells: it is never
-* shorter than the six cells it replaces (about 2.0 ns at typical). The other edge releases the
-* hold as tracking starts, and is shorter at fast_hot.
-xtd1i TR1 VSS VSS VDD VDD TR1B sky130_fd_sc_hd__inv_1
-XMTD1P TS1 TR1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMTD1N TS1 TR1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.04 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCTD1 TS1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
-xtd1 TS1 VSS VSS VDD VDD TD1B sky130_fd_sc_hd__inv_1
-xtd2i TR2 VSS VSS VDD VDD TR2B sky130_fd_sc_hd__inv_1
-XMTD2P TS2 TR2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMTD2N TS2 TR2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.14 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCTD2 TS2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
-xtd2 TS2 VSS VSS VDD VDD TD2 sky130_fd_sc_hd__buf_1
+xtda0 TR1 VSS VSS VDD VDD TDA0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda1 TDA0 VSS VSS VDD VDD TDA1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda2 TDA1 VSS VSS VDD VDD TDA2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda3 TDA2 VSS VSS VDD VDD TDA3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda4 TDA3 VSS VSS VDD VDD TDA4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtda5 TDA4 VSS VSS VDD VDD TD1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtd1c TD1 VSS VSS VDD VDD TD1B sky130_fd_sc_hd__inv_1
+xtdb0 TR2 VSS VSS VDD VDD TDB0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb1 TDB0 VSS VSS VDD VDD TDB1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb2 TDB1 VSS VSS VDD VDD TDB2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb3 TDB2 VSS VSS VDD VDD TDB3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb4 TDB3 VSS VSS VDD VDD TDB4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xtdb5 TDB4 VSS VSS VDD VDD TD2 sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * HOLD GATES
 * A hold opens on the falling clock edge itself. At the sampling edges it closes only after the
@@ -52,29 +50,18 @@ xh2d TD2 HL2D CK VSS VSS VDD VDD H2D sky130_fd_sc_hd__and3b_1
 
 * AMPLIFIER PHASES
 * A boosted switch opens up to 1 ns after its shifter's input falls, so the phases that must
-* wait take delayed copies of CNI (AZI and CNI are the same control bit), counted in units of
-* the kit delay cell (about 0.4 ns at typical). At 9T JOIN opens at once, CONN closes after
-* three units and auto-zero after four. At 10T auto-zero opens at once, CONN after three units,
-* and JOIN closes after six.
-* CONN must wait on both edges, so its delay is two slow inverters with strong PMOS, and each
-* edge is set by one NMOS discharge. The unit from CONN to auto-zero is one kit delay cell.
-XMCN3AP CS3A CNI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMCN3AN CS3A CNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.26 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCCN3A CS3A VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; about 17 fF
-XMCN3BP CS3 CS3A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMCN3BN CS3 CS3A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCCN3B CS3 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; about 17 fF
-xcn3 CS3 VSS VSS VDD VDD CN3 sky130_fd_sc_hd__buf_1
-xcn4 CN3 VSS VSS VDD VDD CN4 sky130_fd_sc_hd__clkdlybuf4s50_1
-* Only the rising edge of CN6B, which closes JOIN, must wait.
-xcn6i CN3 VSS VSS VDD VDD CN3B sky130_fd_sc_hd__inv_1
-XMCN6P CS6 CN3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMCN6N CS6 CN3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.9 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCCN6 CS6 VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; about 17 fF
-xcn6 CS6 VSS VSS VDD VDD CN6B sky130_fd_sc_hd__inv_1
-xaz AZI CN4 VSS VSS VDD VDD AZ sky130_fd_sc_hd__and2_1
-xcn1 CN3 VSS VSS VDD VDD CONN sky130_fd_sc_hd__buf_2
-xjn2 CN6B JNI VSS VSS VDD VDD JOIN sky130_fd_sc_hd__and2_1
+* wait take taps of one delay chain on CNI (AZI and CNI are the same control bit). At 9T JOIN
+* opens at once, CONN closes after three cells and auto-zero after four. At 10T auto-zero opens
+* at once, CONN after three cells, and JOIN closes after six.
+xcnd0 CNI VSS VSS VDD VDD CN0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd1 CN0 VSS VSS VDD VDD CN1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd2 CN1 VSS VSS VDD VDD CN2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd3 CN2 VSS VSS VDD VDD CN3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd4 CN3 VSS VSS VDD VDD CN4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcnd5 CN4 VSS VSS VDD VDD CN5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xaz AZI CN3 VSS VSS VDD VDD AZ sky130_fd_sc_hd__and2_1
+xcn1 CN2 VSS VSS VDD VDD CONN sky130_fd_sc_hd__buf_2
+xjn2 CN5 JNI VSS VSS VDD VDD JOIN sky130_fd_sc_hd__and2b_1
 
 * WIRE LOADS
 CCK CK VSS 15f ; 60 um x 0.25 fF/um
