@@ -110,7 +110,10 @@ signoff/pending, which CI prints.
 
 Every bench of signoff/outstep.toml is an ngspice run on the schematic netlists with junction
 areas and the estimated wire loads of doc/floorplan.md. The stage-1 loop is also drawn (see
-below), but the channel's benches still take its schematic. The corners are typical (tt, 1.8 V,
+below). The conversion, ladder and comparator benches list the loop cell, so they take its
+extraction, for both loops in the conversion, and its schematic under `signoff sim --schematic`.
+The ladder bench reads the taps by the extraction's flat names (xdac_t1 to xdac_t63), so it runs
+on the extraction only. The corners are typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V,
 85 C), with the slow corners on high resistance and capacitance and the fast one on low.
 
@@ -121,9 +124,9 @@ below), but the channel's benches still take its schematic. The corners are typi
 | amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
 | phases | deck | clkgen, boost, th, resamp, sh2, both stages' gates and twelve select paths with their tap switches, driven by the control in d_cosim | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
-| ladder | deck | stage-1 ladder with mismatch, 50 seeds | tap_error_mv |
-| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, outputs loaded as in the loop | offset_untrimmed_mv, offset_trimmed_mv |
-| boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock, 48 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
+| ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
+| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, through the comparator of the loop cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire | offset_untrimmed_mv, offset_trimmed_mv |
+| boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
 
 The conversion deck runs with a 1 ns maximum time step. At typical, on the netlist before the
 charge pump's gate pumps (commit b175eaa), `make step-check` at 0.1 ns and the same deck at 1 ns
@@ -148,7 +151,10 @@ In a signoff run of signoff/outstep.toml with seven jobs on eight cores, just be
 run, each whole-channel conversion took 45 to 55 minutes of one core, the loop bench about 12 a
 corner, the boost bench 8 to 10 a corner and the comparator's 30 seeds about 6 in all. Both the
 15 CPU-minutes of a conversion and the 200 CPU-minutes of CI are missed, and stand in
-signoff/pending.
+signoff/pending. Since then the comparator bench loads the whole loop cell, at 3.7 CPU-minutes
+a seed on the schematic and 15 on today's extraction, and the conversion bench folds identical
+devices in parallel, which cuts the extraction's load time by 23% (doc/notes.md, Whole-channel
+run time, second pass).
 
 ## Drawn loop
 
@@ -166,8 +172,10 @@ gives the N side's tap switches the P side's column selects, and LVS must catch 
 
 In the same clean-clone run of .ci/run, the loop passed every check (SIGNOFF PASS): DRC clean, LVS matched, 292,000 um2 and 13.4 pF of extracted wiring, and
 the settling row at 0.0092 LSB1 at typical, 0.026 at slow_cold, 0.024 at slow_hot and 0.011 at
-fast_hot (extracted), with the planted fault caught. The channel's own benches still take the
-loop's schematic, because its extraction made the loop bench more than twice as slow
+fast_hot (extracted), with the planted fault caught. That run's channel benches took the
+loop's schematic. signoff/outstep.toml now gives the loop its layout key, and on today's
+extraction the ladder row reads 0.589 mV (50 seeds, signoff sim at typical) while the
+comparator's trimmed offset misses, because XN carries about 30 fF more to VSS than XP
 (signoff/pending).
 
 ![Stage-1 decision loop](doc/loop_layout.png)

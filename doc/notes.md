@@ -384,3 +384,75 @@ No block stopped working, and every row held. The one figure to watch is the amp
 at fast transistors, hot and 1.62 V: 5.7% low, against 3.1% at fast_hot. The residue then spans
 less of stage 2's range, which the overrange absorbs, but the conversion itself was not run
 there.
+
+## Whole-channel run time, second pass
+The typical conversion took about 32 CPU-minutes on the schematic, and the drawn loop's
+extraction was to go into the channel. We measured each change on the conversion deck cut to
+its first 30 clocks at typical, and then ran the whole deck at every corner with the changes
+together. All runs took one thread on a machine shared with other simulations, where CPU times
+scatter by about 10% from run to run, so the Newton iterations are the firmer figure.
+
+| Deck, first 30 clocks at typical | Iterations | CPU, schematic | CPU, extraction |
+|---|---|---|---|
+| as committed before | 34,189 | 478 s | 837 s (35,681 iterations) |
+| clkgen delays from slow inverters | 33,886 | 443 s | |
+| the same, parallel copies folded | 33,930 | 478 s | 650 s (34,642 iterations) |
+| clkgen delays and reltol 2e-3 | 25,864 | 340 s | |
+| all three | 25,864 | 316 s | |
+
+With all three changes the whole typical conversion took 25.8 CPU-minutes on the schematic and
+read the recorded codes, but the other corners did not (whole deck, schematic):
+
+| Run | Codes | Recorded | CPU |
+|---|---|---|---|
+| typical | 511 768 255 1022 1 671 367 531 | the same | 25.8 min |
+| slow_cold | 512 768 255 1022 1 672 368 531 | 512 768 255 1022 1 672 367 531 | 27.5 min |
+| slow_cold, reltol 1e-3 | 512 768 255 1022 1 671 367 531 | as above | 33.0 min |
+| slow_hot | 510 768 256 1022 1 671 368 532 | 511 767 255 1022 1 672 367 531 | 23.1 min |
+| typical, 5 MS/s | 511 766 254 1022 0 673 368 531 | 511 766 254 1022 0 673 366 531 | 22.4 min |
+
+Levels 5 and 6 lie on stage-1 thresholds at the common-mode limits, so each lever moved one of
+them by a code at slow_cold. At slow_hot the codes moved by up to two and the worst error rose
+from 0.62 to 1.50 LSB. Both the clkgen change and reltol 2e-3 are therefore taken out again, and
+each needs every corner and the 5 MS/s run before it returns. Folding is exact and stays.
+
+- Folding. The conversion bench now folds identical kit devices in parallel into one instance
+  with m = N before it runs, when the header has no mismatch. On the schematic it only folds the
+  ladder's four units a step, whose resistors cost little to load. The extraction draws most
+  switches as two or four fingers, and folding takes each loop from 1,419 devices to 818 and the
+  channel from 16,499 equations to 11,442, for 23% less load time.
+- clkgen. The 18 delay cells held 144 transistors. We first replaced each chain by one slow
+  inverter on a MiM load tuned to the chain at typical. A slow inverter's edge rests on one
+  device type, whose spread over the corners is wider than the chain's: the PMOS edge came out
+  30% longer at slow_cold and 24% shorter at fast_hot, the NMOS edge 28% longer at slow_hot
+  (scratch runs of clkgen alone). The second cut made every edge that must wait an NMOS
+  discharge, sized so that it is never shorter than the chain, with two inverters with strong
+  PMOS for CONN, which waits on both edges, and one kit delay cell left between CONN and
+  auto-zero. It still ran 25 to 34% long at slow_hot, and that shift is the likely cause of the
+  slow_hot codes above. Matching the chain at every corner within a few percent needs devices
+  that track the kit cell's, not one long device.
+- reltol 2e-3 was set in the conversion deck alone, so that the amp, loop and search benches
+  keep their own tolerance.
+- The reset before the first conversion, the bridges' 0.1 ns edges and a 2 ns maximum step were
+  not changed.
+
+The conversion bench had listed the loop's leaf cells and included blocks/loop.sp itself, so
+its runs took the loop's schematic even after the configuration gave the loop its layout key.
+It now lists the loop cell.
+
+## Ladder and comparator on the drawn loop
+The ladder bench now takes the loop cell with every select, hold, strobe and trim low and its
+plates at mid-scale, and reads the taps by the extraction's names. Its 50 seeds on today's
+extraction read 0.113 to 0.589 mV, against 0.977 mV, in 4.7 CPU-minutes with the extraction
+(signoff sim, typical). The schematic ladder had read 0.453 mV at worst, and the extraction's
+resistors come in another order, so they draw other mismatch.
+
+The comparator bench now searches through the comparator of the loop cell, with C_H, C_in
+behind the open CONN switch, th's VCM switch and 36 fF of wire on each top plate. On the
+schematic, seeds 1 and 2 read 3.75 and 3.25 mV before trim and 0.25 and 0.75 mV after, at
+3.7 CPU-minutes a seed (signoff sim, typical). On today's extraction, whose devices come in another order and so draw
+other mismatch, seed 2 read 22.25 mV before trim, the search ran to code -32 and the trimmed offset stayed at 9.75 mV, against 4 mV, in
+15 CPU-minutes. The extraction gives the comparator's XN node 95.9 fF to VSS and 5.2 fF to the
+UPP bus, against 66.3 fF to VSS on XP, and that imbalance is larger than the trim's range. It
+belongs to the redrawn loop. The 30 seeds would take about 110 CPU-minutes on the schematic and
+450 on this extraction, because each trial now loads the whole loop.
