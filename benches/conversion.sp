@@ -1,7 +1,6 @@
 Outstep channel, eight DC levels converted back to back from power-up
 
 .include $ROOT/blocks/outstep.sp
-.include $ROOT/blocks/loop.sp
 .include $ROOT/blocks/resamp.sp
 
 * LEVELS
