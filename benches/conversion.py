@@ -141,29 +141,6 @@ def expanded(path, root):
     return lines
 
 
-def folded_parallel(netlist_text):
-    """The netlist with identical kit devices in parallel folded into one instance with m = N.
-    Without mismatch the copies carry equal currents, so the fold is exact, and it saves the
-    device loading of every copy (the drawn loop's fingers and the ladder's four units a step)."""
-    items, seen = [], {}
-    for line in netlist_text.split("\n"):
-        words = line.split(";")[0].split()
-        if words and words[0][0] in "xX" and any(word.startswith("sky130_fd_pr__") for word in words) \
-                and not any(re.match(r"(?i)(m|mult)=", word) for word in words):
-            key = tuple(word.lower() for word in words[1:])
-            if key in seen:
-                seen[key][1] += 1
-                continue
-            seen[key] = [words, 1]
-            items.append(seen[key])
-        else:
-            if re.match(r"(?i)\.(subckt|ends)\b", line.strip()):
-                seen = {}
-            items.append(line)
-    return "\n".join(item if isinstance(item, str) else " ".join(item[0] + ([f"m={item[1]}"] if item[1] > 1 else []))
-                     for item in items)
-
-
 def deck_text(root, header, netlist, step):
     """The deck with its own models and cells replaced by signoff's, and its maximum step set."""
     lines = expanded(root / "benches" / "conversion.sp", root)
@@ -177,11 +154,6 @@ def run(root, folder, header, netlist, step):
     library = root / "build" / "cosim" / "outstep_cosim.so"
     if not library.is_file():
         raise BenchError(f"{library} is missing: run make cosim first")
-    # copies with mismatch draw apart, so they are folded only without it
-    if re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", Path(header).read_text()):
-        folded = folder / "cells_folded.spice"
-        folded.write_text(folded_parallel(Path(netlist).read_text()))
-        netlist = folded
     deck = folder / "conversion.cir"
     deck.write_text(deck_text(root, header, netlist, step))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

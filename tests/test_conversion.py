@@ -138,25 +138,3 @@ def test_deck_without_one_step_line_fails(tmp_path, body):
     with pytest.raises(conversion.BenchError):
         conversion.deck_text(deck_root(tmp_path, body), "h.spice", "n.spice", "0.1n")
 
-
-# FOLDED PARALLEL DEVICES
-
-def test_parallel_copies_fold_into_one():
-    text = """.subckt cell A B VSS
-XU0A A B VSS sky130_fd_pr__res_high_po w=5.73 l=5 ; unit
-XU0B A B VSS sky130_fd_pr__res_high_po w=5.73 l=5
-XU0C B A VSS sky130_fd_pr__res_high_po w=5.73 l=5
-XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XM2 A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
-XC1 A B sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
-XC2 A B sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=4
-.ends cell
-.subckt other A B VSS
-XU0A A B VSS sky130_fd_pr__res_high_po w=5.73 l=5
-.ends other"""
-    lines = conversion.folded_parallel(text).split("\n")
-    assert "XU0A A B VSS sky130_fd_pr__res_high_po w=5.73 l=5 m=2" in lines
-    assert not any(line.startswith("XU0B") for line in lines)
-    assert any(line.startswith("XU0C") for line in lines)
-    assert sum(line.startswith(("XM1", "XM2", "XC1", "XC2")) for line in lines) == 4
-    assert lines[-2] == "XU0A A B VSS sky130_fd_pr__res_high_po w=5.73 l=5"
