@@ -3,6 +3,7 @@ Outstep channel, eight DC levels converted back to back from power-up
 .include $ROOT/blocks/outstep.sp
 .include $ROOT/blocks/loop.sp
 .include $ROOT/blocks/resamp.sp
+.include $ROOT/blocks/sequencer.sp
 
 * LEVELS
 * Differential input over REFP - REFN and common mode of each conversion. Levels 0, 1, 2, 5 and 6

@@ -137,3 +137,11 @@ def test_deck_takes_the_step():
 def test_deck_without_one_step_line_fails(tmp_path, body):
     with pytest.raises(conversion.BenchError):
         conversion.deck_text(deck_root(tmp_path, body), "h.spice", "n.spice", "0.1n")
+
+
+def test_deck_fills_the_control_library_path():
+    root = Path(__file__).resolve().parents[1]
+    text = conversion.deck_text(root, "h.spice", "n.spice", "1n")
+    assert "$ROOT" not in text
+    assert ".subckt sequencer " in text
+    assert f'd_cosim(simulation="{root}/build/cosim/outstep_cosim.so"' in text
