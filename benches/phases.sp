@@ -1,6 +1,8 @@
 Outstep phase order, margin of every ordered switch pair at the gates that the switches see
 
+.include $ROOT/blocks/loop.sp
 .include $ROOT/blocks/resamp.sp
+.include $ROOT/blocks/sequencer.sp
 
 * RUN
 * Reset ends before 1T, so conversions start at 1T, 11T and 21T. The first has no auto-zero ahead
@@ -31,123 +33,59 @@ xboost clk vdd vb 0 boost
 .ic v(vb)={2*vdd-0.1}
 
 * INPUT
-* Full scale, so the bootstrapped switches see both ends of the input range.
-vinp inp_src 0 {refp}
-vinn inn_src 0 {refn}
+* Just inside full scale, so the bootstrapped switches see nearly both ends of the input range.
+* Stage 1 decides "above" six times and ends on tap 63 with about half a tap of residue, which
+* puts stage 2's input near the middle between its taps 40 and 41. No decision of either stage
+* is then taken on a level that the input sits on.
+.param x_in={1-0.46875/32}
+.param input_p={vcm_level+x_in*(refp-refn)/2} input_n={vcm_level-x_in*(refp-refn)/2}
+vinp inp_src 0 {input_p}
+vinn inn_src 0 {input_n}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* PHASES AND CONTROL
-* As wired in the channel: the control runs in d_cosim from the buffered clock and reaches
-* clkgen, the holds and the selects through bridges with 0.1 ns edges.
-xclk clk en1 en2 hl1u hl1d byp1 hl2u hl2d tr1 tr2 azi cni jni ckl strb1 strb2 h1u h1d h2u h2d
-+ trk1 trk2 az conn join vdd 0 clkgen
-ain [rstn ckl above1 above2] [d_rstn d_clk d_above1 d_above2] phases_inputs
-acontrol [d_rstn d_clk d_above1 d_above2]
-+ [d_lcode9 d_lcode8 d_lcode7 d_lcode6 d_lcode5 d_lcode4 d_lcode3 d_lcode2 d_lcode1 d_lcode0 d_ldone d_u1r8
-+ d_u1r7 d_u1r6 d_u1r5 d_u1r4 d_u1r3 d_u1r2 d_u1r1 d_u1r0 d_u1c7 d_u1c6 d_u1c5 d_u1c4 d_u1c3 d_u1c2 d_u1c1
-+ d_u1c0 d_d1r8 d_d1r7 d_d1r6 d_d1r5 d_d1r4 d_d1r3 d_d1r2 d_d1r1 d_d1r0 d_d1c7 d_d1c6 d_d1c5 d_d1c4 d_d1c3
-+ d_d1c2 d_d1c1 d_d1c0 d_u2r8 d_u2r7 d_u2r6 d_u2r5 d_u2r4 d_u2r3 d_u2r2 d_u2r1 d_u2r0 d_u2c7 d_u2c6 d_u2c5
-+ d_u2c4 d_u2c3 d_u2c2 d_u2c1 d_u2c0 d_d2r8 d_d2r7 d_d2r6 d_d2r5 d_d2r4 d_d2r3 d_d2r2 d_d2r1 d_d2r0 d_d2c7
-+ d_d2c6 d_d2c5 d_d2c4 d_d2c3 d_d2c2 d_d2c1 d_d2c0 d_hl1u d_hl1d d_byp1 d_hl2u d_hl2d d_en1 d_en2 d_tr1 d_tr2
-+ d_azi d_cni d_jni] phases_control
-aout [d_lcode9 d_lcode8 d_lcode7 d_lcode6 d_lcode5 d_lcode4 d_lcode3 d_lcode2 d_lcode1 d_lcode0 d_ldone d_u1r8
-+ d_u1r7 d_u1r6 d_u1r5 d_u1r4 d_u1r3 d_u1r2 d_u1r1 d_u1r0 d_u1c7 d_u1c6 d_u1c5 d_u1c4 d_u1c3 d_u1c2 d_u1c1
-+ d_u1c0 d_d1r8 d_d1r7 d_d1r6 d_d1r5 d_d1r4 d_d1r3 d_d1r2 d_d1r1 d_d1r0 d_d1c7 d_d1c6 d_d1c5 d_d1c4 d_d1c3
-+ d_d1c2 d_d1c1 d_d1c0 d_u2r8 d_u2r7 d_u2r6 d_u2r5 d_u2r4 d_u2r3 d_u2r2 d_u2r1 d_u2r0 d_u2c7 d_u2c6 d_u2c5
-+ d_u2c4 d_u2c3 d_u2c2 d_u2c1 d_u2c0 d_d2r8 d_d2r7 d_d2r6 d_d2r5 d_d2r4 d_d2r3 d_d2r2 d_d2r1 d_d2r0 d_d2c7
-+ d_d2c6 d_d2c5 d_d2c4 d_d2c3 d_d2c2 d_d2c1 d_d2c0 d_hl1u d_hl1d d_byp1 d_hl2u d_hl2d d_en1 d_en2 d_tr1 d_tr2
-+ d_azi d_cni d_jni]
-+ [lcode9 lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 ldone u1r8 u1r7 u1r6 u1r5 u1r4 u1r3 u1r2
-+ u1r1 u1r0 u1c7 u1c6 u1c5 u1c4 u1c3 u1c2 u1c1 u1c0 d1r8 d1r7 d1r6 d1r5 d1r4 d1r3 d1r2 d1r1 d1r0 d1c7 d1c6 d1c5
-+ d1c4 d1c3 d1c2 d1c1 d1c0 u2r8 u2r7 u2r6 u2r5 u2r4 u2r3 u2r2 u2r1 u2r0 u2c7 u2c6 u2c5 u2c4 u2c3 u2c2 u2c1 u2c0
-+ d2r8 d2r7 d2r6 d2r5 d2r4 d2r3 d2r2 d2r1 d2r0 d2c7 d2c6 d2c5 d2c4 d2c3 d2c2 d2c1 d2c0 hl1u hl1d byp1 hl2u hl2d
-+ en1 en2 tr1 tr2 azi cni jni] phases_outputs
-.model phases_inputs adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=50p fall_delay=50p)
-.model phases_control d_cosim(simulation="$ROOT/build/cosim/outstep_cosim.so" delay=0.8n)
-.model phases_outputs dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
-
-* STAGE 1 AND RESIDUE AMPLIFIER
+* STAGE 1
 xthp inp top1p bp1p trk1 vcm vdd vb 0 th
 xthn inn top1n bp1n trk1 vcm vdd vb 0 th
+xloop1 top1p top1n bp1p bp1n strb1 h1u h1d
++ u1r8 u1r7 u1r6 u1r5 u1r4 u1r3 u1r2 u1r1 u1r0 u1c7 u1c6 u1c5 u1c4 u1c3 u1c2 u1c1 u1c0
++ d1r8 d1r7 d1r6 d1r5 d1r4 d1r3 d1r2 d1r1 d1r0 d1c7 d1c6 d1c5 d1c4 d1c3 d1c2 d1c1 d1c0
++ 0 0 0 0 0 0 above1 refp refn vdd vb 0 loop
+
+* RESIDUE AMPLIFIER
 xamp top1p top1n aoutp aoutn az conn join vcm nbias vdd vb 0 resamp
 
 * STAGE 2
 xsh2p aoutn top2p bp2p trk2 vcm vdd vb 0 sh2
 xsh2n aoutp top2n bp2n trk2 vcm vdd vb 0 sh2
+xloop2 top2p top2n bp2p bp2n strb2 h2u h2d
++ u2r8 u2r7 u2r6 u2r5 u2r4 u2r3 u2r2 u2r1 u2r0 u2c7 u2c6 u2c5 u2c4 u2c3 u2c2 u2c1 u2c0
++ d2r8 d2r7 d2r6 d2r5 d2r4 d2r3 d2r2 d2r1 d2r0 d2c7 d2c6 d2c5 d2c4 d2c3 d2c2 d2c1 d2c0
++ 0 0 0 0 0 0 above2 refp refn vdd vb 0 loop
 
-* DECISION LOOPS
-* The loop block without its ladder: comparator, look-ahead and hold gates as in the loop block,
-* with each bus fed from a fixed level through about 1 kOhm and carrying the 0.3 pF of the bus
-* budget. Stage 1 has its UP buses half a tap inside the full-scale input, so every decision is
-* "above", each search ends on tap 64 and the residue stays within the amplifier's range. Stage 2
-* has its buses at the two ends of the ladder, so its decisions alternate and both holds are used.
-.subckt phases_loop TOPP TOPN BPP BPN STRB HUP HDN ABOVE UPP_TAP DNP_TAP UPN_TAP DNN_TAP VDD VB VSS
-xcmp TOPP TOPN STRB OUTP OUTN DP DN VSS VSS VSS VSS VSS VSS VDD VB VSS comparator
-XMLDP BPP OUTP DNP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLDN BPN OUTP DNN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLUP BPP OUTN UPP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLUN BPN OUTN UPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-xlshu HUP HUPB VDD VB VSS lvlshift
-xlshd HDN HDNB VDD VB VSS lvlshift
-XMHUP BPP HUPB UPP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMHUN BPN HUPB UPN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMHDP BPP HDNB DNP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMHDN BPN HDNB DNN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xabv DN VSS VSS VDD VDD ABOVE sky130_fd_sc_hd__buf_2
-xblw DP VSS VSS VDD VDD BELOW sky130_fd_sc_hd__inv_1
-XRUPP UPP_TAP UPP VSS sky130_fd_pr__res_high_po w=1.41 l=4.6
-XRDNP DNP_TAP DNP VSS sky130_fd_pr__res_high_po w=1.41 l=4.6
-XRUPN UPN_TAP UPN VSS sky130_fd_pr__res_high_po w=1.41 l=4.6
-XRDNN DNN_TAP DNN VSS sky130_fd_pr__res_high_po w=1.41 l=4.6
-XCUPP UPP VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=30
-XCDNP DNP VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=30
-XCUPN UPN VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=30
-XCDNN DNN VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=30
-.ends phases_loop
+* PHASES AND CONTROL
+xseq clk rstn above1 above2 strb1 strb2 h1u h1d h2u h2d trk1 trk2 az conn join
++ u1r8 u1r7 u1r6 u1r5 u1r4 u1r3 u1r2 u1r1 u1r0 u1c7 u1c6 u1c5 u1c4 u1c3 u1c2 u1c1 u1c0
++ d1r8 d1r7 d1r6 d1r5 d1r4 d1r3 d1r2 d1r1 d1r0 d1c7 d1c6 d1c5 d1c4 d1c3 d1c2 d1c1 d1c0
++ u2r8 u2r7 u2r6 u2r5 u2r4 u2r3 u2r2 u2r1 u2r0 u2c7 u2c6 u2c5 u2c4 u2c3 u2c2 u2c1 u2c0
++ d2r8 d2r7 d2r6 d2r5 d2r4 d2r3 d2r2 d2r1 d2r0 d2c7 d2c6 d2c5 d2c4 d2c3 d2c2 d2c1 d2c0
++ lcode9 lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 ldone vdd 0 sequencer
 
-vup1p up1p_tap 0 {refp-tap_step/2}
-vdn1p dn1p_tap 0 {vcm_level}
-vup1n up1n_tap 0 {refn+tap_step/2}
-vdn1n dn1n_tap 0 {vcm_level}
-xloop1 top1p top1n bp1p bp1n strb1 h1u h1d above1 up1p_tap dn1p_tap up1n_tap dn1n_tap vdd vb 0 phases_loop
-
-vup2p up2p_tap 0 {refp}
-vdn2p dn2p_tap 0 {refn}
-vup2n up2n_tap 0 {refn}
-vdn2n dn2n_tap 0 {refp}
-xloop2 top2p top2n bp2p bp2n strb2 h2u h2d above2 up2p_tap dn2p_tap up2n_tap dn2n_tap vdd vb 0 phases_loop
-
-* SELECT LINES
-* The lines that the first proposal of a search moves whatever the decisions (the middle tap out,
-* taps 50 and 14 in), each with its shifter and the tap switch gates that it has in the DAC: two
-* 20 um row switches, or eighteen 12 um column switches on column 0 and sixteen on the others.
-* The other 56 lines are left out to keep the run short. With them in place, VB sat 1.8% lower
-* and no margin moved by more than 15 ps (typical, schematic).
-.subckt phases_row IN GATE TAP VDD VB VSS
-xshift IN GATE VDD VB VSS lvlshift
-XMROW TAP GATE TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=2 ad=10 as=10 pd=41 ps=41
-.ends phases_row
-
-.subckt phases_column IN GATE TAP VDD VB VSS switches=16
-xshift IN GATE VDD VB VSS lvlshift_column
-XMCOL TAP GATE TAP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 m={switches} ad=6 as=6 pd=25 ps=25
-.ends phases_column
-
-vtap tap_src 0 {vcm_level}
-rtap tap_src tap 0.5
-xs1r4 u1r4 s1r4 tap vdd vb 0 phases_row
-xs1r6 u1r6 s1r6 tap vdd vb 0 phases_row
-xs1c0 u1c0 s1c0 tap vdd vb 0 phases_column switches=18
-xs1c2 u1c2 s1c2 tap vdd vb 0 phases_column
-xs1r1 d1r1 s1r1 tap vdd vb 0 phases_row
-xs1c6 d1c6 s1c6 tap vdd vb 0 phases_column
-xs2r4 u2r4 s2r4 tap vdd vb 0 phases_row
-xs2r6 u2r6 s2r6 tap vdd vb 0 phases_row
-xs2c0 u2c0 s2c0 tap vdd vb 0 phases_column switches=18
-xs2c2 u2c2 s2c2 tap vdd vb 0 phases_column
-xs2r1 d2r1 s2r1 tap vdd vb 0 phases_row
-xs2c6 d2c6 s2c6 tap vdd vb 0 phases_column
+* WIRE LOADS
+* The channel's runs between blocks, as in blocks/outstep.sp
+ctop1p top1p 0 30.4f ; 160 um x 0.19 fF/um, matched pair
+ctop1n top1n 0 30.4f ; 160 um x 0.19 fF/um, matched pair
+cbp1p bp1p 0 53.2f ; 280 um x 0.19 fF/um
+cbp1n bp1n 0 40.9f ; 215 um x 0.19 fF/um
+ctop2p top2p 0 22.8f ; 120 um x 0.19 fF/um, matched pair
+ctop2n top2n 0 22.8f ; 120 um x 0.19 fF/um, matched pair
+cbp2p bp2p 0 47.5f ; 250 um x 0.19 fF/um
+cbp2n bp2n 0 39.9f ; 210 um x 0.19 fF/um
+caoutp aoutp 0 76f ; 400 um x 0.19 fF/um, matched pair
+caoutn aoutn 0 76f ; 400 um x 0.19 fF/um, matched pair
+cvcm vcm 0 129f ; 680 um x 0.19 fF/um
+cnbias nbias 0 26.6f ; 140 um x 0.19 fF/um
+cvb vb 0 189f ; 860 um x 0.22 fF/um
 
 * THRESHOLD REPLICAS
 * A switch counts as open while its gate is below its channel voltage plus its threshold, and as
@@ -170,17 +108,24 @@ vdhigh rdhigh 0 1.35
 XRTREFP rdrefp sweep rsrefp 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 vsrefp rsrefp 0 {refp}
 vdrefp rdrefp 0 {refp+0.05}
+XRTINP rdinp sweep rsinp 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+vsinp rsinp 0 {input_p}
+vdinp rdinp 0 {input_p+0.05}
+XRTINN rdinn sweep rsinn 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+vsinn rsinn 0 {input_n}
+vdinn rdinn 0 {input_n+0.05}
 XRTTAIL rdtail sweep 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vdtail rdtail 0 0.05
 
 .control
 set num_threads=1
 option klu
-save v(vb) v(sweep) i(vdrefn) i(vdlow) i(vdvcm) i(vdhigh) i(vdrefp) i(vdtail) v(strb1) v(strb2)
+save v(vb) v(sweep) i(vdrefn) i(vdlow) i(vdvcm) i(vdhigh) i(vdrefp) i(vdinp) i(vdinn) i(vdtail) v(strb1) v(strb2)
 + v(xthp.trkh) v(xthn.trkh) v(xthp.g) v(xthn.g) v(xsh2p.gatevcm) v(xsh2n.gatevcm) v(xsh2p.gatein) v(xsh2n.gatein)
 + v(xamp.xcore.gateaz) v(xamp.xcore.gateconn) v(xamp.xcore.gatejoin)
 + v(xloop1.hupb) v(xloop1.hdnb) v(xloop1.outp) v(xloop1.outn) v(xloop2.hupb) v(xloop2.hdnb) v(xloop2.outp) v(xloop2.outn)
-+ v(s1r4) v(s1r6) v(s1c0) v(s1c2) v(s1r1) v(s1c6) v(s2r4) v(s2r6) v(s2c0) v(s2c2) v(s2r1) v(s2c6)
++ v(xloop1.xdac.ur4h) v(xloop1.xdac.ur6h) v(xloop1.xdac.uc0h) v(xloop1.xdac.uc2h) v(xloop1.xdac.dr1h) v(xloop1.xdac.dc6h)
++ v(xloop2.xdac.ur4h) v(xloop2.xdac.ur6h) v(xloop2.xdac.uc0h) v(xloop2.xdac.uc2h) v(xloop2.xdac.dr1h) v(xloop2.xdac.dc6h)
 * The bridges lower trtol to 1 for the whole circuit. The clocks before the measured ones keep the
 * default of 7, which halves their cost. The measured clocks run at 1, since at 7 the margins moved
 * by up to 130 ps, and at 1 they came within 20 ps of a run at a tenth of the step (typical, schematic).
@@ -196,20 +141,42 @@ resume
 let missing = 0
 let window = 15n
 
+* SELECT GATES
+* The lines that the first proposal of a search moves whatever the decisions: the middle tap
+* (row 4, column 0) out, taps 50 (row 6, column 2) and 14 (row 1, column 6) in. The gates are
+* named as in the schematic, and signoff turns xloop1.xdac.ur4h into xloop1.xdac_ur4h when the
+* loop is simulated from its extraction.
+let s1r4 = v(xloop1.xdac.ur4h)
+let s1r6 = v(xloop1.xdac.ur6h)
+let s1c0 = v(xloop1.xdac.uc0h)
+let s1c2 = v(xloop1.xdac.uc2h)
+let s1r1 = v(xloop1.xdac.dr1h)
+let s1c6 = v(xloop1.xdac.dc6h)
+let s2r4 = v(xloop2.xdac.ur4h)
+let s2r6 = v(xloop2.xdac.ur6h)
+let s2c0 = v(xloop2.xdac.uc0h)
+let s2c2 = v(xloop2.xdac.uc2h)
+let s2r1 = v(xloop2.xdac.dr1h)
+let s2c6 = v(xloop2.xdac.dc6h)
+
 * THRESHOLDS
 let vt_refn = -1
 let vt_low = -1
 let vt_vcm = -1
 let vt_high = -1
 let vt_refp = -1
+let vt_inp = -1
+let vt_inn = -1
 let vt_tail = -1
 meas tran vt_refn find v(sweep) when i(vdrefn)=-200n > /dev/null
 meas tran vt_low find v(sweep) when i(vdlow)=-200n > /dev/null
 meas tran vt_vcm find v(sweep) when i(vdvcm)=-200n > /dev/null
 meas tran vt_high find v(sweep) when i(vdhigh)=-200n > /dev/null
 meas tran vt_refp find v(sweep) when i(vdrefp)=-200n > /dev/null
+meas tran vt_inp find v(sweep) when i(vdinp)=-200n > /dev/null
+meas tran vt_inn find v(sweep) when i(vdinn)=-200n > /dev/null
 meas tran vt_tail find v(sweep) when i(vdtail)=-1.333u > /dev/null
-foreach name vt_refn vt_low vt_vcm vt_high vt_refp vt_tail
+foreach name vt_refn vt_low vt_vcm vt_high vt_refp vt_inp vt_inn vt_tail
   if $name < 0
     echo "measure $name found nothing"
     let missing = missing + 1
@@ -245,8 +212,8 @@ let vcm_open_n = -1
 let input_open_p = -1
 let input_open_n = -1
 let hold1_close_sample = -1
-let input_level_p = tap_high
-let input_level_n = tap_low
+let input_level_p = vt_inp
+let input_level_n = vt_inn
 meas tran vcm_open_p when v(xthp.trkh)=$&at_vcm fall=1 from=$&from to=$&to > /dev/null
 meas tran vcm_open_n when v(xthn.trkh)=$&at_vcm fall=1 from=$&from to=$&to > /dev/null
 meas tran input_open_p when v(xthp.g)=$&input_level_p fall=1 from=$&from to=$&to > /dev/null
@@ -303,8 +270,8 @@ let bus1_last = 0
 foreach line s1r6 s1c2 s1r1 s1c6
   let close1_$line = -1
   let made1_$line = -1
-  meas tran close1_$line when v($line)=$&tap_low rise=1 from=$&from to=$&to > /dev/null
-  meas tran made1_$line when v($line)=$&tap_high rise=1 from=$&from to=$&to > /dev/null
+  meas tran close1_$line when $line=$&tap_low rise=1 from=$&from to=$&to > /dev/null
+  meas tran made1_$line when $line=$&tap_high rise=1 from=$&from to=$&to > /dev/null
   if close1_$line < 0 | made1_$line < 0
     echo "measure close1_$line or made1_$line found nothing"
     let missing = missing + 1
@@ -314,7 +281,7 @@ foreach line s1r6 s1c2 s1r1 s1c6
 end
 foreach line s1r4 s1c0
   let break1_$line = -1
-  meas tran break1_$line when v($line)=$&tap_low fall=1 from=$&from to=$&to > /dev/null
+  meas tran break1_$line when $line=$&tap_low fall=1 from=$&from to=$&to > /dev/null
   if break1_$line < 0
     echo "measure break1_$line found nothing"
     let missing = missing + 1
@@ -365,7 +332,7 @@ let vcm_close_n = -1
 let input_close_p = -1
 let input_close_n = -1
 meas tran residue_open when hold1=$&tap_low fall=1 from=$&from to=$&to > /dev/null
-meas tran row4_close when v(s1r4)=$&tap_low rise=1 from=$&from to=$&to > /dev/null
+meas tran row4_close when s1r4=$&tap_low rise=1 from=$&from to=$&to > /dev/null
 meas tran vcm_close_p when v(xthp.trkh)=$&at_vcm rise=1 from=$&from to=$&to > /dev/null
 meas tran vcm_close_n when v(xthn.trkh)=$&at_vcm rise=1 from=$&from to=$&to > /dev/null
 meas tran input_close_p when v(xthp.g)=$&input_level_p rise=1 from=$&from to=$&to > /dev/null
@@ -457,8 +424,8 @@ let bus2_last = 0
 foreach line s2r6 s2c2 s2r1 s2c6
   let close2_$line = -1
   let made2_$line = -1
-  meas tran close2_$line when v($line)=$&tap_low rise=1 from=$&from to=$&to > /dev/null
-  meas tran made2_$line when v($line)=$&tap_high rise=1 from=$&from to=$&to > /dev/null
+  meas tran close2_$line when $line=$&tap_low rise=1 from=$&from to=$&to > /dev/null
+  meas tran made2_$line when $line=$&tap_high rise=1 from=$&from to=$&to > /dev/null
   if close2_$line < 0 | made2_$line < 0
     echo "measure close2_$line or made2_$line found nothing"
     let missing = missing + 1
@@ -468,7 +435,7 @@ foreach line s2r6 s2c2 s2r1 s2c6
 end
 foreach line s2r4 s2c0
   let break2_$line = -1
-  meas tran break2_$line when v($line)=$&tap_low fall=1 from=$&from to=$&to > /dev/null
+  meas tran break2_$line when $line=$&tap_low fall=1 from=$&from to=$&to > /dev/null
   if break2_$line < 0
     echo "measure break2_$line found nothing"
     let missing = missing + 1
