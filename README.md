@@ -110,17 +110,19 @@ signoff/pending, which CI prints.
 
 Every bench of signoff/outstep.toml is an ngspice run on the schematic netlists with junction
 areas and the estimated wire loads of doc/floorplan.md. The stage-1 loop is also drawn (see
-below), but the channel's benches still take its schematic. The corners are typical (tt, 1.8 V,
+below), and its layout key in the configuration makes every deck that instantiates `loop` (the
+loop and phases benches) simulate its extraction. The conversion bench includes the loop's
+schematic itself. The corners are typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V,
 85 C), with the slow corners on high resistance and capacitance and the fast one on low.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE | level_error_lsb, power_mw, each level's code |
-| loop | deck | the whole channel for three conversions whose searches are known, bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
+| loop | deck | stage 1 with its real load for three conversions whose searches are known: th, the loop, the residue amplifier, stage 2's sample-and-holds, boost, bias and the sequencer; bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
 | amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
-| phases | deck | clkgen, boost, th, resamp, sh2, both stages' gates and twelve select paths with their tap switches, driven by the control in d_cosim | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
+| phases | deck | the channel without its output buffers: both loops, th, resamp, sh2, boost, bias and the sequencer, with the wire loads of the channel | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | stage-1 ladder with mismatch, 50 seeds | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, outputs loaded as in the loop | offset_untrimmed_mv, offset_trimmed_mv |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock, 48 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
@@ -176,7 +178,7 @@ loop's schematic, because its extraction made the loop bench more than twice as 
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a file; loop, resamp and outstep are the wrappers |
+| blocks/ | one SPICE subcircuit a file; loop, resamp, sequencer and outstep are the wrappers |
 | rtl/ | the conversion control and its d_cosim wrapper |
 | benches/ | ngspice decks and the Python of the command benches |
 | signoff/ | the configuration, the locked specification table and the open items |

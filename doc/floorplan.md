@@ -30,7 +30,7 @@ The per-micron figures come from the nominal extraction rules of the kit's Magic
 
 The kit's MiM model has no capacitance from its metal3 bottom plate to substrate. The bottom plates of C_H, C_H2, C_in and the bootstrap and pump capacitors are therefore added with the wire loads, at 12.37 aF/um2 over the array and 40.99 aF/um around it.
 
-Nets between blocks, in the channel's subcircuit:
+Nets between blocks are in the channel's subcircuit, except the phase, control and select lines, which are in the sequencer's (blocks/sequencer.sp), so that a bench that takes the sequencer without the channel carries them too.
 
 | Net | Route | Length (um) | Kind | Load (fF) |
 |---|---|---|---|---|

@@ -62,7 +62,9 @@ ladder units and MiM capacitors, counted through the hierarchy of blocks/), abov
 A first run of the whole channel converted nothing: the conversion bench filled in $ROOT only in
 its own deck, so d_cosim could not load the control from the wrapper and ngspice ran on with a
 message. The bench now writes the project's included files out in place with the path filled in,
-and treats a d_cosim load failure as a failed run.
+and treats a d_cosim load failure as a failed run. The control now sits in the sequencer wrapper
+(blocks/sequencer.sp), which conversion.sp includes like the other wrappers, so it is written out
+the same way; a unit test checks that the expanded deck holds the library's full path.
 
 ## Hold gates that dragged the floating plates
 The first loop had 12 um hold gates, sized like the look-ahead gates. Each hold gate opens on the
@@ -384,3 +386,71 @@ No block stopped working, and every row held. The one figure to watch is the amp
 at fast transistors, hot and 1.62 V: 5.7% low, against 3.1% at fast_hot. The residue then spans
 less of stage 2's range, which the overrange absorbs, but the conversion itself was not run
 there.
+
+## Stage-1 loop bench and the phases bench on the extracted loop
+The control with its bridges, clkgen and the wire loads of the phase, control and select lines
+now form the sequencer wrapper (blocks/sequencer.sp), which the channel, the loop bench and the
+phases bench instantiate. The channel holds the same elements as before. The loop bench runs
+stage 1 alone: both th, the loop, the residue amplifier and stage 2's sample-and-holds as its
+load, boost, bias and the sequencer, with the channel's wire loads between them. Stage 2's loop
+is left out, so its strobe, holds and selects keep only their wire loads. The phases bench
+instantiates both stages' real loops in place of its copied gates and twelve select paths, so
+the holds, selects and comparator outputs carry the loop's own loads, and it takes the phase
+lines' wire loads from the sequencer. Its input sits just inside full scale (x = 0.9854), so
+stage 1 ends on tap 63 and stage 2's input lies between its taps 40 and 41.
+
+Both decks name the loop's inner nets as in the schematic (xloop1.xdac.t50). signoff turns them
+into the extraction's flat names (xloop1.xdac_t50) when the layout key is in force, and the same
+deck runs on the schematic with --schematic.
+
+Runs of `signoff sim signoff/outstep.toml BENCH --corner NAME`, one corner a run, on a machine
+shared with other runs (CPU time of user plus system):
+
+| Bench | Corner | Loop netlist | Figures | CPU-minutes |
+|---|---|---|---|---|
+| loop | typical | schematic | settle 0.0045 LSB1, pre-strobe 0.166 LSB1 | 8.4 |
+| loop | typical | extracted | settle 7.13 LSB1, pre-strobe 7.03 LSB1 | 12.9 |
+| loop | slow_cold | extracted | settle 29.7 LSB1, pre-strobe 18.6 LSB1 | 13.9 |
+| loop | fast_hot | extracted | settle 6.04 LSB1, pre-strobe 6.01 LSB1 | 12.0 |
+| phases | fast_hot | extracted | min_margin_ns -1.337 | 17.4 |
+| phases | typical | extracted | min_margin_ns -1.679 | 18.9 |
+| phases | slow_hot | extracted | min_margin_ns -2.721 | 16.0 |
+| phases | slow_cold | extracted | no figure: the stage-2 release at 9T was not found | 18.6 |
+
+The whole-channel loop bench took about 12 CPU-minutes a corner in the signoff run before the
+clean-clone CI run (schematic). Stage 1 alone takes 8.4 on the schematic and 12 to 14 on the extraction, so the few minutes aimed at are not
+reached. Stage 2's loop was about a third of the schematic's cost, and the extraction of the
+stage-1 loop (1,419 devices and 5,551 capacitors) adds half again. The deck still runs 43
+clocks, since the pump starts from the supply ramp and the three conversions run back to back.
+
+On the extraction the stage-1 comparator decides wrongly. A scratch run of the first conversion
+at typical with the comparator probed shows that every decision following an "above" with less
+than 100 mV on the top plates reads "above" again, with 45 to 100 mV against it, while
+decisions that follow a "below" are right; DN or DP crosses VDD/2 about 4 ns after the strobe. Today's extraction puts 133 fF on
+each latch node (xcmp_op, xcmp_on), 64 fF of it between the two, and couples 20 fF from the
+hold gate line HUPB into xcmp_on and 23 fF from OUTN into xcmp_op. After an "above" the UP hold
+carries the plates, and its gate falls through the decision (the phases bench reads the hold
+opening 1.2 ns after the strobe at typical), so HUPB pulls xcmp_on down and the latch towards DN.
+The same deck on the schematic loop meets both rows, so the layout must keep the hold lines and
+the comparator's outputs off the latch nodes.
+
+The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
+
+| Pair | fast_hot | typical | slow_hot |
+|---|---|---|---|
+| stage-1 hold opening against the first select of the first proposal (hold1_bus_ns) | -1.337 | -1.679 | -2.721 |
+| stage-1 hold opening against the strobe (hold1_strobe_ns) | -1.155 | -1.177 | -0.599 |
+| last stage-1 select against the strobe (bus1_strobe_ns) | -0.807 | -0.430 | 0.593 |
+| stage-1 residue hold against the input switch closing at 0.5T (hold1_track_ns) | -0.616 | -0.596 | -0.990 |
+| stage-2 hold against the first select (hold2_bus_ns) | -1.297 | -1.640 | -2.622 |
+| stage-2 hold against the strobe (hold2_strobe_ns) | -1.144 | -1.132 | -0.570 |
+| last stage-2 select against the strobe (bus2_strobe_ns) | -0.807 | -0.404 | 0.629 |
+
+Every other pair keeps at least 0.3 ns. The extraction loads each hold gate line with 47 to 52
+fF and each column select with 235 fF (row selects 192 fF), where the schematic has two small
+gates and 18 switch gates. The common level shifter then opens a hold more than a nanosecond
+after the selects of the next proposal have started to move. A longer strobe delay in clkgen
+would clear the two strobe pairs (about 1.4 ns more at fast_hot), but not the hold against the
+selects, which both follow the same falling clock edge. That pair needs the hold to open sooner
+(a hold line as short as the schematic assumes, or a stronger shifter on it) or the selects to
+move later.
