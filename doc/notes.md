@@ -409,6 +409,7 @@ shared with other runs (CPU time of user plus system):
 | Bench | Corner | Loop netlist | Figures | CPU-minutes |
 |---|---|---|---|---|
 | loop | typical | schematic | settle 0.0045 LSB1, pre-strobe 0.166 LSB1 | 8.4 |
+| loop | slow_cold | schematic | settle 0.0063 LSB1, pre-strobe 0.158 LSB1 | 7.9 |
 | loop | typical | extracted | settle 7.13 LSB1, pre-strobe 7.03 LSB1 | 12.9 |
 | loop | slow_cold | extracted | settle 29.7 LSB1, pre-strobe 18.6 LSB1 | 13.9 |
 | loop | fast_hot | extracted | settle 6.04 LSB1, pre-strobe 6.01 LSB1 | 12.0 |
@@ -416,6 +417,8 @@ shared with other runs (CPU time of user plus system):
 | phases | typical | extracted | min_margin_ns -1.679 | 18.9 |
 | phases | slow_hot | extracted | min_margin_ns -2.721 | 16.0 |
 | phases | slow_cold | extracted | no figure: the stage-2 release at 9T was not found | 18.6 |
+| phases | typical | schematic | min_margin_ns 0.387 (last select against the strobe, both stages) | 9.7 |
+| phases | fast_hot | schematic | min_margin_ns -0.057 (stage-2 look-ahead release against the hold, 9T) | 9.4 |
 
 The whole-channel loop bench took about 12 CPU-minutes a corner in the signoff run before the
 clean-clone CI run (schematic). Stage 1 alone takes 8.4 on the schematic and 12 to 14 on the extraction, so the few minutes aimed at are not
@@ -432,7 +435,10 @@ hold gate line HUPB into xcmp_on and 23 fF from OUTN into xcmp_op. After an "abo
 carries the plates, and its gate falls through the decision (the phases bench reads the hold
 opening 1.2 ns after the strobe at typical), so HUPB pulls xcmp_on down and the latch towards DN.
 The same deck on the schematic loop meets both rows, so the layout must keep the hold lines and
-the comparator's outputs off the latch nodes.
+the comparator's outputs off the latch nodes. At slow_cold the extracted comparator is slower
+still: a scratch copy of the phases run there shows stage 2's decision at 8.5T, with 400 mV on
+its top plates, still unresolved when the strobe falls 20 ns later (DP at 0.53 V), so the bench
+finds no release of that decision and prints no margin.
 
 The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
 
@@ -446,7 +452,12 @@ The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
 | stage-2 hold against the strobe (hold2_strobe_ns) | -1.144 | -1.132 | -0.570 |
 | last stage-2 select against the strobe (bus2_strobe_ns) | -0.807 | -0.404 | 0.629 |
 
-Every other pair keeps at least 0.3 ns. The extraction loads each hold gate line with 47 to 52
+Every other pair keeps at least 0.3 ns. On the schematic loop the same deck reads 0.387 ns at
+typical, against 0.46 ns for the former deck with twelve select paths and no phase-line loads,
+and -0.057 ns at fast_hot, against 0.250 ns. There the look-ahead gates of both stages let go
+of the plates 0.05 ns before the hold gate takes them (hold1_handover_ns -0.054,
+hold2_handover_ns -0.057), since the hold lines now carry their 61 fF of wire, and the last
+stage-1 select moves only 0.026 ns before the strobe. The extraction loads each hold gate line with 47 to 52
 fF and each column select with 235 fF (row selects 192 fF), where the schematic has two small
 gates and 18 switch gates. The common level shifter then opens a hold more than a nanosecond
 after the selects of the next proposal have started to move. A longer strobe delay in clkgen
