@@ -421,16 +421,16 @@ shared with other runs (CPU time of user plus system):
 | phases | fast_hot | schematic | min_margin_ns -0.057 (stage-2 look-ahead release against the hold, 9T) | 9.4 |
 
 The whole-channel loop bench took about 12 CPU-minutes a corner in the signoff run before the
-clean-clone CI run (schematic). Stage 1 alone takes 8.4 on the schematic and 12 to 14 on the extraction, so the few minutes aimed at are not
-reached. Stage 2's loop was about a third of the schematic's cost, and the extraction of the
+clean-clone CI run (schematic). Stage 1 alone takes 8.4 on the schematic and 12 to 14 on the
+extraction, so the few minutes aimed at are not reached. Stage 2's loop was about a third of the schematic's cost, and the extraction of the
 stage-1 loop (1,419 devices and 5,551 capacitors) adds half again. The deck still runs 43
 clocks, since the pump starts from the supply ramp and the three conversions run back to back.
 
 On the extraction the stage-1 comparator decides wrongly. A scratch run of the first conversion
 at typical with the comparator probed shows that every decision following an "above" with less
 than 100 mV on the top plates reads "above" again, with 45 to 100 mV against it, while
-decisions that follow a "below" are right; DN or DP crosses VDD/2 about 4 ns after the strobe. Today's extraction puts 133 fF on
-each latch node (xcmp_op, xcmp_on), 64 fF of it between the two, and couples 20 fF from the
+decisions that follow a "below" are right. DN or DP crosses VDD/2 about 4 ns after the strobe.
+Today's extraction puts 133 fF on each latch node (xcmp_op, xcmp_on), 64 fF of it between the two, and couples 20 fF from the
 hold gate line HUPB into xcmp_on and 23 fF from OUTN into xcmp_op. After an "above" the UP hold
 carries the plates, and its gate falls through the decision (the phases bench reads the hold
 opening 1.2 ns after the strobe at typical), so HUPB pulls xcmp_on down and the latch towards DN.
@@ -452,12 +452,7 @@ The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
 | stage-2 hold against the strobe (hold2_strobe_ns) | -1.144 | -1.132 | -0.570 |
 | last stage-2 select against the strobe (bus2_strobe_ns) | -0.807 | -0.404 | 0.629 |
 
-Every other pair keeps at least 0.3 ns. On the schematic loop the same deck reads 0.387 ns at
-typical, against 0.46 ns for the former deck with twelve select paths and no phase-line loads,
-and -0.057 ns at fast_hot, against 0.250 ns. There the look-ahead gates of both stages let go
-of the plates 0.05 ns before the hold gate takes them (hold1_handover_ns -0.054,
-hold2_handover_ns -0.057), since the hold lines now carry their 61 fF of wire, and the last
-stage-1 select moves only 0.026 ns before the strobe. The extraction loads each hold gate line with 47 to 52
+Every other pair keeps at least 0.3 ns. The extraction loads each hold gate line with 47 to 52
 fF and each column select with 235 fF (row selects 192 fF), where the schematic has two small
 gates and 18 switch gates. The common level shifter then opens a hold more than a nanosecond
 after the selects of the next proposal have started to move. A longer strobe delay in clkgen
@@ -465,3 +460,12 @@ would clear the two strobe pairs (about 1.4 ns more at fast_hot), but not the ho
 selects, which both follow the same falling clock edge. That pair needs the hold to open sooner
 (a hold line as short as the schematic assumes, or a stronger shifter on it) or the selects to
 move later.
+
+On the schematic loop the same deck reads 0.387 ns at typical, against 0.46 ns for the former
+deck with twelve select paths and no phase-line loads, and -0.057 ns at fast_hot, against
+0.250 ns. At fast_hot the look-ahead gates of both stages let go of the plates 0.05 ns before
+the hold gate takes them (hold1_handover_ns -0.054, hold2_handover_ns -0.057), and the last
+stage-1 select moves only 0.026 ns before the strobe. The likely cause is the 61 fF of wire
+that the hold lines now carry, which no run has yet confirmed. Since the strobe's fall also
+sets the release, a strobe delay about 0.3 ns longer at fast_hot should clear both pairs on the
+schematic (an estimate, not run).
