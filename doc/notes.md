@@ -388,20 +388,20 @@ less of stage 2's range, which the overrange absorbs, but the conversion itself 
 there.
 
 ## Stage-1 loop bench and the phases bench on the extracted loop
-The control with its bridges, clkgen and the wire loads of the phase, control and select lines
-now form the sequencer wrapper (blocks/sequencer.sp), which the channel, the loop bench and the
-phases bench instantiate. The channel holds the same elements as before. The loop bench runs
-stage 1 alone: both th, the loop, the residue amplifier and stage 2's sample-and-holds as its
-load, boost, bias and the sequencer, with the channel's wire loads between them. Stage 2's loop
-is left out, so its strobe, holds and selects keep only their wire loads. The phases bench
-instantiates both stages' real loops in place of its copied gates and twelve select paths, so
-the holds, selects and comparator outputs carry the loop's own loads, and it takes the phase
-lines' wire loads from the sequencer. Its input sits just inside full scale (x = 0.9854), so
-stage 1 ends on tap 63 and stage 2's input lies between its taps 40 and 41.
+The control with its bridges, clkgen and the wire loads of the phase, control and select lines now
+form the sequencer wrapper (blocks/sequencer.sp), which the channel, the loop bench and the phases
+bench instantiate. The channel holds the same elements as before. The loop bench runs stage 1 alone:
+both th, the loop, the residue amplifier and stage 2's sample-and-holds as its load, boost, bias and
+the sequencer, with the channel's wire loads between them. Stage 2's loop is left out, so its
+strobe, holds and selects keep only their wire loads. The phases bench instantiates both stages'
+real loops in place of its copied gates and twelve select paths, so the holds, selects and
+comparator outputs carry the loop's own loads, and it takes the phase lines' wire loads from the
+sequencer. Its input sits just inside full scale (x = 0.9854), so stage 1 ends on tap 63 and stage
+2's input lies between its taps 40 and 41.
 
-Both decks name the loop's inner nets as in the schematic (xloop1.xdac.t50). signoff turns them
-into the extraction's flat names (xloop1.xdac_t50) when the layout key is in force, and the same
-deck runs on the schematic with --schematic.
+Both decks name the loop's inner nets as in the schematic (xloop1.xdac.t50). signoff turns them into
+the extraction's flat names (xloop1.xdac_t50) when the layout key is in force, and the same deck
+runs on the schematic with --schematic.
 
 Runs of `signoff sim signoff/outstep.toml BENCH --corner NAME`, one corner a run, on a machine
 shared with other runs (CPU time of user plus system):
@@ -420,25 +420,26 @@ shared with other runs (CPU time of user plus system):
 | phases | typical | schematic | min_margin_ns 0.387 (last select against the strobe, both stages) | 9.7 |
 | phases | fast_hot | schematic | min_margin_ns -0.057 (stage-2 look-ahead release against the hold, 9T) | 9.4 |
 
-The whole-channel loop bench took about 12 CPU-minutes a corner in the signoff run before the
-clean-clone CI run (schematic). Stage 1 alone takes 8.4 on the schematic and 12 to 14 on the
-extraction, so the few minutes aimed at are not reached. Stage 2's loop was about a third of the schematic's cost, and the extraction of the
-stage-1 loop (1,419 devices and 5,551 capacitors) adds half again. The deck still runs 43
-clocks, since the pump starts from the supply ramp and the three conversions run back to back.
+The whole-channel loop bench took about 12 CPU-minutes a corner in the signoff run before the clean-
+clone CI run (schematic). Stage 1 alone takes 8.4 on the schematic and 12 to 14 on the extraction,
+so the few minutes aimed at are not reached. Stage 2's loop was about a third of the schematic's
+cost, and the extraction of the stage-1 loop (1,419 devices and 5,551 capacitors) adds half again.
+The deck still runs 43 clocks, since the pump starts from the supply ramp and the three conversions
+run back to back.
 
-On the extraction the stage-1 comparator decides wrongly. A scratch run of the first conversion
-at typical with the comparator probed shows that every decision following an "above" with less
-than 100 mV on the top plates reads "above" again, with 45 to 100 mV against it, while
-decisions that follow a "below" are right. DN or DP crosses VDD/2 about 4 ns after the strobe.
-Today's extraction puts 133 fF on each latch node (xcmp_op, xcmp_on), 64 fF of it between the two, and couples 20 fF from the
+On the extraction the stage-1 comparator decides wrongly. A scratch run of the first conversion at
+typical with the comparator probed shows that every decision following an "above" with less than 100
+mV on the top plates reads "above" again, with 45 to 100 mV against it, while decisions that follow
+a "below" are right. DN or DP crosses VDD/2 about 4 ns after the strobe. Today's extraction puts 133
+fF on each latch node (xcmp_op, xcmp_on), 64 fF of it between the two, and couples 20 fF from the
 hold gate line HUPB into xcmp_on and 23 fF from OUTN into xcmp_op. After an "above" the UP hold
-carries the plates, and its gate falls through the decision (the phases bench reads the hold
-opening 1.2 ns after the strobe at typical), so HUPB pulls xcmp_on down and the latch towards DN.
-The same deck on the schematic loop meets both rows, so the layout must keep the hold lines and
-the comparator's outputs off the latch nodes. At slow_cold the extracted comparator is slower
-still: a scratch copy of the phases run there shows stage 2's decision at 8.5T, with 400 mV on
-its top plates, still unresolved when the strobe falls 20 ns later (DP at 0.53 V), so the bench
-finds no release of that decision and prints no margin.
+carries the plates, and its gate falls through the decision (the phases bench reads the hold opening
+1.2 ns after the strobe at typical), so HUPB pulls xcmp_on down and the latch towards DN. The same
+deck on the schematic loop meets both rows, so the layout must keep the hold lines and the
+comparator's outputs off the latch nodes. At slow_cold the extracted comparator is slower still: a
+scratch copy of the phases run there shows stage 2's decision at 8.5T, with 400 mV on its top
+plates, still unresolved when the strobe falls 20 ns later (DP at 0.53 V), so the bench finds no
+release of that decision and prints no margin.
 
 The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
 
@@ -452,20 +453,18 @@ The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
 | stage-2 hold against the strobe (hold2_strobe_ns) | -1.144 | -1.132 | -0.570 |
 | last stage-2 select against the strobe (bus2_strobe_ns) | -0.807 | -0.404 | 0.629 |
 
-Every other pair keeps at least 0.3 ns. The extraction loads each hold gate line with 47 to 52
-fF and each column select with 235 fF (row selects 192 fF), where the schematic has two small
-gates and 18 switch gates. The common level shifter then opens a hold more than a nanosecond
-after the selects of the next proposal have started to move. A longer strobe delay in clkgen
-would clear the two strobe pairs (about 1.4 ns more at fast_hot), but not the hold against the
-selects, which both follow the same falling clock edge. That pair needs the hold to open sooner
-(a hold line as short as the schematic assumes, or a stronger shifter on it) or the selects to
-move later.
+Every other pair keeps at least 0.3 ns. The extraction loads each hold gate line with 47 to 52 fF
+and each column select with 235 fF (row selects 192 fF), where the schematic has two small gates and
+18 switch gates. The common level shifter then opens a hold more than a nanosecond after the selects
+of the next proposal have started to move. A longer strobe delay in clkgen would clear the two
+strobe pairs (about 1.4 ns more at fast_hot), but not the hold against the selects, which both
+follow the same falling clock edge. That pair needs the hold to open sooner (a hold line as short as
+the schematic assumes, or a stronger shifter on it) or the selects to move later.
 
-On the schematic loop the same deck reads 0.387 ns at typical, against 0.46 ns for the former
-deck with twelve select paths and no phase-line loads, and -0.057 ns at fast_hot, against
-0.250 ns. At fast_hot the look-ahead gates of both stages let go of the plates 0.05 ns before
-the hold gate takes them (hold1_handover_ns -0.054, hold2_handover_ns -0.057), and the last
-stage-1 select moves only 0.026 ns before the strobe. The likely cause is the 61 fF of wire
-that the hold lines now carry, which no run has yet confirmed. Since the strobe's fall also
-sets the release, a strobe delay about 0.3 ns longer at fast_hot should clear both pairs on the
-schematic (an estimate, not run).
+On the schematic loop the same deck reads 0.387 ns at typical, against 0.46 ns for the former deck
+with twelve select paths and no phase-line loads, and -0.057 ns at fast_hot, against 0.250 ns. At
+fast_hot the look-ahead gates of both stages let go of the plates 0.05 ns before the hold gate takes
+them (hold1_handover_ns -0.054, hold2_handover_ns -0.057), and the last stage-1 select moves only
+0.026 ns before the strobe. The likely cause is the 61 fF of wire that the hold lines now carry,
+which no run has yet confirmed. Since the strobe's fall also sets the release, a strobe delay about
+0.3 ns longer at fast_hot should clear both pairs on the schematic (an estimate, not run).
