@@ -45,13 +45,17 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-image
 
-layout: build/layout/loop.gds
+layout: build/layout/loop.gds build/layout/comparator.gds
 
 build/layout/loop.gds: layout/loop.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/loop.tcl > magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# The comparator is written by the same script
+build/layout/comparator.gds: build/layout/loop.gds
+	@test -f $@ || { echo "layout/loop.tcl wrote no comparator.gds"; exit 1; }
 
 # doc/loop_layout.png is generated here from the built GDS
 layout-image: build/layout/loop.gds

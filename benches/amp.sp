@@ -103,7 +103,9 @@ xshifttrk1p TRK1 GATETRK1P VDD VB 0 lvlshift
 xshifttrk1n TRK1 GATETRK1N VDD VB 0 lvlshift
 XMVCMP TOP1P GATETRK1P VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
 XMVCMN TOP1N GATETRK1N VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-xcmp1 TOP1P TOP1N STRB1 OUTP1 OUTN1 DP1 DN1 0 0 0 0 0 0 VDD VB 0 comparator
+xcmp1 TOP1P TOP1N STRB1 DP1 DN1 0 0 0 0 0 0 VDD 0 comparator
+xcmp1sp DP1 OUTP1 VDD VB 0 lvlshift
+xcmp1sn DN1 OUTN1 VDD VB 0 lvlshift
 
 * AMPLIFIER AND STAGE 2
 * AOUTP feeds the N side of stage 2, as in the channel.

@@ -83,7 +83,9 @@ xsh2n aoutp top2n bp2n trk2 vcm vdd vb 0 sh2
 * "above", each search ends on tap 64 and the residue stays within the amplifier's range. Stage 2
 * has its buses at the two ends of the ladder, so its decisions alternate and both holds are used.
 .subckt phases_loop TOPP TOPN BPP BPN STRB HUP HDN ABOVE UPP_TAP DNP_TAP UPN_TAP DNN_TAP VDD VB VSS
-xcmp TOPP TOPN STRB OUTP OUTN DP DN VSS VSS VSS VSS VSS VSS VDD VB VSS comparator
+xcmp TOPP TOPN STRB DP DN VSS VSS VSS VSS VSS VSS VDD VSS comparator
+xsp DP OUTP VDD VB VSS lvlshift
+xsn DN OUTN VDD VB VSS lvlshift
 XMLDP BPP OUTP DNP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
 XMLDN BPN OUTP DNN VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
 XMLUP BPP OUTN UPP VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25

@@ -1,4 +1,4 @@
-.subckt comparator INP INN STRB OUTP OUTN DP DN T5 T4 T3 T2 T1 T0 VDD VB VSS
+.subckt comparator INP INN STRB DP DN T5 T4 T3 T2 T1 T0 VDD VSS
 * TAIL AND INPUT PAIR
 XM0 TAIL STRB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.3 ns decision at slow_cold
 XM1 XP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long channel for offset, lvt for headroom at 1.62 V
@@ -69,8 +69,4 @@ XM11 DP OP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XM12 DP OP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM13 DN ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM14 DN ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* BOOSTED OUTPUTS
-XSP DP OUTP VDD VB VSS lvlshift
-XSN DN OUTN VDD VB VSS lvlshift
 .ends comparator

@@ -1,6 +1,8 @@
 .subckt loop TOPP TOPN BPP BPN STRB HUP HDN UR8 UR7 UR6 UR5 UR4 UR3 UR2 UR1 UR0 UC7 UC6 UC5 UC4 UC3 UC2 UC1 UC0 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 T5 T4 T3 T2 T1 T0 ABOVE REFP REFN VDD VB VSS
 xdac REFP REFN UPP DNP UPN DNN UR8 UR7 UR6 UR5 UR4 UR3 UR2 UR1 UR0 UC7 UC6 UC5 UC4 UC3 UC2 UC1 UC0 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 DC7 DC6 DC5 DC4 DC3 DC2 DC1 DC0 VDD VB VSS dac
-xcmp TOPP TOPN STRB OUTP OUTN DP DN T5 T4 T3 T2 T1 T0 VDD VB VSS comparator
+xcmp TOPP TOPN STRB DP DN T5 T4 T3 T2 T1 T0 VDD VSS comparator
+xsp DP OUTP VDD VB VSS lvlshift
+xsn DN OUTN VDD VB VSS lvlshift
 
 * LOOK-AHEAD GATES
 * 12 um keeps tap switch plus gate near 1.3 kOhm at slow_cold with VB at 3.0 V

@@ -356,7 +356,7 @@ set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD V
 # placed mirror-wise with a free track between each, and the nearer net's wires run on as far
 # as the farther net's track, so both carry the same metal. A shield keeps the inputs off the
 # latch outputs.
-set swap {XP XN XN XP OP ON ON OP DP DN DN DP TOPP TOPN TOPN TOPP}
+set swap {XP XN XN XP OP ON ON OP DP DN DN DP INP INN INN INP}
 set inverting {}
 set delaying {}
 foreach bit {0 1 2 3 4 5} p {1.68 1.68 1.68 3.36 6.72 13.44} n {0.84 0.84 0.84 1.68 3.36 6.72} {
@@ -370,7 +370,7 @@ foreach bit {5 4 3 2 1} w {6.72 3.36 1.68 0.84 0.42} {
     lappend trim [list nfet_01v8 $w 0.15 $onp XP $onp VSS 1] [list nfet_01v8 $w 0.15 $onn XN $onn VSS 1]
 }
 set pair {
-    {nfet_01v8_lvt 4 0.3 XP TOPP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN TOPN TAIL VSS}
+    {nfet_01v8_lvt 4 0.3 XP INP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN INN TAIL VSS}
 }
 set latch {
     {pfet_01v8 0.42 0.15 DN ON VDD VDD} {nfet_01v8 1 0.15 DN ON VSS VSS}
@@ -380,15 +380,32 @@ set latch {
 }
 set ends {{nfet_01v8 0.42 0.15 T0D XP T0D VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}}
 set dummies {{nfet_01v8 0.42 0.15 VDD XN VDD VSS 1} {nfet_01v8 0.42 0.15 VSS XP VSS VSS 1}}
-set comparator [block comparator [concat $inverting $trim $ends $pair $latch [mirrored $latch $swap] [mirrored $pair] $dummies [lreverse $trim] [mirrored $delaying] {
+set comparator [block comparator [concat $inverting $trim $ends $pair $latch [mirrored $latch $swap] [mirrored $pair] $dummies [lreverse $trim] [mirrored $delaying]] {VSS VDD} {} {DP DN} {} {
+    split 4.5
+    first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} - {} INP {} INN {} -}}
+    pairs {{XP XN} {INP INN} {DP DN}}
+    deep {below,XP XN below,OP ON above,INP INN}
+}]
+
+# Ports labelled in the cell itself, so that it is checked and extracted alone
+proc tag {shape net side bx by {name ""}} {
+    if {$name eq ""} {set name $net}
+    set reach [dict get [dict get $shape reach] $side,$net]
+    pin $name m3 [expr {$bx + [lindex $reach 0] + 0.3}] [expr {$by + [dict get $shape tracks $side,$net]}]
+}
+load [set current comparator] -silent
+foreach net {INP INN STRB T5 T4 T3 T2 T1 T0} {tag $comparator $net above 0 0}
+foreach net {DP DN} {tag $comparator $net below 0 0}
+foreach net {VSS VDD} {pin $net m2 [dict get $comparator columns $net] [expr {[dict get $comparator bottom] + 0.5}]}
+save comparator
+gds write comparator.gds
+
+# DECISION TO THE CONTROL
+# The kit buffer and inverter that pass DN and DP on, with DP and DN running through
+set decision [block decision {
     {sky130_fd_sc_hd__buf_2 {DN 0.23 1.19 ABOVE 1.145 1.87} 1.84}
     {sky130_fd_sc_hd__inv_1 {DP 0.445 1.19} 1.38}
-}] {VSS VDD} {} {DP DN} {} {
-    split 4.5
-    first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} - {} TOPP {} TOPN {} -}}
-    pairs {{XP XN} {TOPP TOPN} {DP DN}}
-    deep {below,XP XN below,OP ON above,TOPP TOPN}
-}]
+} {VSS VDD} {DP DN} {DP DN}]
 
 # LOOK-AHEAD AND HOLD GATES
 # Mirrored like the comparator. Each bus meets its two gates on a track of its own span, and a
@@ -597,7 +614,10 @@ foreach net {OUTP OUTN HUPB HDNB} index {0 1 2 3} {
     set ly($net) [expr {[hang $lvlshift] - $height * $index}]
     place lvlshift $lx $ly($net)
 }
-set cx [expr {$lx - 7.0 - [dict get $comparator width]}]
+set decx [expr {$lx - 7.0 - [dict get $decision width]}]
+set decy [hang $decision]
+place decision $decx $decy
+set cx [expr {$decx - 7.0 - [dict get $comparator width]}]
 set cy [hang $comparator]
 place comparator $cx $cy
 
@@ -611,8 +631,10 @@ proc jog {x1 y1 middle x2 y2} {
 }
 foreach net {DP DN} out {OUTP OUTN} middle {2.5 4.5} {
     set y1 [expr {$cy + [dict get $comparator tracks below,$net]}]
-    set y2 [expr {$ly($out) + [dict get $lvlshift tracks above,IN]}]
-    jog [expr {[dict get $comparator width] + $cx - 0.2}] $y1 [expr {$cx + [dict get $comparator width] + $middle}] [expr {$lx - 0.4}] $y2
+    set y2 [expr {$decy + [dict get $decision tracks below,$net]}]
+    jog [expr {[dict get $comparator width] + $cx - 0.2}] $y1 [expr {$cx + [dict get $comparator width] + $middle}] [expr {$decx - 0.4}] $y2
+    set y3 [expr {$ly($out) + [dict get $lvlshift tracks above,IN]}]
+    jog [expr {[dict get $decision width] + $decx - 0.2}] $y2 [expr {$decx + [dict get $decision width] + $middle}] [expr {$lx - 0.4}] $y3
 }
 foreach net {OUTP OUTN HUPB HDNB} middle {1.5 3.0 4.5 6.0} {
     set y1 [expr {$ly($net) + [dict get $lvlshift tracks below,OUT]}]
@@ -637,7 +659,7 @@ foreach net {VSS VDD VB} {
     strap m2 0.3 $rail($net) [expr {$supply($net) - 0.4}] $rail($net) $summit
     via via2 $rail($net) $supply($net)
     set ends [list $rail($net)]
-    foreach {shape bx by cell} [list $comparator $cx $cy comparator $lvlshift $lx $ly(HDNB) lvlshift $gate $gx $gy gates] {
+    foreach {shape bx by cell} [list $comparator $cx $cy comparator $decision $decx $decy decision $lvlshift $lx $ly(HDNB) lvlshift $gate $gx $gy gates] {
         if {![dict exists $shape columns $net]} continue
         set rise [expr {$bx + [dict get $shape columns $net]}]
         strap m2 0.3 $rise [expr {$by + [dict get $shape top]}] $rise [expr {$supply($net) + 0.4}]
@@ -657,15 +679,11 @@ foreach name $names {
 }
 
 # PINS
-proc tag {shape net side bx by} {
-    set reach [dict get [dict get $shape reach] $side,$net]
-    pin $net m3 [expr {$bx + [lindex $reach 0] + 0.3}] [expr {$by + [dict get $shape tracks $side,$net]}]
-}
 pin REFN m1 5.0 [expr {$row + [lindex $plate(bottom) 1] + 0.5}]
 pin REFP m1 5.0 [expr {65 * $row + [lindex $plate(bottom) 1] + 0.5}]
 foreach net {VSS VDD VB} {pin $net m2 $rail($net) [expr {$supply($net) + 1.0}]}
-foreach net {TOPP TOPN STRB T5 T4 T3 T2 T1 T0} {tag $comparator $net above $cx $cy}
-tag $comparator ABOVE below $cx $cy
+foreach net {INP INN STRB T5 T4 T3 T2 T1 T0} name {TOPP TOPN STRB T5 T4 T3 T2 T1 T0} {tag $comparator $net above $cx $cy $name}
+tag $decision ABOVE below $decx $decy
 foreach net {BPP BPN} {tag $gate $net below $gx $gy}
 foreach net {HUP HDN} out {HUPB HDNB} {
     pin $net m3 [expr {$lx - 0.3}] [expr {$ly($out) + [dict get $lvlshift tracks above,IN]}]
