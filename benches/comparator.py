@@ -20,8 +20,9 @@ class BenchError(Exception):
 
 
 def build_deck(template, header, netlist_path, netlist_text, stdcells, vdd, fclk):
-    if not re.search(r"(?im)^\.subckt\s+loop\s", netlist_text):
-        raise BenchError("the netlist holds no loop subcircuit")
+    for cell in ("comparator", "lvlshift"):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", netlist_text):
+            raise BenchError(f"the netlist holds no {cell} subcircuit")
 
     # VB comes from the charge pump, started at twice VDD to save the pump's start-up
     if not re.search(r"(?im)^\.subckt\s+boost\s", netlist_text):

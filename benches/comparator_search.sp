@@ -63,12 +63,36 @@ xt1 s1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
 xt0 s0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 
 * DEVICE UNDER TEST
-* The comparator in the drawn loop, with its look-ahead gates, ABOVE buffer and BELOW inverter.
-* Every select and hold is low, so the buses float on open tap switches.
-xdut topp topn bpp bpn strobe 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ t5 t4 t3 t2 t1 t0 above refp refn vdd vb 0 loop
+xdut topp topn strobe dp dn t5 t4 t3 t2 t1 t0 vdd 0 comparator
+
+* OUTPUT LOADS
+* What the drawn loop hangs on DP and DN: the decision buffer and inverter, the two output
+* shifters and the four look-ahead gates. Every select and hold is low in the loop, so the gates
+* close onto buses that float on open tap switches, here a tap path to mid-scale and the bus wire.
+xabv dn 0 0 vdd vdd above sky130_fd_sc_hd__buf_2
+xblw dp 0 0 vdd vdd below sky130_fd_sc_hd__inv_1
+xsp dp outp vdd vb 0 lvlshift
+xsn dn outn vdd vb 0 lvlshift
+XMLDP bpp outp dnp 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XMLDN bpn outp dnn 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XMLUP bpp outn upp 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XMLUN bpn outn upn 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+RUPP cm upp 1.3k
+RDNP cm dnp 1.3k
+RUPN cm upn 1.3k
+RDNN cm dnn 1.3k
+CUPP upp 0 245f ; bus wire and junctions of the loop's extraction
+CDNP dnp 0 245f
+CUPN upn 0 245f
+CDNN dnn 0 245f
+
+* Wire of the loop's extraction outside the comparator cell (signoff extract, layout/loop.tcl
+* as committed with this deck): DP 39.2 fF in all less 24.9 fF inside the cell, DN 43.7 less
+* 29.2 fF, and the shifter outputs to the gates.
+CDP dp 0 14.3f
+CDN dn 0 14.5f
+COUTP outp 0 13.2f
+COUTN outn 0 14.7f
 CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
 
 .control
@@ -143,8 +167,8 @@ while stage < 4
     * one made before the loop. A failed measure leaves the -1 that is set here.
     let dp_end = -1
     let dn_end = -1
-    meas tran dp_end find v(xdut.dp) at=$&tread
-    meas tran dn_end find v(xdut.dn) at=$&tread
+    meas tran dp_end find v(dp) at=$&tread
+    meas tran dn_end find v(dn) at=$&tread
     if dp_end < -0.5 | dn_end < -0.5
       let failed = failed + 1
     end

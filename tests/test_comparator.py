@@ -15,6 +15,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 GOOD_LOG = (CASES / "comparator_search_output.txt").read_text()
+CELLS = ".subckt comparator INP INN\n.ends comparator\n.subckt lvlshift IN OUT VDD VB VSS\n.ends lvlshift\n"
 
 
 def values(**changes):
@@ -94,18 +95,19 @@ def test_offset_at_search_edge_fails(name):
 # DECK
 def test_deck_takes_vb_from_boost():
     template = bench.TEMPLATE.read_text()
-    with_boost = bench.build_deck(template, "h.spice", "c.spice", ".subckt loop TOPP\n.subckt boost CLK VDD VB VSS\n",
+    with_boost = bench.build_deck(template, "h.spice", "c.spice", CELLS + ".subckt boost CLK VDD VB VSS\n",
                                   "cells.spice", "1.8", "25e6")
     assert "xboost clockb vdd vb 0 boost" in with_boost
     assert "@" not in with_boost
     assert "let window = 0.004" in with_boost
     with pytest.raises(bench.BenchError):
-        bench.build_deck(template, "h.spice", "c.spice", ".subckt loop TOPP\n", "cells.spice", "1.8", "25e6")
+        bench.build_deck(template, "h.spice", "c.spice", CELLS, "cells.spice", "1.8", "25e6")
 
 
-def test_deck_needs_loop():
+@pytest.mark.parametrize("cells", [".subckt lvlshift IN OUT VDD VB VSS\n", ".subckt comparator INP INN\n"])
+def test_deck_needs_comparator_and_shifter(cells):
     with pytest.raises(bench.BenchError):
-        bench.build_deck(bench.TEMPLATE.read_text(), "h", "c", ".subckt lvlshift IN OUT VDD VB VSS\n", "s", "1.8", "25e6")
+        bench.build_deck(bench.TEMPLATE.read_text(), "h", "c", cells + ".subckt boost CLK VDD VB VSS\n", "s", "1.8", "25e6")
 
 
 # WHOLE SCRIPT WITH A STAND-IN SIMULATOR
@@ -117,7 +119,7 @@ def run_script(tmp_path, log_text, exit_code=0, drop=None):
     fake.write_text(f"#!/bin/sh\ncat '{tmp_path / 'recorded.log'}'\nexit {exit_code}\n")
     fake.chmod(0o755)
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(".subckt boost CLK VDD VB VSS\n.ends boost\n.subckt loop TOPP TOPN\n.ends loop\n")
+    (tmp_path / "cells.spice").write_text(".subckt boost CLK VDD VB VSS\n.ends boost\n" + CELLS)
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", PDK_ROOT=str(tmp_path),
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                        SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_FCLK="25000000.0")
