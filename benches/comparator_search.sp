@@ -81,16 +81,17 @@ RUPP cm upp 1.3k
 RDNP cm dnp 1.3k
 RUPN cm upn 1.3k
 RDNN cm dnn 1.3k
-CUPP upp 0 245f ; bus wire and junctions of the loop's extraction
+CUPP upp 0 245f
 CDNP dnp 0 245f
 CUPN upn 0 245f
 CDNN dnn 0 245f
 
-* Wire of the loop's extraction outside the comparator cell (signoff extract, layout/loop.tcl
-* as committed with this deck): DP 39.2 fF in all less 24.9 fF inside the cell, DN 43.7 less
-* 29.2 fF, and the shifter outputs to the gates.
-CDP dp 0 14.3f
-CDN dn 0 14.5f
+* Wire of the loop's extraction outside the comparator cell (signoff extract of signoff/loop.toml,
+* layout/loop.tcl as committed with this deck): DP 30.8 fF in the loop less 16.0 fF in the cell,
+* DN 34.3 less 19.2 fF, and the shifter outputs to the gates. The buses carry 161 to 173 fF of
+* wire and about 75 fF of tap-switch junctions.
+CDP dp 0 14.9f
+CDN dn 0 15.1f
 COUTP outp 0 13.2f
 COUTN outn 0 14.7f
 CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control

@@ -363,12 +363,15 @@ foreach bit {0 1 2 3 4 5} p {1.68 1.68 1.68 3.36 6.72 13.44} n {0.84 0.84 0.84 1
     lappend inverting [list pfet_01v8 $p 0.15 T${bit}B T$bit VDD VDD] [list nfet_01v8 $n 0.15 T${bit}B T$bit VSS VSS]
     lappend delaying [list pfet_01v8 $p 0.15 T${bit}D T${bit}B VDD VDD] [list nfet_01v8 $n 0.15 T${bit}D T${bit}B VSS VSS]
 }
-set trim {}
-foreach bit {5 4 3 2 1} w {6.72 3.36 1.68 0.84 0.42} {
-    set onp [expr {$bit == 5 ? "T5B" : "T${bit}D"}]
-    set onn [expr {$bit == 5 ? "T5D" : "T${bit}B"}]
-    lappend trim [list nfet_01v8 $w 0.15 $onp XP $onp VSS 1] [list nfet_01v8 $w 0.15 $onn XN $onn VSS 1]
+# Trim varactors: bit 5 in halves placed mirror-wise next to the pair, the smaller bits whole
+# with the P side's left of the pair and the N side's right of it
+set outer(P) {{nfet_01v8 0.42 0.15 VSS XP VSS VSS 1} {nfet_01v8 0.42 0.15 T0D XP T0D VSS 1}}
+set outer(N) {{nfet_01v8 0.42 0.15 VDD XN VDD VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}}
+foreach bit {1 2 3 4} w {0.84 1.68 3.36 6.72} {
+    lappend outer(P) [list nfet_01v8 $w 0.15 T${bit}D XP T${bit}D VSS 1]
+    lappend outer(N) [list nfet_01v8 $w 0.15 T${bit}B XN T${bit}B VSS 1]
 }
+set halves {{nfet_01v8 6.72 0.15 T5B XP T5B VSS 1} {nfet_01v8 6.72 0.15 T5D XN T5D VSS 1}}
 set pair {
     {nfet_01v8_lvt 4 0.3 XP INP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN INN TAIL VSS}
 }
@@ -378,12 +381,10 @@ set latch {
     {pfet_01v8 1 0.15 OP ON VDD VDD} {nfet_01v8 1 0.15 OP ON XP VSS}
     {riser ON}
 }
-set ends {{nfet_01v8 0.42 0.15 T0D XP T0D VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}}
-set dummies {{nfet_01v8 0.42 0.15 VDD XN VDD VSS 1} {nfet_01v8 0.42 0.15 VSS XP VSS VSS 1}}
-set comparator [block comparator [concat $inverting $trim $ends $pair $latch [mirrored $latch $swap] [mirrored $pair] $dummies [lreverse $trim] [mirrored $delaying]] {VSS VDD} {} {DP DN} {} {
-    split 4.5
+set comparator [block comparator [concat $inverting [mirrored $delaying] $outer(P) $halves $pair $latch [mirrored $latch $swap] [mirrored $pair] [lreverse $halves] [lreverse $outer(N)]] {VSS VDD} {} {DP DN} {} {
+    split 7
     first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} - {} INP {} INN {} -}}
-    pairs {{XP XN} {INP INN} {DP DN}}
+    pairs {{INP INN} {DP DN}}
     deep {below,XP XN below,OP ON above,INP INN}
 }]
 
