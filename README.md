@@ -89,7 +89,7 @@ signoff/pending, which CI prints.
 | `make sim` | builds the control for d_cosim and runs the main simulation, a conversion of eight DC levels through the whole transistor channel at the typical corner |
 | `bash .ci/run` | installs what the tests use and runs the tests: RTL lint, the unit tests of the bench code, the loop layout, and `signoff run` on signoff/outstep.toml and signoff/loop.toml |
 | `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 1 ns run |
-| `make layout` | draws stage 1's decision loop from layout/loop.tcl into build/layout/loop.gds |
+| `make layout` | draws stage 1's decision loop from layout/loop.tcl into build/layout/loop.gds, and its comparator into build/layout/comparator.gds |
 | `make layout-image` | renders doc/loop_layout.png from that GDS |
 | `signoff sim tests/cases/crossed_corners.toml BENCH --corner NAME` | a bench at one of the four crossed corners, outside CI (tests/cases/crossed_loop.toml for loop_alone) |
 
@@ -110,8 +110,10 @@ signoff/pending, which CI prints.
 
 Every bench of signoff/outstep.toml is an ngspice run on the schematic netlists with junction
 areas and the estimated wire loads of doc/floorplan.md. The stage-1 loop is also drawn (see
-below). The conversion, ladder and comparator benches list the loop cell, so they take its
-extraction, for both loops in the conversion, and its schematic under `signoff sim --schematic`.
+below). The conversion and ladder benches list the loop cell, so they take its extraction, for
+both loops in the conversion, and its schematic under `signoff sim --schematic`. The comparator
+is a drawn cell of its own, so the comparator, amp, amp_ac and phases benches, which hold it
+without the loop, take the comparator's extraction.
 The ladder bench reads the taps by the extraction's flat names (xdac_t1 to xdac_t63), so it runs
 on the extraction only. The corners are typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V,
@@ -125,7 +127,7 @@ on the extraction only. The corners are typical (tt, 1.8 V,
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
 | phases | deck | clkgen, boost, th, resamp, sh2, both stages' gates and twelve select paths with their tap switches, driven by the control in d_cosim | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
-| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, through the comparator of the loop cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire | offset_untrimmed_mv, offset_trimmed_mv |
+| comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
 
 The conversion deck runs with a 1 ns maximum time step. At typical, on the netlist before the
@@ -151,10 +153,11 @@ In a signoff run of signoff/outstep.toml with seven jobs on eight cores, just be
 run, each whole-channel conversion took 45 to 55 minutes of one core, the loop bench about 12 a
 corner, the boost bench 8 to 10 a corner and the comparator's 30 seeds about 6 in all. Both the
 15 CPU-minutes of a conversion and the 200 CPU-minutes of CI are missed, and stand in
-signoff/pending. Since then the comparator bench loads the whole loop cell, at 3.7 CPU-minutes
-a seed on the schematic and 15 on today's extraction, and the conversion bench folds identical
-devices in parallel, which cuts the extraction's load time by 23% (doc/notes.md, Whole-channel
-run time, second pass).
+signoff/pending. Since then the conversion bench folds identical devices in parallel, which cuts
+the extraction's load time by 23% (doc/notes.md, Whole-channel run time, second pass). The
+comparator bench now simulates the comparator cell alone with the loop's loads on its outputs,
+and its 30 seeds took 10.4 CPU-minutes at typical on the comparator's extraction (signoff sim,
+two jobs).
 
 ## Drawn loop
 
@@ -167,10 +170,17 @@ and the buses stand 1.6 um clear of their neighbours. The select shifters stand 
 array's left edge, each at the free place nearest its row switches.
 
 Below the array, the look-ahead and hold gates sit under the buses, with a VSS shield between
-the bus tracks and the bottom-plate tracks. The comparator is one row, mirror-symmetric about its
-latch, with the ABBA input pair split about the latch and the trim varactors in halves placed
-mirror-wise outside it. XP and XN, OP and ON and the two inputs each run on two tracks of equal
-wire. The cell is 302 by 877 um.
+the bus tracks and the bottom-plate tracks. Left of them stand the four shifters of the decision
+(OUTP, OUTN, HUPB, HDNB), then a small cell with the kit buffer and inverter that pass DN and DP
+to the control, and then the comparator. The loop is 270 by 877 um.
+
+The comparator is a cell of its own, exactly the subcircuit of blocks/comparator.sp, with its
+ports labelled in the cell. The script also writes it to build/layout/comparator.gds, so that it
+is checked and extracted alone. It is one row, 142 by 44 um, mirror-symmetric about its latch,
+with the ABBA input pair split about the latch. The 13.44 um varactors of trim bit 5 stand in
+halves beside the pair, P and N mirror-wise, and the smaller bits stand whole, the P side's left
+of the pair and the N side's right of it. The trim drivers stand at the left end. XP and XN, OP
+and ON and the two inputs each run on mirror-image tracks of equal wire.
 
 signoff/loop.toml judges it as an analog block: DRC in the kit's KLayout deck and Magic's rules,
 LVS by Magic and Netgen, and two rows on the extracted loop alone (benches/loop_alone.sp). The
@@ -180,18 +190,19 @@ CKL as the control moves them. It reads the plates against the new taps 20 ns af
 edge, and differentially against tap 32 just before the strobe. A planted fault gives the N
 side's tap switches the P side's column selects, and LVS must catch it.
 
-`signoff run signoff/loop.toml` (commit d559887, one job, 5.5 CPU-minutes) ended SIGNOFF PASS:
-DRC clean, LVS matched, 264,800 um2 and 9.1 pF of extracted wiring, and the planted fault caught.
+`signoff run signoff/loop.toml` (commit 92f23d8, one job, 5.1 CPU-minutes) ended SIGNOFF PASS:
+DRC clean and LVS matched for the loop and the comparator, 237,000 um2 and 9.0 pF of extracted
+wiring for the loop, 6,280 um2 and 0.70 pF for the comparator, and the planted fault caught.
 
 | Corner | Settling, LSB1 (max 0.5) | Before the strobe, LSB1 (max 0.5) | Strobe delay |
 |---|---|---|---|
-| typical | 0.0015 | 0.243 | 3.11 ns |
-| slow_cold | 0.0026 | 0.247 | 4.90 ns |
-| slow_hot | 0.0032 | 0.241 | 5.61 ns |
-| fast_hot | 0.0003 | 0.180 | 2.39 ns |
+| typical | 0.0016 | 0.242 | 3.11 ns |
+| slow_cold | 0.0017 | 0.243 | 4.91 ns |
+| slow_hot | 0.0031 | 0.239 | 5.61 ns |
+| fast_hot | 0.0002 | 0.179 | 2.39 ns |
 
-The extraction (`signoff extract`) holds 1,038 device instances and 4,358 capacitors, against
-1,419 and 5,551 for the first cut. Its loads:
+The loop's extraction (`signoff extract`) holds 1,020 device instances and 4,346 capacitors,
+against 1,419 and 5,551 for the first cut. Its loads:
 
 | Net | Extracted wire |
 |---|---|
@@ -200,12 +211,15 @@ The extraction (`signoff extract`) holds 1,038 device instances and 4,358 capaci
 | row selects | 37 to 135 fF, mean 85 fF |
 | hold gates (HUPB, HDNB) | 17.0 and 16.5 fF |
 | comparator outputs (OUTP, OUTN) | 13.2 and 14.7 fF |
-| XP and XN | 32.8 and 33.4 fF |
-| OP and ON | 11.0 and 10.5 fF |
+| DP and DN | 30.8 and 34.3 fF, of which 16.0 and 19.2 fF in the comparator cell |
+| XP and XN | 21.7 and 21.8 fF |
+| OP and ON | 11.6 and 11.1 fF |
 | bottom plate to each bus | 1.5 fF, the switch's own contact rows |
 
-On the extraction alone at typical the comparator's offset at trim code 0 is +0.92 mV, against
--0.20 mV on the schematic, and it decides 10 mV in 1.54 ns, against 0.61 ns (doc/notes.md).
+On the comparator's extraction alone at typical, with the loads of the comparator bench, its
+offset at trim code 0 is +1.61 mV against -0.20 mV on the schematic, and it decides 10 mV in
+1.42 ns against 0.84 ns (doc/notes.md, Comparator cell). The offset lies within the 2 mV aimed
+at, but the decision takes 70% longer, where 20% is the aim.
 
 ![Stage-1 decision loop](doc/loop_layout.png)
 
@@ -218,5 +232,5 @@ On the extraction alone at typical the comparator's offset at trim code 0 is +0.
 | benches/ | ngspice decks and the Python of the command benches |
 | signoff/ | the configuration, the locked specification table and the open items |
 | tests/ | unit tests of the bench code, with their inputs and the crossed-corner configurations in tests/cases/, and the planted faults in tests/faults/ |
-| layout/ | the Magic script of the drawn loop and the script that renders its picture |
+| layout/ | the Magic script of the drawn loop and its comparator, and the script that renders its picture |
 | doc/ | design review table, design notes, floorplan and wire loads, layout picture |

@@ -115,4 +115,4 @@ Runs of `signoff sim` at typical on the schematics, before and after the wire lo
 | comparator | offset_trimmed_mv, worst of 30 samples | 1.09 | 1.09 |
 | comparator | offset_untrimmed_mv, greatest of 30 samples | 12.97 | 12.97 |
 
-The amp and amp_ac benches model the stage-1 top plate themselves and do not yet carry its wire, comparator and port loads, only those inside resamp and sh2. The comparator bench now loads each boosted output with two 12 um look-ahead gates and 55 fF, and the thin outputs with the ABOVE buffer and BELOW inverter, as in the loop. Its offsets did not move at the search's 0.0625 mV resolution.
+The amp and amp_ac benches model the stage-1 top plate themselves and do not yet carry its wire, comparator and port loads, only those inside resamp and sh2. The comparator bench now loads each boosted output with two 12 um look-ahead gates and 55 fF, and the thin outputs with the ABOVE buffer and BELOW inverter, as in the loop. Its offsets did not move at the search's 0.0625 mV resolution. The comparator bench has since moved to the drawn comparator cell, whose outputs carry the loop's shifters, look-ahead gates, ABOVE buffer and BELOW inverter and the wire of the loop's extraction (doc/notes.md, Comparator cell).

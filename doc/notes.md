@@ -517,3 +517,49 @@ other mismatch, seed 2 read 22.25 mV before trim, the search ran to code -32 and
 UPP bus, against 66.3 fF to VSS on XP, and that imbalance is larger than the trim's range. It
 belongs to the redrawn loop. The 30 seeds would take about 110 CPU-minutes on the schematic and
 450 on this extraction, because each trial now loads the whole loop.
+
+## Comparator cell
+The comparator bench had loaded the whole loop cell so that its trim search ran through the
+extracted comparator, at about 15 CPU-minutes a seed on the extraction. The comparator is now a
+drawn cell of its own. blocks/comparator.sp keeps the core (tail, pair, latch, reset, trim
+drivers and varactors, DP and DN inverters), and its two output shifters moved up into
+blocks/loop.sp, and into the amp, amp_ac and phases decks, which hold the comparator alone. The
+kit buffer and inverter of the decision left the Magic cell for a small cell of the loop.
+layout/loop.tcl writes the comparator to build/layout/comparator.gds with its ports labelled,
+and both configurations list it, so DRC and LVS judge it alone and every deck that holds it
+without the loop takes its extraction.
+
+The comparator bench now runs the comparator cell with the loads that the loop gives it: on each
+top plate the loads of before, and on DP and DN the decision buffer and inverter, both output
+shifters, the four look-ahead gates onto buses at mid-scale and the wire that the loop's
+extraction carries on DP, DN, OUTP and OUTN outside the cell. Its 30 seeds at typical on the
+comparator's extraction read 0.25 to 0.75 mV after trim (worst on seeds 2, 12, 20, 24, 27 and
+29) and 0.25 to 12.25 mV before it (worst on seed 17, trim code 11), in 10.4 CPU-minutes
+(signoff sim, two jobs, commit 92f23d8).
+
+We measured the comparator alone with a scratch deck at typical with no mismatch: the bench's
+circuit at trim code 0, the offset by bisection over nine one-clock trials over +-8 mV, and the
+decision time from the strobe's midpoint to DP's midpoint at +10 mV. The same deck on the
+schematic (signoff sim --schematic, 0.26 CPU-minutes) reads -0.20 mV and 0.84 ns. The
+extraction's run took about 0.4 CPU-minutes.
+
+| Drawing | XP, XN (fF) | OP, ON (fF) | DP, DN (fF) | Offset | Decision, 10 mV |
+|---|---|---|---|---|---|
+| as cut out of the loop's second cut | 32.8, 33.4 | 11.0, 10.5 | 24.9, 29.2 | +0.98 mV | 1.58 ns |
+| trim drivers all at the left end, fingers up to 7 um | 30.0, 30.6 | 11.6, 11.1 | 17.3, 20.6 | +0.77 mV | 1.47 ns |
+| bit 5 in halves beside the pair, smaller bits whole on their own side | 21.7, 21.8 | 11.6, 11.1 | 16.0, 19.2 | +1.61 mV | 1.42 ns |
+
+- Each phase of the decision is slower. At +10 mV XP crosses mid-supply 0.44 ns after the
+  strobe (schematic 0.26 ns), OP 0.70 ns (0.37 ns) and DP 1.42 ns (0.84 ns). OP's own devices
+  carry about 7 fF, so its 11.6 fF of wire more than doubles it, and DP's weak 0.42 um pull-up
+  drives 16 fF of wire inside the cell.
+- DP and DN ran from the latch in the middle to the right edge past the trim drivers, 108 um
+  with 11.6 fF between them. With the drivers at the left end they run 62 um.
+- With every trim bit in halves on both sides of the pair, XP and XN each spanned the whole
+  trim region. With only bit 5 in halves, each node spans its own side's small varactors, the
+  halves and the pair, and the two tracks overlap only in the middle (XP to XN 3.0 fF, was 7.3).
+- The last drawing is kept. The decision still takes 70% longer than on the schematic, where 20%
+  is the aim. The generator draws each finger in its own guard ring and takes every net to
+  metal3 tracks through metal2 risers, so a row of 60 devices cannot bring XP, OP and DP down to
+  a few femtofarads. That needs a hand-placed core, with the latch cross-coupled in local
+  interconnect and the varactors as multi-finger devices beside the pair.
