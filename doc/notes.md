@@ -537,6 +537,20 @@ comparator's extraction read 0.25 to 0.75 mV after trim (worst on seeds 2, 12, 2
 29) and 0.25 to 12.25 mV before it (worst on seed 17, trim code 11), in 10.4 CPU-minutes
 (signoff sim, two jobs, commit 92f23d8).
 
+The amp and amp_ac decks now take the comparator's extraction as well (signoff sim, against the
+same deck with --schematic):
+
+| Bench, corner | Extraction | Schematic |
+|---|---|---|
+| amp, typical: settle_error_pct, gain_error_pct | 0.251, -1.51 | 0.230, -0.42 |
+| amp, slow_hot: settle_error_pct, gain_error_pct | 0.355, -2.44 | 0.366, -1.60 |
+| amp_ac, fast_hot: pm_amplify_deg, pm_autozero_deg | 83.6, 46.2 | 83.6, 46.1 |
+
+The gain falls by about 1% because the extracted input wire adds 4.0 fF to VSS and 2.3 fF
+between the plates on each top plate. The amp bench's 42.1 fF on TOP1 still counts 6 fF for the
+loop's port, which the loop's extraction gives as 7.8 fF on TOPP and TOPN, mostly inside the
+comparator, so part of that wire is now counted twice.
+
 We measured the comparator alone with a scratch deck at typical with no mismatch: the bench's
 circuit at trim code 0, the offset by bisection over nine one-clock trials over +-8 mV, and the
 decision time from the strobe's midpoint to DP's midpoint at +10 mV. The same deck on the
@@ -558,6 +572,12 @@ extraction's run took about 0.4 CPU-minutes.
 - With every trim bit in halves on both sides of the pair, XP and XN each spanned the whole
   trim region. With only bit 5 in halves, each node spans its own side's small varactors, the
   halves and the pair, and the two tracks overlap only in the middle (XP to XN 3.0 fF, was 7.3).
+- Scratch runs of the same deck on the schematic, each with one group of the extraction's wire
+  added as capacitors to VSS, show where the time goes: the tail's 29 fF adds 0.03 ns, XP and
+  XN 0.19 ns, OP and ON 0.11 ns and DP and DN 0.21 ns, 0.54 ns in all against the 0.58 ns that
+  the extraction shows. The 20% aim leaves 0.17 ns, so each of XP, OP and DP must come down to
+  a few femtofarads, and DP needs the decision buffer and shifters placed right at the output
+  inverters.
 - The last drawing is kept. The decision still takes 70% longer than on the schematic, where 20%
   is the aim. The generator draws each finger in its own guard ring and takes every net to
   metal3 tracks through metal2 risers, so a row of 60 devices cannot bring XP, OP and DP down to
