@@ -347,15 +347,16 @@ set lvlshift [block lvlshift [shifter "" IN OUT] {VSS VDD VB} {IN} {OUT} {} {spl
 set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD VB} {IN} {OUT} {} {split 8.5}]
 
 # COMPARATOR
-# One row, mirror-symmetric about the latch, with the other side's names on the right. The latch
-# and its output inverters stand in the middle, so OP and ON cross over only there, and the
-# input pair is split ABBA about them, with a half of the tail between each A and B so that
-# both inputs lie beside the strobe alike. Each trim varactor is split into halves placed
-# mirror-wise outside the pair, with its gate contact below, so XP and XN stay in the lower
-# channel and need no riser. XP and XN, the latch outputs and the inputs each get two tracks
-# placed mirror-wise with a free track between each, and the nearer net's wires run on as far
-# as the farther net's track, so both carry the same metal. A shield keeps the inputs off the
-# latch outputs.
+# A cell of its own, exactly blocks/comparator.sp. One row, mirror-symmetric about the latch,
+# with the other side's names on the right. The latch and its output inverters stand in the
+# middle, so OP and ON cross over only there, and the input pair is split ABBA about them, with
+# a half of the tail between each A and B so that both inputs lie beside the strobe alike. The
+# varactors have their gate contacts below, so XP and XN stay in the lower channel and need no
+# riser. Each node spans only its own side's varactors, the bit-5 halves and the pair, so the
+# trim drivers stand at the left end, where DP and DN need not pass them. XP and XN, the latch
+# outputs and the inputs each get two tracks placed mirror-wise with a free track between each,
+# and the nearer net's wires run on as far as the farther net's track, so both carry the same
+# metal. A shield keeps the inputs off the latch outputs.
 set swap {XP XN XN XP OP ON ON OP DP DN DN DP INP INN INN INP}
 set inverting {}
 set delaying {}

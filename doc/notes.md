@@ -548,7 +548,7 @@ same deck with --schematic):
 
 The gain falls by about 1% because the extracted input wire adds 4.0 fF to VSS and 2.3 fF
 between the plates on each top plate. The amp bench's 42.1 fF on TOP1 still counts 6 fF for the
-loop's port, which the loop's extraction gives as 7.8 fF on TOPP and TOPN, mostly inside the
+loop's port, which the loop's extraction gives as 7.8 fF on TOPP and TOPN, all of it inside the
 comparator, so part of that wire is now counted twice.
 
 We measured the comparator alone with a scratch deck at typical with no mismatch: the bench's
