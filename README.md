@@ -190,7 +190,7 @@ CKL as the control moves them. It reads the plates against the new taps 20 ns af
 edge, and differentially against tap 32 just before the strobe. A planted fault gives the N
 side's tap switches the P side's column selects, and LVS must catch it.
 
-`signoff run signoff/loop.toml` (commit 92f23d8, one job, 5.1 CPU-minutes) ended SIGNOFF PASS:
+`signoff run signoff/loop.toml` (commit d8e4c32, one job, 5.3 CPU-minutes) ended SIGNOFF PASS:
 DRC clean and LVS matched for the loop and the comparator, 237,000 um2 and 9.0 pF of extracted
 wiring for the loop, 6,280 um2 and 0.70 pF for the comparator, and the planted fault caught.
 

@@ -546,6 +546,10 @@ same deck with --schematic):
 | amp, slow_hot: settle_error_pct, gain_error_pct | 0.355, -2.44 | 0.366, -1.60 |
 | amp_ac, fast_hot: pm_amplify_deg, pm_autozero_deg | 83.6, 46.2 | 83.6, 46.1 |
 
+The phases bench at typical, which also holds the comparator alone, read a smallest margin of
+0.461 ns on its extraction, and the ladder bench's 50 seeds on the new loop extraction read
+0.083 to 0.530 mV (signoff sim, typical).
+
 The gain falls by about 1% because the extracted input wire adds 4.0 fF to VSS and 2.3 fF
 between the plates on each top plate. The amp bench's 42.1 fF on TOP1 still counts 6 fF for the
 loop's port, which the loop's extraction gives as 7.8 fF on TOPP and TOPN, all of it inside the
