@@ -11,11 +11,12 @@ xsd0 CK VSS VSS VDD VDD SCKB sky130_fd_sc_hd__clkinv_2
 
 * One slow inverter on a MiM load sets the delay in place of a chain of kit delay cells, whose
 * twenty internal edges a clock set most of the channel's time steps. The NMOS is four times
-* as long as the PMOS, so both strobe edges follow the clock by about 2.4 ns at typical (1.4 to
-* 4.1 ns over the corners).
+* as long as the PMOS, so both strobe edges follow the clock alike. The load is sized for the
+* fast corner, where the last column select of the extracted loop settles latest against the
+* strobe (design review of the corners work, finding 22).
 XMSDP SDS SCKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMSDN SDS SCKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XCSD SDS VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF
+XCSD SDS VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 ; about 60 fF
 xsdi SDS VSS VSS VDD VDD SCKD sky130_fd_sc_hd__inv_1
 xsdb SCKD VSS VSS VDD VDD SCK sky130_fd_sc_hd__clkbuf_2
 xicg1 SCK EN1 VSS VSS VDD VDD G1 sky130_fd_sc_hd__dlclkp_1

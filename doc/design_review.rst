@@ -4,8 +4,10 @@ Design review of the channel plan
 The plan was reviewed before any design work by reviewers who had no part in it and were given
 only the requirements and the plan. They worked concrete cases through it by reading and
 arithmetic, and two claims about device strength were checked with DC sweeps of single devices at
-slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), and
-a review of the first cut another six (14 to 19). The table keeps each failing case, its
+slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), a
+review of the first cut another six (14 to 19), and a review of the corners work and the first
+drawn loop five more (20 to 23 and 25, numbered as in that review, whose cases on noise and
+residue gain are entered with the model). The table keeps each failing case, its
 severity, the fix, and the run that covers it.
 
 .. list-table::
@@ -66,8 +68,9 @@ severity, the fix, and the run that covers it.
      - The locked configuration is of kind models, which runs no DRC, LVS or extraction.
      - checked
      - The drawn loop gets its layout key in the models configuration and a configuration of
-       kind analog of its own.
-     - pending: the drawn loop
+       kind analog of its own (signoff/loop.toml), and so does the comparator, a drawn cell
+       inside the loop.
+     - signoff run of both configurations
    * - 8
      - At INP = 1.35 V and INN = 1.05 V the comparator inputs sit near 0.61 V, below the NMOS
        threshold at slow_cold.
@@ -166,3 +169,54 @@ severity, the fix, and the run that covers it.
      - It came from the residue carried through auto-zero (finding 14) and went with it. The
        deck now converts a stage-1 threshold at each common-mode limit (0.85 and 0.95 V).
      - conversion bench, every corner
+   * - 20
+     - The first drawn comparator put 174 and 209 fF of wire on XP and XN and 133 fF on each
+       latch output, with 20 fF from the hold and output lines onto the latch. With the
+       channel's loads and no mismatch one decision went the wrong way at +20 mV and took
+       7 to 8 ns, against 1.2 ns on the schematic.
+     - fatal once the extraction is in the channel
+     - The comparator is a drawn cell of its own, mirrored about its latch, with its tracks
+       matched: 21.7 fF on each of XP and XN, 3.0 fF between them, and no select, hold or
+       bus line over it. On its extraction alone it sits at +1.61 mV at trim code 0 against
+       -0.20 mV on the schematic, and decides 10 mV in 1.42 ns against 0.84 ns, which still
+       misses the 20% aimed at (signoff/pending).
+     - comparator bench on the comparator's extraction, 30 seeds; loop_alone decision 4 mV
+       above a tap; conversion at every corner with the loop's layout key
+   * - 21
+     - The loop's own row decided with 150 to 200 mV of overdrive and read the plates 20 ns
+       after the strobe, so a slow or wrong decision passed (0.009 LSB1 on the extraction that
+       decided +20 mV wrongly).
+     - serious
+     - loop_alone makes one decision 4 mV above tap 32, strobed through clkgen's own strobe
+       delay, reads the plates 20 ns after the clock edge, and has a second row on the plates
+       just before the strobe, differential.
+     - loop_alone rows, every corner (signoff/loop.toml)
+   * - 22
+     - The first drawn loop put 235 to 286 fF on each column select, 192 fF on the row selects,
+       47 to 52 fF on the hold gates and 64 to 69 fF on the comparator outputs. With those loads
+       the last select settled 0.28 ns after the strobe at fast_hot.
+     - serious
+     - Tracks run only between their first and last connection: 154 to 203 fF on the column
+       selects, 37 to 135 fF on the row selects, 17 fF on the hold gates and 13 to 15 fF on the
+       outputs. The phases bench now takes both stages' real loops, so their extraction is the
+       load, with the channel's wire loads on the phase lines. It then read -0.38 ns at fast_hot
+       for the last select against the strobe, and the strobe delay's MiM load went from 35 to
+       about 60 fF, which moves the strobe later at every corner.
+     - phases bench, every corner
+   * - 23
+     - About 2 fF from each UP and DN bus track to its bottom plate kicked the floating plates
+       by 0.38 LSB1, and the buses carried 317 to 342 fF of wire against the plan's 0.3 pF.
+     - serious
+     - A VSS shield between the bus tracks and the bottom-plate tracks. The 1.5 fF left comes
+       from the look-ahead switch's own contact rows. Each bus carries 161 to 173 fF of wire and
+       about 75 fF of junctions.
+     - loop bench on the extraction (pre-strobe row), every corner
+   * - 25
+     - A clean-clone run of CI took 351 CPU-minutes, about three hours on a machine with two
+       cores against CI's 120 minutes.
+     - fatal for landing
+     - The loop bench runs stage 1 alone, the comparator bench the comparator's own extraction,
+       and the boost bench 40 fewer clocks. Slow inverters in place of clkgen's delay chains
+       and a looser reltol were tried and moved codes at the corners, so neither is kept. The
+       budget is still missed (signoff/pending).
+     - README, recorded runs

@@ -464,7 +464,8 @@ scatter by about 10% from run to run, so the Newton iterations are the firmer fi
 | all three | 25,864 | 316 s | |
 
 With all three changes the whole typical conversion took 25.8 CPU-minutes on the schematic and
-read the recorded codes, but the other corners did not (whole deck, schematic):
+read the recorded codes, but the other corners did not (whole deck, schematic, the ladder's
+units folded in every run):
 
 | Run | Codes | Recorded | CPU |
 |---|---|---|---|
@@ -476,14 +477,18 @@ read the recorded codes, but the other corners did not (whole deck, schematic):
 
 Levels 5 and 6 lie on stage-1 thresholds at the common-mode limits, so each lever moved one of
 them by a code at slow_cold. At slow_hot the codes moved by up to two and the worst error rose
-from 0.62 to 1.50 LSB. Both the clkgen change and reltol 2e-3 are therefore taken out again, and
-each needs every corner and the 5 MS/s run before it returns. Folding is exact and stays.
+from 0.62 to 1.50 LSB. A further slow_hot run with the delay chains and reltol 2e-3 read the same
+510 768 256 1022 1 671 367 532, so reltol 2e-3 or the folded ladder units are the cause there,
+and at slow_cold with reltol 1e-3 level 5 still moved by one. Neither the clkgen change nor
+reltol 2e-3 is kept, and each needs every corner and the 5 MS/s run before it returns.
 
-- Folding. The conversion bench now folds identical kit devices in parallel into one instance
-  with m = N before it runs, when the header has no mismatch. On the schematic it only folds the
-  ladder's four units a step, whose resistors cost little to load. The extraction draws most
-  switches as two or four fingers, and folding takes each loop from 1,419 devices to 818 and the
-  channel from 16,499 equations to 11,442, for 23% less load time.
+- Folding. A bench that folded identical kit devices in parallel into one instance with m = N
+  took each loop of the first cut's extraction from 1,419 devices to 818 and the channel from
+  16,499 equations to 11,442, for 23% less load time, with the iterations unchanged but for
+  rounding. It rewrote the netlist that the configuration hands the bench, and the loop's second
+  cut draws its switches as single devices anyway (1,038 instances), so the bench does not fold.
+  Folding the schematic's ladder units saved nothing measurable, since resistors cost little to
+  load.
 - clkgen. The 18 delay cells held 144 transistors. We first replaced each chain by one slow
   inverter on a MiM load tuned to the chain at typical. A slow inverter's edge rests on one
   device type, whose spread over the corners is wider than the chain's: the PMOS edge came out
@@ -491,10 +496,9 @@ each needs every corner and the 5 MS/s run before it returns. Folding is exact a
   (scratch runs of clkgen alone). The second cut made every edge that must wait an NMOS
   discharge, sized so that it is never shorter than the chain, with two inverters with strong
   PMOS for CONN, which waits on both edges, and one kit delay cell left between CONN and
-  auto-zero. It still ran 25 to 34% long at slow_hot, and that shift is the likely cause of the
-  slow_hot codes above. Matching the chain at every corner within a few percent needs devices
-  that track the kit cell's, not one long device.
-- reltol 2e-3 was set in the conversion deck alone, so that the amp, loop and search benches
+  auto-zero. It still ran 25 to 34% long at slow_hot. Matching the chain at every corner
+  within a few percent needs devices that track the kit cell's, not one long device.
+- reltol 2e-3 was set in the conversion deck alone for these runs, so that the amp, loop and search benches
   keep their own tolerance.
 - The reset before the first conversion, the bridges' 0.1 ns edges and a 2 ns maximum step were
   not changed.
@@ -505,7 +509,7 @@ It now lists the loop cell.
 
 ## Ladder and comparator on the drawn loop
 The ladder bench now takes the loop cell with every select, hold, strobe and trim low and its
-plates at mid-scale, and reads the taps by the extraction's names. Its 50 seeds on today's
+plates at mid-scale, and reads the taps by the extraction's names. Its 50 seeds on the first cut's
 extraction read 0.113 to 0.589 mV, against 0.977 mV, in 4.7 CPU-minutes with the extraction
 (signoff sim, typical). The schematic ladder had read 0.453 mV at worst, and the extraction's
 resistors come in another order, so they draw other mismatch.
@@ -513,7 +517,7 @@ resistors come in another order, so they draw other mismatch.
 The comparator bench now searches through the comparator of the loop cell, with C_H, C_in
 behind the open CONN switch, th's VCM switch and 36 fF of wire on each top plate. On the
 schematic, seeds 1 and 2 read 3.75 and 3.25 mV before trim and 0.25 and 0.75 mV after, at
-3.7 CPU-minutes a seed (signoff sim, typical). On today's extraction, whose devices come in another order and so draw
+3.7 CPU-minutes a seed (signoff sim, typical). On the first cut's extraction, whose devices come in another order and so draw
 other mismatch, seed 2 read 22.25 mV before trim, the search ran to code -32 and the trimmed offset stayed at 9.75 mV, against 4 mV, in
 15 CPU-minutes. The extraction gives the comparator's XN node 95.9 fF to VSS and 5.2 fF to the
 UPP bus, against 66.3 fF to VSS on XP, and that imbalance is larger than the trim's range. It
@@ -537,7 +541,8 @@ the extraction's flat names (xloop1.xdac_t50) when the layout key is in force, a
 runs on the schematic with --schematic.
 
 Runs of `signoff sim signoff/outstep.toml BENCH --corner NAME`, one corner a run, on a machine
-shared with other runs (CPU time of user plus system):
+shared with other runs (CPU time of user plus system). The extracted runs took the first cut of
+the drawn loop, before its second cut and the comparator cell:
 
 | Bench | Corner | Loop netlist | Figures | CPU-minutes |
 |---|---|---|---|---|
@@ -560,10 +565,10 @@ cost, and the extraction of the stage-1 loop (1,419 devices and 5,551 capacitors
 The deck still runs 43 clocks, since the pump starts from the supply ramp and the three conversions
 run back to back.
 
-On the extraction the stage-1 comparator decides wrongly. A scratch run of the first conversion at
+On the first cut's extraction the stage-1 comparator decides wrongly. A scratch run of the first conversion at
 typical with the comparator probed shows that every decision following an "above" with less than 100
 mV on the top plates reads "above" again, with 45 to 100 mV against it, while decisions that follow
-a "below" are right. DN or DP crosses VDD/2 about 4 ns after the strobe. Today's extraction puts 133
+a "below" are right. DN or DP crosses VDD/2 about 4 ns after the strobe. The first cut's extraction puts 133
 fF on each latch node (xcmp_op, xcmp_on), 64 fF of it between the two, and couples 20 fF from the
 hold gate line HUPB into xcmp_on and 23 fF from OUTN into xcmp_op. After an "above" the UP hold
 carries the plates, and its gate falls through the decision (the phases bench reads the hold opening
@@ -574,7 +579,7 @@ scratch copy of the phases run there shows stage 2's decision at 8.5T, with 400 
 plates, still unresolved when the strobe falls 20 ns later (DP at 0.53 V), so the bench finds no
 release of that decision and prints no margin.
 
-The phases margins on the extraction, in ns (fast_hot, typical, slow_hot):
+The phases margins on the first cut's extraction, in ns (fast_hot, typical, slow_hot):
 
 | Pair | fast_hot | typical | slow_hot |
 |---|---|---|---|
