@@ -201,7 +201,8 @@ severity, the fix, and the run that covers it.
        outputs. The phases bench now takes both stages' real loops, so their extraction is the
        load, with the channel's wire loads on the phase lines. It then read -0.38 ns at fast_hot
        for the last select against the strobe, and the strobe delay's MiM load went from 35 to
-       about 60 fF, which moves the strobe later at every corner.
+       about 60 fF, which moves the strobe later at every corner. The clean-clone CI run
+       reads 0.30 to 0.45 ns over the corners.
      - phases bench, every corner
    * - 23
      - About 2 fF from each UP and DN bus track to its bottom plate kicked the floating plates
@@ -209,7 +210,9 @@ severity, the fix, and the run that covers it.
      - serious
      - A VSS shield between the bus tracks and the bottom-plate tracks. The 1.5 fF left comes
        from the look-ahead switch's own contact rows. Each bus carries 161 to 173 fF of wire and
-       about 75 fF of junctions.
+       about 75 fF of junctions. The loop bench on the extraction reads 0.37 to 0.42 LSB1 just
+       before the strobe, against 0.16 to 0.18 on the schematic loop, and the figure grows as
+       the strobe comes later.
      - loop bench on the extraction (pre-strobe row), every corner
    * - 25
      - A clean-clone run of CI took 351 CPU-minutes, about three hours on a machine with two
@@ -217,6 +220,7 @@ severity, the fix, and the run that covers it.
      - fatal for landing
      - The loop bench runs stage 1 alone, the comparator bench the comparator's own extraction,
        and the boost bench 40 fewer clocks. Slow inverters in place of clkgen's delay chains
-       and a looser reltol were tried and moved codes at the corners, so neither is kept. The
-       budget is still missed (signoff/pending).
+       and a looser reltol were tried and moved codes at the corners, so neither is kept. A
+       clean-clone run took 341.5 CPU-minutes with the extraction in the channel, so the budget
+       is still missed (signoff/pending).
      - README, recorded runs

@@ -31,47 +31,51 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 47ef21b, 8 cores, empty HOME). The whole .ci/run took 46.5 minutes and
-351 CPU-minutes of user plus system time, with signoff/loop.toml included, and ended with exit 0:
-SIGNOFF OPEN for the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for
-the drawn loop. Every figure comes from the schematic netlists with estimated wire loads; the
-drawn loop's own figures follow in its section.
+run of .ci/run (commit 670ee41, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
+Both loops of the channel simulate the extraction of the drawn stage-1 loop, and the comparator
+bench and the amplifier benches the extraction of the drawn comparator. Every other block is
+its schematic with estimated wire loads. signoff marks every row "met on the schematic", since
+some blocks of each deck are schematics. Its notes name the blocks that were simulated from
+their schematic, which leave out the loop and the comparator, and the decks of the run hold
+Magic's extraction of both.
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| 8 DC levels, error at typical | at most 1 LSB | 0.566 LSB | typical | conversion | met, schematic |
-| 8 DC levels, error at every corner | at most 2 LSB | 0.619 LSB | fast_hot (0.500 to 0.619) | conversion | met, schematic |
-| Power from VDD and the references | at most 8 mW | 1.87 mW | typical | conversion | met, schematic |
-| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.61 LSB | typical | conversion | missed, schematic |
-| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.013 LSB1 | slow_hot (0.003 to 0.013) | loop | met, schematic |
-| Residue amplifier settling at 300 ns | at most 0.4 % | 0.366 % | slow_hot | amp | met, schematic |
-| Phase margin in amplify | at least 55 deg | 83.6 deg | fast_hot | amp_ac | met, schematic |
-| Phase margin in auto-zero | at least 45 deg | 46.1 deg | fast_hot | amp_ac | met, schematic |
+| 8 DC levels, error at typical | at most 1 LSB | 0.605 LSB | typical | conversion | met, extracted loop |
+| 8 DC levels, error at every corner | at most 2 LSB | 0.984 LSB | fast_hot (0.500 to 0.984) | conversion | met, extracted loop |
+| Power from VDD and the references | at most 8 mW | 2.17 mW | typical | conversion | met, extracted loop |
+| 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.56 LSB | typical | conversion | missed, extracted loop |
+| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.022 LSB1 | slow_hot (0.009 to 0.022) | loop | met, extracted loop |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.347 % | slow_hot | amp | met, extracted comparator |
+| Phase margin in amplify | at least 55 deg | 83.6 deg | fast_hot | amp_ac | met, extracted comparator |
+| Phase margin in auto-zero | at least 45 deg | 46.2 deg | fast_hot | amp_ac | met, extracted comparator |
 | Charge-pump start-up | at most 10 clocks | 7 clocks | slow_cold (4 to 7) | boost | met, schematic |
-| Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.453 mV | typical | ladder | met, schematic |
-| Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, schematic |
-| Comparator offset before trim (reported) | none | 10.75 mV | typical | comparator | measured, schematic |
+| Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.530 mV | typical | ladder | met, extracted loop |
+| Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, extracted comparator |
+| Comparator offset before trim (reported) | none | 12.25 mV | typical (0.25 to 12.25) | comparator | measured, extracted comparator |
 | Model SNDR, model SFDR, model agreement | | | | model | not built |
 | Control bench, reset test, flow | | | | logic, reset, flow | not built |
-| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.176 LSB1 | fast_hot (0.159 to 0.176) | loop | met, schematic |
-| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.250 ns | fast_hot (0.250 to 0.497) | phases | met, schematic |
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.418 LSB1 | slow_hot (0.368 to 0.418) | loop | met, extracted loop |
+| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.296 ns | slow_hot (0.296 to 0.455) | phases | met, extracted loop |
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
 367.9, 531.5):
 
 | Corner | Codes | Power |
 |---|---|---|
-| typical | 511 768 255 1022 1 671 367 531 | 1.87 mW |
-| slow_cold | 512 768 255 1022 1 672 367 531 | 1.64 mW |
-| slow_hot | 511 767 255 1022 1 672 367 531 | 1.57 mW |
-| fast_hot | 511 767 255 1022 1 671 367 531 | 2.19 mW |
-| typical, 5 MS/s | 511 766 254 1022 0 673 366 531 | 2.54 mW |
+| typical | 512 767 256 1022 1 672 367 531 | 2.17 mW |
+| slow_cold | 512 768 255 1022 1 672 367 531 | 1.88 mW |
+| slow_hot | 512 768 255 1022 1 672 367 531 | 1.81 mW |
+| fast_hot | 512 767 256 1022 1 672 367 532 | 2.56 mW |
+| typical, 5 MS/s | 512 769 254 1023 0 673 369 531 | 3.10 mW |
 
-The amp bench prints the gain at 8T against 16 times the residue: -0.42 % at typical, +0.88 % at
-slow_cold, -1.60 % at slow_hot and -3.08 % at fast_hot. The boost bench reads 5, 7, 6 and 4
-clocks at typical, slow_cold, slow_hot and fast_hot. An earlier signoff run with 2720 units of
-decoupling on VB read 44 at fast_hot, where the dips that the column shifters draw touched the
-edge of the 5% band, so the decoupling is now 3600 units.
+The power rose from 1.87 mW on the schematic loop to 2.17 mW at typical, with the extraction's
+wiring on every switched net. The amp bench prints the gain at 8T against 16 times the residue:
+-1.50 % at typical, -0.46 % at slow_cold, -2.45 % at slow_hot and -4.36 % at fast_hot, about
+1% lower than with the comparator's schematic, because the extracted comparator adds wire on
+the top plates. The boost bench reads 5, 7, 6 and 4 clocks at typical, slow_cold, slow_hot and
+fast_hot.
 
 ## Tools
 
@@ -108,16 +112,16 @@ signoff/pending, which CI prints.
 
 ## Benches
 
-Every bench of signoff/outstep.toml is an ngspice run on the schematic netlists with junction
-areas and the estimated wire loads of doc/floorplan.md. The stage-1 loop is also drawn (see
-below). The conversion and ladder benches list the loop cell, so they take its extraction, for
-both loops in the conversion, and its schematic under `signoff sim --schematic`. The comparator
-is a drawn cell of its own, so the comparator, amp, amp_ac and phases benches, which hold it
-without the loop, take the comparator's extraction.
-The ladder bench reads the taps by the extraction's flat names (xdac_t1 to xdac_t63), so it runs
-on the extraction only. The corners are typical (tt, 1.8 V,
-27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot (ff, 1.98 V,
-85 C), with the slow corners on high resistance and capacitance and the fast one on low.
+Every bench of signoff/outstep.toml is an ngspice run with junction areas on every device. The
+drawn stage-1 loop and its comparator carry their extraction, and every other block its schematic
+with the estimated wire loads of doc/floorplan.md. Decks that instantiate the loop (conversion,
+loop, phases, ladder) take the loop's flat extraction, for both stages' loops where a deck has
+both, and decks that hold the comparator without the loop (comparator, amp, amp_ac) take the
+comparator's own extraction. `signoff sim --schematic` runs the same decks on the schematics, but
+for the ladder bench, which reads the taps by the extraction's flat names (xdac_t1 to xdac_t63).
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V,
+85 C) and fast_hot (ff, 1.98 V, 85 C), with the slow corners on high resistance and capacitance
+and the fast one on low.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
@@ -130,18 +134,17 @@ on the extraction only. The corners are typical (tt, 1.8 V,
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
 
-The conversion deck runs with a 1 ns maximum time step. At typical, on the netlist before the
-charge pump's gate pumps (commit b175eaa), `make step-check` at 0.1 ns and the same deck at 1 ns
-(signoff sim, schematic) read the same codes:
+The conversion deck runs with a 1 ns maximum time step. At typical, on the schematic netlist
+before the charge pump's gate pumps (commit b175eaa), `make step-check` at 0.1 ns and the same
+deck at 1 ns (signoff sim) read the same codes:
 
 | Maximum step | Codes | Error | Power |
 |---|---|---|---|
 | 0.1 ns | 511 768 255 1022 1 671 367 531 | 0.566 LSB | 1.83 mW |
 | 1 ns | 511 768 255 1022 1 671 367 531 | 0.566 LSB | 1.83 mW |
 
-The 0.1 ns run took 56 CPU-minutes and the 1 ns run 32, most of it on a lightly loaded
-machine. The pump changed after them, and the check has not been repeated on that netlist,
-whose 1 ns run in the table above reads the same codes.
+The 0.1 ns run took 56 CPU-minutes and the 1 ns run 32. The check has not been repeated on the
+netlist with the loop's extraction (signoff/pending).
 
 ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it to 3
 and damps the trapezoidal rule with xmu = 0.4. At 7 the strobe's ICG latch flipped within one
@@ -149,15 +152,39 @@ time step during reset, and at slow_hot a comparator decided the wrong way with 
 input; runs at 3 and at 1 decide alike (doc/notes.md). The strobe delay is one slow inverter in
 place of five delay cells.
 
-In a signoff run of signoff/outstep.toml with seven jobs on eight cores, just before that CI
-run, each whole-channel conversion took 45 to 55 minutes of one core, the loop bench about 12 a
-corner, the boost bench 8 to 10 a corner and the comparator's 30 seeds about 6 in all. Both the
-15 CPU-minutes of a conversion and the 200 CPU-minutes of CI are missed, and stand in
-signoff/pending. Since then the conversion bench folds identical devices in parallel, which cuts
-the extraction's load time by 23% (doc/notes.md, Whole-channel run time, second pass). The
-comparator bench now simulates the comparator cell alone with the loop's loads on its outputs,
-and its 30 seeds took 10.4 CPU-minutes at typical on the comparator's extraction (signoff sim,
-two jobs).
+## Run time
+
+The clean-clone run of .ci/run above (commit 670ee41, 8 cores, empty HOME) took 60.7 minutes
+and 341.5 CPU-minutes of user plus system time (/usr/bin/time). Two hand runs of the conversion
+at crossed corners shared the machine for most of it. The table gives each bench's CPU time in
+that run, summed over its processes from a once-a-second sample of every process's CPU time and
+working folder, which added up to 340.7 CPU-minutes.
+
+| Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
+|---|---|---|---|---|
+| outstep | conversion | 5 | 39.2 to 46.4 (typical 43.4, 5 MS/s 40.6) | 210.8 |
+| outstep | phases | 4 | 11.2 to 12.7 | 47.4 |
+| outstep | loop | 4 | 8.4 to 9.7 | 35.9 |
+| outstep | boost | 4 | 4.4 to 5.3 | 19.3 |
+| outstep | comparator | 30 seeds | 0.36 | 10.8 |
+| outstep | amp | 4 | 1.4 to 1.9 | 6.8 |
+| outstep | ladder | 50 seeds | 0.05 | 2.6 |
+| outstep | amp_ac | 4 | 0.05 | 0.2 |
+| outstep | extraction, planted fault | | | 0.6 |
+| loop | loop_alone | 4 | 0.85 | 3.4 |
+| loop | DRC, LVS, pex, planted fault | | | 1.7 |
+| | build, lint, unit tests, layout | | | 1.3 |
+| | all | | | 340.7 |
+
+The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
+with the loop's extraction (signoff/pending). The typical conversion took 43 CPU-minutes under
+CI's load, against 32 on the schematic on a lightly loaded machine, and the five conversions
+alone take 211. The loop
+bench now runs stage 1 alone, the comparator bench the comparator's own extraction (10.8 CPU-
+minutes for 30 seeds, where the whole loop would have taken about 450), and the boost bench 40
+fewer clocks. Slow inverters in place of clkgen's delay chains and a reltol of 2e-3 were tried
+and moved codes at the corners, so neither is kept (doc/notes.md, Whole-channel run time,
+second pass).
 
 ## Drawn loop
 
@@ -190,16 +217,16 @@ CKL as the control moves them. It reads the plates against the new taps 20 ns af
 edge, and differentially against tap 32 just before the strobe. A planted fault gives the N
 side's tap switches the P side's column selects, and LVS must catch it.
 
-`signoff run signoff/loop.toml` (commit d8e4c32, one job, 5.3 CPU-minutes) ended SIGNOFF PASS:
-DRC clean and LVS matched for the loop and the comparator, 237,000 um2 and 9.0 pF of extracted
-wiring for the loop, 6,280 um2 and 0.70 pF for the comparator, and the planted fault caught.
+In the same clean-clone run of .ci/run, `signoff run signoff/loop.toml` ended SIGNOFF PASS: DRC
+clean and LVS matched for the loop and the comparator, 237,000 um2 for the loop and 6,280 um2 for
+the comparator, and the planted fault caught. The loop_alone rows on the extraction:
 
-| Corner | Settling, LSB1 (max 0.5) | Before the strobe, LSB1 (max 0.5) | Strobe delay |
-|---|---|---|---|
-| typical | 0.0016 | 0.242 | 3.11 ns |
-| slow_cold | 0.0017 | 0.243 | 4.91 ns |
-| slow_hot | 0.0031 | 0.239 | 5.61 ns |
-| fast_hot | 0.0002 | 0.179 | 2.39 ns |
+| Corner | Settling, LSB1 (max 0.5) | Before the strobe, LSB1 (max 0.5) |
+|---|---|---|
+| typical | 0.0021 | 0.242 |
+| slow_cold | 0.0026 | 0.242 |
+| slow_hot | 0.0056 | 0.239 |
+| fast_hot | 0.0004 | 0.250 |
 
 The loop's extraction (`signoff extract`) holds 1,020 device instances and 4,346 capacitors,
 against 1,419 and 5,551 for the first cut. Its loads:

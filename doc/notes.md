@@ -387,6 +387,22 @@ at fast transistors, hot and 1.62 V: 5.7% low, against 3.1% at fast_hot. The res
 less of stage 2's range, which the overrange absorbs, but the conversion itself was not run
 there.
 
+The conversion was later run at two of these crossings on the loop's and the comparator's
+extraction (commit 670ee41, `signoff sim tests/cases/crossed_corners.toml conversion_25mhz`, one
+corner a run, on a machine shared with a clean-clone CI run): fast transistors at 85 C and 1.62 V,
+where the amplifier's gain is lowest, and slow transistors at -40 C and 1.98 V, where the phases
+bench read its smallest margin and the loop's devices are slowest.
+
+| Crossing | Codes | Worst error | Power | CPU |
+|---|---|---|---|---|
+| fast, 85 C, 1.62 V, low R and C | 512 767 256 1021 2 671 368 532 | 1.24 LSB | 1.93 mW | 40.5 min |
+| slow, -40 C, 1.98 V, high R and C | 511 768 255 1022 1 672 367 531 | 0.50 LSB | 2.50 mW | 49.1 min |
+
+Both stay within the 2 LSB that every corner must meet. At the fast crossing the levels 1.5 LSB
+inside each end read one code further in (1021 for 1022.7, 2 for 1.3) and the two threshold
+levels at the common-mode limits read one code off the fast_hot run of CI, which fits a residue gain about 5% low: the amp bench read -4.4% at fast_hot on the
+comparator's extraction.
+
 ## Drawn loop, second cut
 On the first cut's extraction one decision at tap 32 went the wrong way at +10 and +20 mV, because
 XP and XN carried 174 and 209 fF of wire in a decision row 325 um long (design review, finding
@@ -676,3 +692,27 @@ extraction's run took about 0.4 CPU-minutes.
   metal3 tracks through metal2 risers, so a row of 60 devices cannot bring XP, OP and DP down to
   a few femtofarads. That needs a hand-placed core, with the latch cross-coupled in local
   interconnect and the varactors as multi-finger devices beside the pair.
+
+## Strobe against the last select at the fast corner
+With the second cut of the drawn loop in both stages, the phases bench read -0.376 ns at
+fast_hot: the last stage-1 column select reached the top of the tap range
+0.38 ns after the strobe crossed mid-supply (bus1_strobe_ns, and -0.373 ns for stage 2). The
+column selects carry 154 to 203 fF of extracted wire beside their 16 or 18 switch gates, and the
+strobe's slow inverter gives its shortest delay at fast_hot, while the select path through the
+control's bridge and the column shifter shrinks less. The strobe delay's MiM load went from
+about 35 fF (4 by 4 um) to about 60 fF (5.4 by 5.4 um), which delays the strobe at every corner.
+Runs of `signoff sim` at one corner each on the loop's extraction (the 60 fF runs also with the
+comparator's own cell, drawn after the other two):
+
+| Strobe load | phases, fast_hot | phases, slow_cold | loop, slow_hot: settle, pre-strobe |
+|---|---|---|---|
+| about 35 fF | -0.376 ns (bus1_strobe_ns) | not run | not run |
+| about 45 fF (4.6 by 4.6 um) | 0.028 ns (bus1_strobe_ns) | not run | 0.023, 0.408 LSB1 |
+| about 60 fF | 0.325 ns (sh2_vcm_input_ns) | 0.298 ns (hold1_bus_ns) | 0.022, 0.418 LSB1 |
+
+A later strobe leaves the comparator less of the half clock, but the plates still settle to
+0.02 LSB1 at slow_hot. The floating plates drift for longer before the strobe, though: the loop
+bench at typical read 0.23 LSB1 just before the strobe with the 35 fF load and 0.39 LSB1 with
+60 fF in the clean-clone CI run, which read 0.37 to 0.42 LSB1 over the corners, against 0.16 to
+0.18 LSB1 on the schematic loop. That row now has the least room of the channel's rows, and the
+cause of the drift on the extraction was not traced here.
