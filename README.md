@@ -95,7 +95,7 @@ signoff/pending, which CI prints.
 | `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 1 ns run |
 | `make layout` | draws stage 1's decision loop from layout/loop.tcl into build/layout/loop.gds, and its comparator into build/layout/comparator.gds |
 | `make layout-image` | renders doc/loop_layout.png from that GDS |
-| `signoff sim tests/cases/crossed_corners.toml BENCH --corner NAME` | a bench at one of the four crossed corners, outside CI (tests/cases/crossed_loop.toml for loop_alone) |
+| `signoff sim tests/cases/crossed_corners.toml BENCH --corner NAME` | a bench at one of the four crossed corners, outside CI (conversion_25mhz for the conversion at 25 MHz alone, tests/cases/crossed_loop.toml for loop_alone) |
 
 ## Pins
 
