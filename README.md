@@ -176,6 +176,11 @@ working folder, which added up to 340.7 CPU-minutes.
 | | build, lint, unit tests, layout | | | 1.3 |
 | | all | | | 340.7 |
 
+A second clean-clone run of .ci/run on the machine alone (commit b75ddd2, which changes only
+documents, open items and a comment after 670ee41) ended the same way with the same figures, in
+43.9 minutes and 302.6 CPU-minutes: conversion 189.7 (35.6 to 41.1 a run, typical 39.0), phases
+42.9, loop 30.4, boost 15.6, comparator 8.8 and the rest 15.2 (the same sampling).
+
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
 with the loop's extraction (signoff/pending). The typical conversion took 43 CPU-minutes under
 CI's load, against 32 on the schematic on a lightly loaded machine, and the five conversions
