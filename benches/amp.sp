@@ -114,9 +114,10 @@ xsh2p AOUTN TOP2P BP2P TRK2 VCM VDD VB 0 sh2
 xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 
 * WIRE LOADS
-* As in the channel's floorplan. TOP1 also carries th's top-plate strap and the loop's TOP port.
-CTOP1P TOP1P 0 42.1f ; 160 um x 0.19 fF/um, 5.7 fF strap, 6.0 fF port
-CTOP1N TOP1N 0 42.1f
+* As in the channel's floorplan. TOP1 also carries th's top-plate strap. The loop's TOP wire lies inside the
+* comparator's extraction, so it is not counted again here.
+CTOP1P TOP1P 0 36.1f ; 160 um x 0.19 fF/um, 5.7 fF strap
+CTOP1N TOP1N 0 36.1f
 CAOUTP AOUTP 0 76f ; 400 um x 0.19 fF/um
 CAOUTN AOUTN 0 76f
 CTOP2P TOP2P 0 22.8f ; 120 um x 0.19 fF/um
@@ -198,7 +199,7 @@ foreach conversion 2 3
   * The residue is the differential step of BP1 from the 2T sample to the end of auto-zero, the tap minus the
   * input as the stimulus sets it. The decode weighs stage 1 by exactly 16, so the output at 8T, when stage 2
   * samples, is compared with 16 times the residue. C_in/C_f is 26, and in clock 9 the residue on C_H (53 units)
-  * shares its charge with C_in and about 5.6 units on TOP1: 26 * 53/(53 + 26 + 5.6) is 16.3, and the op-amp's
+  * shares its charge with C_in and about 5 units on TOP1: 26 * 53/(53 + 26 + 5) is 16.4, and the op-amp's
   * finite gain takes about 1.6 % off that. The output before auto-zero is printed beside it, since a carried
   * residue follows it.
   let residue = (tapp$conversion - tapn$conversion) - (inputp$conversion - inputn$conversion)

@@ -45,12 +45,12 @@ xsh2n AOUTP TOP2N BP2N TRK VCM VDD VB 0 sh2
 xsh2p AOUTN TOP2P BP2P TRK VCM VDD VB 0 sh2
 
 * TOP-PLATE AND OUTPUT LOADS
-* The stage-1 comparator in reset, and the channel's wire loads with th's strap and the loop's TOP port
+* The stage-1 comparator in reset, and the channel's wire loads with th's strap
 xcmp1 TOPP TOPN 0 CMPDP CMPDN 0 0 0 0 0 0 VDD 0 comparator
 xcmp1sp CMPDP CMPOUTP VDD VB 0 lvlshift
 xcmp1sn CMPDN CMPOUTN VDD VB 0 lvlshift
-CTOPP TOPP 0 42.1f ; 160 um x 0.19 fF/um, 5.7 fF strap, 6.0 fF port
-CTOPN TOPN 0 42.1f
+CTOPP TOPP 0 36.1f ; 160 um x 0.19 fF/um, 5.7 fF strap
+CTOPN TOPN 0 36.1f
 CAOUTP AOUTP 0 76f ; 400 um x 0.19 fF/um
 CAOUTN AOUTN 0 76f
 

@@ -92,6 +92,8 @@ where e is the static loss of the op-amp. C_H is 53 units and C_f one unit, and 
 | FARP wire and C_in bottom plate | 20 um, 26 units | 9.3 |
 | total | | 61.7 (5.6 units) |
 
+The comparator is now a drawn cell of its own, and the loop's TOP wire (7.8 fF a side in the loop's extraction) lies inside the comparator's extraction, which the amp decks simulate. Those decks therefore carry 36.1 fF of wire and strap on each top plate and no separate port.
+
 The op-amp's open-loop gain of 64 to 69 dB costs about 1.5 %. A scratch copy of the amp bench at typical (schematic, 24 units, no loads) gave a gain of 16.22 where the ratio gives 16.47, so e is 1.5 % there and 1.6 % at 26 units, where the feedback factor is smaller. A second scratch copy added the loads of the channel (a comparator in reset, 42.1 fF of wire and port, th's 1.5 um VCM switch, 76 fF on each output) and read the gain from the output steps over its 50 mV differential residues.
 
 | C_in (units) | Ratio alone | With e | Transient, schematic, typical |
