@@ -346,48 +346,316 @@ proc mirrored {entries {names {}}} {
 set lvlshift [block lvlshift [shifter "" IN OUT] {VSS VDD VB} {IN} {OUT} {} {split 8.5}]
 set lvlshift_column [block lvlshift_column [shifter "" IN OUT column] {VSS VDD VB} {IN} {OUT} {} {split 8.5}]
 
-# COMPARATOR
-# A cell of its own, exactly blocks/comparator.sp. One row, mirror-symmetric about the latch,
-# with the other side's names on the right. The latch and its output inverters stand in the
-# middle, so OP and ON cross over only there, and the input pair is split ABBA about them, with
-# a half of the tail between each A and B so that both inputs lie beside the strobe alike. The
-# varactors have their gate contacts below, so XP and XN stay in the lower channel and need no
-# riser. Each node spans only its own side's varactors, the bit-5 halves and the pair, so the
-# trim drivers stand at the left end, where DP and DN need not pass them. XP and XN, the latch
-# outputs and the inputs each get two tracks placed mirror-wise with a free track between each,
-# and the nearer net's wires run on as far as the farther net's track, so both carry the same
-# metal. A shield keeps the inputs off the latch outputs.
-set swap {XP XN XN XP OP ON ON OP DP DN DN DP INP INN INN INP}
-set inverting {}
-set delaying {}
-foreach bit {0 1 2 3 4 5} p {1.68 1.68 1.68 3.36 6.72 13.44} n {0.84 0.84 0.84 1.68 3.36 6.72} {
-    lappend inverting [list pfet_01v8 $p 0.15 T${bit}B T$bit VDD VDD] [list nfet_01v8 $n 0.15 T${bit}B T$bit VSS VSS]
-    lappend delaying [list pfet_01v8 $p 0.15 T${bit}D T${bit}B VDD VDD] [list nfet_01v8 $n 0.15 T${bit}D T${bit}B VSS VSS]
+# HAND-DRAWN DEVICES
+# Diffusion strips along x with the kit generator's contacted pitch: 0.31 um end regions, 0.33 um
+# between gates, contacts 0.06 um inside the diffusion ends. Items alternate net and gate net.
+set diffusion {n ndiff p pdiff l ndiff}
+set contact {n ndc p pdc l ndc}
+set channel {n nmos p pmos l nmoslvt}
+
+proc strip {kind x0 y w l items} {
+    set x $x0
+    set regions {}
+    set gates {}
+    set last [expr {[llength $items] - 1}]
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {$i % 2 == 0} {
+            set size [expr {$i == 0 || $i == $last ? 0.31 : 0.33}]
+            if {$i == 0} {
+                set cx [expr {$x + 0.145}]
+            } elseif {$i == $last} {
+                set cx [expr {$x + $size - 0.145}]
+            } else {
+                set cx [expr {$x + $size / 2}]
+            }
+            rect [dict get $::diffusion $kind] $x $y [expr {$x + $size}] [expr {$y + $w}]
+            rect li [expr {$cx - 0.085}] [expr {$y - 0.02}] [expr {$cx + 0.085}] [expr {$y + $w + 0.02}]
+            rect [dict get $::contact $kind] [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $w - 0.06}]
+            lappend regions $item $cx
+        } else {
+            set size $l
+            rect [dict get $::channel $kind] $x $y [expr {$x + $l}] [expr {$y + $w}]
+            rect poly $x [expr {$y - 0.13}] [expr {$x + $l}] $y
+            rect poly $x [expr {$y + $w}] [expr {$x + $l}] [expr {$y + $w + 0.13}]
+            lappend gates $item [expr {$x + $l / 2}]
+        }
+        set x [expr {$x + $size}]
+    }
+    return [dict create regions $regions gates $gates right $x]
 }
-# Trim varactors: bit 5 in halves placed mirror-wise next to the pair, the smaller bits whole
-# with the P side's left of the pair and the N side's right of it
-set outer(P) {{nfet_01v8 0.42 0.15 VSS XP VSS VSS 1} {nfet_01v8 0.42 0.15 T0D XP T0D VSS 1}}
-set outer(N) {{nfet_01v8 0.42 0.15 VDD XN VDD VSS 1} {nfet_01v8 0.42 0.15 T0B XN T0B VSS 1}}
-foreach bit {1 2 3 4} w {0.84 1.68 3.36 6.72} {
-    lappend outer(P) [list nfet_01v8 $w 0.15 T${bit}D XP T${bit}D VSS 1]
-    lappend outer(N) [list nfet_01v8 $w 0.15 T${bit}B XN T${bit}B VSS 1]
+
+# Poly contact with its li landing
+proc polycontact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
-set halves {{nfet_01v8 6.72 0.15 T5B XP T5B VSS 1} {nfet_01v8 6.72 0.15 T5D XN T5D VSS 1}}
-set pair {
-    {nfet_01v8_lvt 4 0.3 XP INP TAIL VSS} {nfet_01v8 1 0.15 TAIL STRB VSS VSS} {nfet_01v8_lvt 4 0.3 XN INN TAIL VSS}
+
+# Stacked vias from li up to a metal
+proc stack {x y top {along y} {from 1}} {
+    if {$from <= 1} {via mcon $x $y $along}
+    if {$top >= 2} {via via1 $x $y $along}
+    if {$top >= 3} {via via2 $x $y $along}
+    if {$top >= 4} {via via3 $x $y $along}
 }
-set latch {
-    {pfet_01v8 0.42 0.15 DN ON VDD VDD} {nfet_01v8 1 0.15 DN ON VSS VSS}
-    {pfet_01v8 0.5 0.15 XP STRB VDD VDD} {pfet_01v8 0.5 0.15 OP STRB VDD VDD}
-    {pfet_01v8 1 0.15 OP ON VDD VDD} {nfet_01v8 1 0.15 OP ON XP VSS}
-    {riser ON}
+
+# COMPARATOR CORE
+# Hand-placed about x = 0, the P side on the right. The pair is one lvt strip in the order
+# AABBBBAA with the tail below it, the trim varactors stand beside it in common-centroid order on
+# their own side, and the latch sits above with its cross-coupling in li1.
+proc core {} {
+    # Input pair, the strap levels above it and the bars below
+    set pair [strip l -2.665 0 2.0 0.3 {TAIL INP XP INP TAIL INN XN INN TAIL INN XN INN TAIL INP XP INP TAIL}]
+    set at [dict get $pair regions]
+    foreach x {-1.89 1.89} {rect li [expr {$x - 0.085}] 2.0 [expr {$x + 0.085}] 2.70}
+    foreach x {-0.63 0.63} {rect li [expr {$x - 0.085}] 2.0 [expr {$x + 0.085}] 2.36}
+    rect li -0.715 2.19 0.715 2.36
+    foreach {net x} $at {if {$net eq "TAIL"} {rect li [expr {$x - 0.085}] -0.70 [expr {$x + 0.085}] 0}}
+    rect li -2.605 -0.70 2.605 -0.53
+    foreach {x1 x2} {-2.355 -1.425 -1.095 1.095 1.425 2.355} {rect poly $x1 -0.44 $x2 -0.11}
+    foreach x {-1.89 -0.63 0.63 1.89} {polycontact $x -0.275}
+
+    # Tail and the bottom tap
+    strip n -0.625 -1.95 1.0 0.15 {VSS STRB TAIL STRB VSS}
+    rect li -0.085 -0.93 0.085 -0.53
+    rect poly -0.315 -2.39 0.315 -2.06
+    polycontact 0 -2.225
+    foreach x {-0.48 0.48} {rect li [expr {$x - 0.085}] -2.59 [expr {$x + 0.085}] -1.95}
+
+    # Varactors, mirrored, each bit's halves about the middle of its side
+    set order {{5 3.36 2} {4 3.36 1} {3 1.68 1} {2 0.84 1} {1 0.42 1} {0 0.42 1} {d 0.42 1} {1 0.42 1} {2 0.84 1} {3 1.68 1} {4 3.36 1} {5 3.36 2}}
+    set islands {}
+    foreach side {1 -1} gate {XP XN} {
+        set x 3.165
+        foreach item $order {
+            lassign $item bit w fingers
+            if {$bit eq "d"} {
+                set net [expr {$side > 0 ? "VSS" : "VDD"}]
+            } elseif {($bit == 5) == ($side > 0)} {
+                set net T${bit}B
+            } else {
+                set net T${bit}D
+            }
+            set items [list $net]
+            for {set f 0} {$f < $fingers} {incr f} {lappend items $gate $net}
+            set width [expr {0.31 * 2 + 0.15 * $fingers + 0.33 * ($fingers - 1)}]
+            set left [expr {$side > 0 ? $x : -$x - $width}]
+            set shape [strip n $left [expr {2.0 - $w}] $w 0.15 $items]
+            set xs [dict values [dict filter [dict get $shape regions] key *]]
+            set xs [lmap {n c} [dict get $shape regions] {set c}]
+            foreach c $xs {rect li [expr {$c - 0.085}] -1.72 [expr {$c + 0.085}] [expr {2.0 - $w}]}
+            rect li [expr {[lindex $xs 0] - 0.085}] -1.72 [expr {[lindex $xs end] + 0.085}] -1.55
+            foreach {n g} [dict get $shape gates] {
+                rect poly [expr {$g - 0.075}] 2.0 [expr {$g + 0.075}] 2.45
+                polycontact $g 2.615
+            }
+            lappend islands [list $net [expr {([lindex $xs 0] + [lindex $xs end]) / 2}] [lindex $xs 0] [lindex $xs end]]
+            set x [expr {$x + $width + 0.27}]
+        }
+        set far [expr {$side * ($x - 0.27)}]
+        rect poly [expr {$side * 3.475}] 2.45 [expr {$far - $side * 0.31}] 2.78
+    }
+    set edge [expr {$x - 0.27}]
+    rect li -1.975 2.53 [expr {$x - 0.27 - 0.31}] 2.70
+    rect li [expr {-$x + 0.27 + 0.31}] 2.53 -3.4 2.70
+
+
+    # XN reaches its varactors and the latch in metal1, XP in li1
+    via mcon -0.63 2.275 x
+    strap m1 0.23 -0.63 2.275 -3.6 2.275
+    strap m1 0.23 -3.6 2.275 -3.6 2.615
+    via mcon -3.6 2.615
+
+    # Latch tap
+    rect psd -2.6 3.0 2.6 3.41
+    rect li -2.6 3.04 2.6 3.37
+    rect psc -2.5 3.12 2.5 3.29
+
+    # Latch and output inverters: nmos, then the pmos rows in the well
+    strip n 0.75 3.71 1.0 0.15 {XP ON OP}
+    strip n -1.52 3.71 1.0 0.15 {ON OP XN}
+    strip n 1.79 3.71 1.0 0.15 {VSS OP DP}
+    strip n -2.56 3.71 1.0 0.15 {DN ON VSS}
+    strip p 0.75 5.65 1.0 0.15 {VDD ON OP}
+    strip p -1.52 5.65 1.0 0.15 {ON OP VDD}
+    strip p 1.79 5.65 0.42 0.15 {VDD OP DP}
+    strip p -2.56 5.65 0.42 0.15 {DN ON VDD}
+    strip p 0.27 7.15 0.5 0.15 {XP STRB VDD STRB OP}
+    strip p -1.52 7.15 0.5 0.15 {OP STRB VDD STRB XN}
+    foreach x {-2.175 -1.135 1.135 2.175} {rect poly [expr {$x - 0.075}] 4.71 [expr {$x + 0.075}] 5.65}
+    foreach x {-1.935 1.935} {rect li [expr {$x - 0.085}] 3.37 [expr {$x + 0.085}] 3.71}
+
+    # Cross-coupling: ON on the lower level, OP on the upper
+    polycontact 1.135 4.985
+    polycontact -2.175 4.985
+    rect li -2.34 4.90 1.30 5.07
+    polycontact -1.135 5.325
+    polycontact 2.175 5.325
+    rect li -1.30 5.24 2.34 5.41
+    via mcon -1.375 4.985
+    via mcon 1.375 5.325
+    foreach x {-1.375 1.375} {
+        via mcon $x 4.21
+        via mcon $x 6.15
+        strap m1 0.23 $x 4.21 $x 6.15
+    }
+
+    # Pull-ups and resets: shared VDD and outputs joined in li1
+    foreach x {-1.375 -0.895 0.895 1.375} {rect li [expr {$x - 0.085}] 6.65 [expr {$x + 0.085}] 7.15}
+    foreach x {-1.935 -0.895 0.895 1.935} {rect li [expr {$x - 0.085}] 7.65 [expr {$x + 0.085}] 8.34}
+    foreach x {-1.935 1.935} {rect li [expr {$x - 0.085}] 6.07 [expr {$x + 0.085}] 8.34}
+    rect poly -1.21 7.76 1.21 8.09
+    polycontact 0 7.925
+
+    # XP and XN up to the latch and its resets
+    foreach side {1 -1} from {2.615 2.275} {
+        set x [expr {$side * 0.895}]
+        if {$side > 0} {via mcon $x $from}
+        strap m1 0.23 $x $from $x 6.90
+        via mcon $x 4.21
+        strap m1 0.23 $x 6.90 [expr {$side * 0.415}] 6.90
+        strap m1 0.23 [expr {$side * 0.415}] 6.90 [expr {$side * 0.415}] 7.40
+        via mcon [expr {$side * 0.415}] 7.40
+    }
+
+    # Outputs
+    foreach side {1 -1} {
+        set x [expr {$side * 2.415}]
+        via mcon $x 4.21
+        via mcon $x 5.86
+        strap m1 0.23 $x 4.21 $x 5.86
+    }
+
+    # Well tap
+    rect nsd -2.6 8.34 2.6 8.75
+    rect li -2.6 8.34 2.6 8.71
+    rect nsc -2.5 8.46 2.5 8.63
+    rect nwell -2.8 5.47 2.8 8.93
+
+    rect psd [expr {-$edge}] -3.0 $edge -2.59
+    rect li [expr {-$edge}] -3.0 $edge -2.59
+    rect psc [expr {0.2 - $edge}] -2.88 [expr {$edge - 0.2}] -2.71
+    foreach item $islands {
+        lassign $item net cx
+        if {$net eq "VSS"} {rect li [expr {$cx - 0.085}] -2.59 [expr {$cx + 0.085}] -1.72}
+    }
+
+    # Inputs: INP on metal2, INN on metal1, each up to a port above the latch
+    foreach x {-1.89 1.89} {
+        via mcon $x -0.275
+        via via1 $x -0.275
+    }
+    strap m2 0.26 -1.89 -0.275 3.0 -0.275
+    strap m2 0.26 3.0 -0.275 3.0 11.3
+    foreach x {-0.63 0.63} {via mcon $x -0.275 x}
+    strap m1 0.23 -0.63 -0.275 0.63 -0.275
+    strap m1 0.23 -0.63 -0.275 -0.63 -0.815
+    strap m1 0.23 -0.63 -0.815 -3.0 -0.815
+    via via1 -3.0 -0.815
+    strap m2 0.26 -3.0 -0.815 -3.0 11.3
+    foreach x {-3.0 3.0} {
+        via via2 $x 11.3
+        rect m3 [expr {$x - 0.45}] 11.1 [expr {$x + 0.45}] 11.5
+    }
+
+    # Strobe from the reset bar over the top and down the left side on metal4 to the tail
+    set drop [expr {-$edge - 0.6}]
+    via mcon 0 -2.225 x
+    strap m1 0.23 0 -2.225 $drop -2.225
+    stack $drop -2.225 4 y 2
+    rect m3 [expr {$drop - 0.2}] -2.575 [expr {$drop + 0.2}] -1.875
+    strap m4 0.4 $drop -2.225 $drop 10.6
+    via mcon 0 7.925
+    strap m1 0.23 0 7.925 0 10.6
+    stack 0 10.6 3 y 2
+    via via3 $drop 10.6 x
+    strap m3 0.4 $drop 10.6 0 10.6
+
+    # Outputs to the right edge on metal3
+    # DP leaves beside its inverter, DN over the top, so the two never run side by side.
+    foreach x {2.415 -2.415} y {5.0 9.2} {
+        via via1 $x 5.86
+        strap m2 0.26 $x 5.86 $x $y
+        via via2 $x $y
+        strap m3 0.4 $x $y [expr {$edge + 0.6}] $y
+    }
+
+    return [dict create islands $islands edge $edge drop $drop]
 }
-set comparator [block comparator [concat $inverting [mirrored $delaying] $outer(P) $halves $pair $latch [mirrored $latch $swap] [mirrored $pair] [lreverse $halves] [lreverse $outer(N)]] {VSS VDD} {} {DP DN} {} {
-    split 7
-    first {below {OP {} XP {} XN {} ON {} -} above {{ON OP} {} - {} INP {} INN {} -}}
-    pairs {{INP INN} {DP DN}}
-    deep {below,XP XN below,OP ON above,INP INN}
-}]
+
+# Trim drivers from the row generator, left of the core, with their outputs carried under the
+# core on metal3 to metal2 drops from each varactor's strap
+proc comparator_cell {} {
+    global pitch
+    set inverting {}
+    set delaying {}
+    foreach bit {0 1 2 3 4 5} p {1.68 1.68 1.68 3.36 6.72 13.44} n {0.84 0.84 0.84 1.68 3.36 6.72} {
+        lappend inverting [list pfet_01v8 $p 0.15 T${bit}B T$bit VDD VDD] [list nfet_01v8 $n 0.15 T${bit}B T$bit VSS VSS]
+        lappend delaying [list pfet_01v8 $p 0.15 T${bit}D T${bit}B VDD VDD] [list nfet_01v8 $n 0.15 T${bit}D T${bit}B VSS VSS]
+    }
+    set outputs {}
+    foreach bit {0 1 2 3 4 5} {lappend outputs T${bit}B T${bit}D}
+    set trim [block trim [concat $inverting $delaying] {VSS VDD} {T5 T4 T3 T2 T1 T0} $outputs {} {split 3.5}]
+
+    load [set ::current comparator] -silent
+    set core [core]
+    set edge [dict get $core edge]
+    set tx [expr {[dict get $core drop] - 1.5 - [dict get $trim width]}]
+    set ty -2.6
+    place trim $tx $ty
+    set right [expr {$tx + [dict get $trim width]}]
+
+    # Band under the core: each output's track runs on to its farthest drop
+    foreach item [dict get $core islands] {lappend drops([lindex $item 0]) [lindex $item 1]}
+    set vdd [expr {$tx + [dict get $trim columns VDD]}]
+    set vss [expr {$tx + [dict get $trim columns VSS]}]
+    set low [expr {$ty + [dict get $trim bottom] - 0.3}]
+    strap m2 0.3 $vdd [expr {$low - 0.3}] $vdd [expr {$ty + [dict get $trim bottom]}]
+    set line(VDD) $low
+    via via2 $vdd $low
+    foreach net $outputs {set line($net) [expr {$ty + [dict get $trim tracks below,$net]}]}
+    foreach net [array names drops] {
+        if {$net eq "VSS"} continue
+        set far [::tcl::mathfunc::max {*}$drops($net)]
+        set from [expr {$net eq "VDD" ? $vdd : $right - 0.3}]
+        strap m3 0.4 $from $line($net) [expr {$far + 0.3}] $line($net)
+        foreach x $drops($net) {
+            via mcon $x -1.635
+            via via1 $x -1.635
+            strap m2 0.26 $x -1.635 $x $line($net)
+            via via2 $x $line($net)
+        }
+    }
+
+    # Supplies to the trim rails on metal1, and the rails up to the top
+    set top 11.8
+    foreach net {VSS VSS VDD} y {-2.795 3.205 8.545} {
+        set rail [expr {$tx + [dict get $trim columns $net]}]
+        set reach [expr {$y < 0 ? $edge - 0.3 : -2.3}]
+        strap m1 0.23 $rail $y $reach $y
+        via via1 $rail $y x
+        for {set x [expr {$y < 0 ? 0.3 - $edge : -2.3}]} {$x <= $reach} {set x [expr {$x + 1.0}]} {via mcon $x $y x}
+    }
+    foreach net {VSS VDD} {
+        set rail [expr {$tx + [dict get $trim columns $net]}]
+        strap m2 0.3 $rail [expr {$ty + [dict get $trim top]}] $rail $top
+    }
+
+    # Ports
+    set tracks [dict create below,DP 5.0 below,DN 9.2 above,INP 11.3 above,INN 11.3 above,STRB 10.6]
+    set reach [dict create below,DP [list 2.415 [expr {$edge + 0.6}]] below,DN [list -2.415 [expr {$edge + 0.6}]] \
+        above,INP {2.55 3.45} above,INN {-3.3 -2.55} above,STRB [list [dict get $core drop] 0]]
+    foreach bit {5 4 3 2 1 0} {
+        dict set tracks above,T$bit [expr {$ty + [dict get $trim tracks above,T$bit]}]
+        dict set reach above,T$bit [lmap value [dict get $trim reach above,T$bit] {expr {$value + $tx}}]
+    }
+    set columns [dict create VSS [expr {$tx + [dict get $trim columns VSS]}] VDD [expr {$tx + [dict get $trim columns VDD]}]]
+    return [dict create width [expr {$edge + 0.6}] bottom $low top $top tracks $tracks reach $reach columns $columns]
+}
+
+set comparator [comparator_cell]
 
 # Ports labelled in the cell itself, so that it is checked and extracted alone
 proc tag {shape net side bx by {name ""}} {
@@ -398,7 +666,7 @@ proc tag {shape net side bx by {name ""}} {
 load [set current comparator] -silent
 foreach net {INP INN STRB T5 T4 T3 T2 T1 T0} {tag $comparator $net above 0 0}
 foreach net {DP DN} {tag $comparator $net below 0 0}
-foreach net {VSS VDD} {pin $net m2 [dict get $comparator columns $net] [expr {[dict get $comparator bottom] + 0.5}]}
+foreach net {VSS VDD} {pin $net m2 [dict get $comparator columns $net] [expr {[dict get $comparator top] - 0.5}]}
 save comparator
 gds write comparator.gds
 
