@@ -74,8 +74,8 @@ CUPP upp 0 245f
 CDNP dnp 0 245f
 CUPN upn 0 245f
 CDNN dnn 0 245f
-CDP dp 0 14.9f
-CDN dn 0 15.1f
+CDP dp 0 11.2f
+CDN dn 0 11.5f
 COUTP outp 0 13.2f
 COUTN outn 0 14.7f
 CABOVE above 0 97.5f

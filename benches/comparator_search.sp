@@ -87,11 +87,11 @@ CUPN upn 0 245f
 CDNN dnn 0 245f
 
 * Wire of the loop's extraction outside the comparator cell (signoff extract of signoff/loop.toml,
-* layout/loop.tcl as committed with this deck): DP 30.8 fF in the loop less 16.0 fF in the cell,
-* DN 34.3 less 19.2 fF, and the shifter outputs to the gates. The buses carry 161 to 173 fF of
-* wire and about 75 fF of tap-switch junctions.
-CDP dp 0 14.9f
-CDN dn 0 15.1f
+* layout/loop.tcl as committed with this deck, hand-placed comparator): DP 13.1 fF in the loop less
+* 2.0 fF in the cell, DN 14.4 less 2.9 fF, and the shifter outputs to the gates. The buses carry
+* 161 to 173 fF of wire and about 75 fF of tap-switch junctions.
+CDP dp 0 11.2f
+CDN dn 0 11.5f
 COUTP outp 0 13.2f
 COUTN outn 0 14.7f
 CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
