@@ -671,6 +671,8 @@ extraction's run took about 0.4 CPU-minutes.
 | as cut out of the loop's second cut | 32.8, 33.4 | 11.0, 10.5 | 24.9, 29.2 | +0.98 mV | 1.58 ns |
 | trim drivers all at the left end, fingers up to 7 um | 30.0, 30.6 | 11.6, 11.1 | 17.3, 20.6 | +0.77 mV | 1.47 ns |
 | bit 5 in halves beside the pair, smaller bits whole on their own side | 21.7, 21.8 | 11.6, 11.1 | 16.0, 19.2 | +1.61 mV | 1.42 ns |
+| hand-placed core, DP and DN side by side over the latch | 6.8, 7.0 | 1.9, 1.9 | 3.3, 4.1 | +0.77 mV | 1.01 ns |
+| hand-placed core, DP beside its inverter | 6.9, 7.0 | 1.9, 1.9 | 2.0, 2.9 | +0.89 mV | 0.99 ns |
 
 - Each phase of the decision is slower. At +10 mV XP crosses mid-supply 0.44 ns after the
   strobe (schematic 0.26 ns), OP 0.70 ns (0.37 ns) and DP 1.42 ns (0.84 ns). OP's own devices
@@ -692,6 +694,51 @@ extraction's run took about 0.4 CPU-minutes.
   metal3 tracks through metal2 risers, so a row of 60 devices cannot bring XP, OP and DP down to
   a few femtofarads. That needs a hand-placed core, with the latch cross-coupled in local
   interconnect and the varactors as multi-finger devices beside the pair.
+
+### Hand-placed core
+The comparator is now drawn by hand about its middle, with the P side on the right, and only
+the trim drivers still come from the row generator, as a cell of their own left of the core.
+
+- The input pair is one lvt strip of eight 2 um fingers in the order AABBBBAA, so both halves
+  share the three tail regions and each of XP and XN has two shared drains. The tail is a
+  two-finger strip right below it.
+- XN's drains are joined in li1 just above the pair, XP's one level higher. XP's li1 strap runs
+  on over the P side's varactors, and XN reaches the N side's varactors and the latch in metal1.
+- The varactors stand beside the pair in common-centroid order on their own side: bits 1 to 5
+  in halves about bit 0 and the dummy, all gates on one poly bar under the node's strap, and
+  each island's strap drops on metal2 to its trim line under the core.
+- The latch is two inverters with shared gate poly through the n-p gap, where ON and OP cross on
+  two li1 levels. The resets share their VDD region with the pull-ups, and each output inverter
+  stands at the outer end of its latch side.
+- DP leaves on metal3 at the height of its inverter to the right edge. DN runs over the top of
+  the latch, 4 um away, because the two lines side by side at 0.3 um carried 1.6 fF between them.
+
+The comparator_alone bench of signoff/loop.toml is the scratch deck above made a testbench. Its
+first runs on the old wire constants (signoff sim, typical) read +0.77 mV and 1.011 ns with DP
+and DN side by side (a working copy of the script that was not committed), and +0.89 mV and
+0.994 ns with DP beside its inverter (commit 2d2dc77). The table's capacitances are each node's total in the
+cell's own extraction, coupling included.
+
+The loop's extraction now gives DP 11.2 fF and DN 11.5 fF of wire outside the cell (13.1 and
+14.4 fF in the loop less 2.0 and 2.9 fF in the cell), and the shifter outputs are unchanged at
+13.2 and 14.7 fF. With these constants in both comparator decks (commit cfb1cfa):
+
+| Netlist | Offset, code 0 | Decision, 10 mV |
+|---|---|---|
+| schematic (signoff sim --schematic, typical) | -0.20 mV | 0.787 ns |
+| extraction (signoff sim, typical) | +0.89 mV | 0.945 ns |
+
+The decision takes 20.1% longer than on the schematic in the same deck, against the 1.01 ns of
+the comparator_decision_time row, which was set from the old schematic figure. The offset moves
+by 1.09 mV, within the 2 mV allowed. What is left is mostly XP and XN (6.9 fF each, 4.1 fF of it
+to VSS from the poly bar and li1 strap over the varactors).
+
+The trim search on the hand-placed comparator's extraction, 30 seeds at typical, reads 0.25 to
+0.75 mV after trim (0.75 mV on seeds 9, 14, 15, 17, 18, 19, 25 and 28) and 0.75 to 10.75 mV
+before it (worst on seed 25), in 10.1 CPU-minutes (signoff sim, two jobs, commit cfb1cfa). The
+loop bench on the new loop extraction reads settle_error_lsb1 0.0013 and pre_strobe_error_lsb1
+0.281 (signoff sim of loop_alone in signoff/loop.toml, typical, commit cfb1cfa), and DRC, LVS and
+extraction pass for both cells of that configuration.
 
 ## Strobe against the last select at the fast corner
 With the second cut of the drawn loop in both stages, the phases bench read -0.376 ns at
