@@ -443,7 +443,6 @@ proc core {} {
             set width [expr {0.31 * 2 + 0.15 * $fingers + 0.33 * ($fingers - 1)}]
             set left [expr {$side > 0 ? $x : -$x - $width}]
             set shape [strip n $left [expr {2.0 - $w}] $w 0.15 $items]
-            set xs [dict values [dict filter [dict get $shape regions] key *]]
             set xs [lmap {n c} [dict get $shape regions] {set c}]
             foreach c $xs {rect li [expr {$c - 0.085}] -1.72 [expr {$c + 0.085}] [expr {2.0 - $w}]}
             rect li [expr {[lindex $xs 0] - 0.085}] -1.72 [expr {[lindex $xs end] + 0.085}] -1.55
