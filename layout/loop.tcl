@@ -424,48 +424,99 @@ proc core {} {
     polycontact 0 -2.225
     foreach x {-0.48 0.48} {rect li [expr {$x - 0.085}] -2.59 [expr {$x + 0.085}] -1.95}
 
-    # Varactors, mirrored, each bit's halves about the middle of its side
-    set order {{5 3.36 2} {4 3.36 1} {3 1.68 1} {2 0.84 1} {1 0.42 1} {0 0.42 1} {d 0.42 1} {1 0.42 1} {2 0.84 1} {3 1.68 1} {4 3.36 1} {5 3.36 2}}
+    # Varactors, mirrored, in two rows about the gate strap. Each bit's halves stand point-symmetric
+    # about the middle of the side's array, the lower row hanging from the strap and the upper row
+    # rising from it.
+    set rows {
+        {low 2.0 {{5 3.36 2} {4 3.36 1} {3 1.68 1} {2 0.84 1} {1 0.42 1} {0 0.42 1}}}
+        {high 2.55 {{d 0.42 1} {1 0.42 1} {2 0.84 1} {3 1.68 1} {4 3.36 1} {5 3.36 2}}}
+    }
     set islands {}
     foreach side {1 -1} gate {XP XN} {
-        set x 3.165
-        foreach item $order {
-            lassign $item bit w fingers
-            if {$bit eq "d"} {
-                set net [expr {$side > 0 ? "VSS" : "VDD"}]
-            } elseif {($bit == 5) == ($side > 0)} {
-                set net T${bit}B
-            } else {
-                set net T${bit}D
+        set gates {}
+        set found {}
+        foreach row $rows {
+            lassign $row level edge order
+            set x 3.165
+            foreach item $order {
+                lassign $item bit w fingers
+                if {$bit eq "d"} {
+                    set net [expr {$side > 0 ? "VSS" : "VDD"}]
+                } elseif {($bit == 5) == ($side > 0)} {
+                    set net T${bit}B
+                } else {
+                    set net T${bit}D
+                }
+                set items [list $net]
+                for {set f 0} {$f < $fingers} {incr f} {lappend items $gate $net}
+                set width [expr {0.31 * 2 + 0.15 * $fingers + 0.33 * ($fingers - 1)}]
+                set left [expr {$side > 0 ? $x : -$x - $width}]
+                set bottom [expr {$level eq "low" ? $edge - $w : $edge}]
+                set shape [strip n $left $bottom $w 0.15 $items]
+                set xs [lmap {n c} [dict get $shape regions] {set c}]
+                if {$level eq "low"} {
+                    set y1 -1.72
+                    set y2 $bottom
+                    set strap -1.635
+                } else {
+                    set y1 [expr {$bottom + $w}]
+                    set y2 6.27
+                    set strap 6.185
+                }
+                foreach c $xs {rect li [expr {$c - 0.085}] [expr {min($y1, $y2)}] [expr {$c + 0.085}] [expr {max($y1, $y2)}]}
+                rect li [expr {[lindex $xs 0] - 0.085}] [expr {$strap - 0.085}] [expr {[lindex $xs end] + 0.085}] [expr {$strap + 0.085}]
+                foreach {n g} [dict get $shape gates] {lappend gates $g}
+                lappend found [list $net $xs $strap [expr {abs($x + $width)}]]
+                set x [expr {$x + $width + 0.27}]
             }
-            set items [list $net]
-            for {set f 0} {$f < $fingers} {incr f} {lappend items $gate $net}
-            set width [expr {0.31 * 2 + 0.15 * $fingers + 0.33 * ($fingers - 1)}]
-            set left [expr {$side > 0 ? $x : -$x - $width}]
-            set shape [strip n $left [expr {2.0 - $w}] $w 0.15 $items]
-            set xs [lmap {n c} [dict get $shape regions] {set c}]
-            foreach c $xs {rect li [expr {$c - 0.085}] -1.72 [expr {$c + 0.085}] [expr {2.0 - $w}]}
-            rect li [expr {[lindex $xs 0] - 0.085}] -1.72 [expr {[lindex $xs end] + 0.085}] -1.55
-            foreach {n g} [dict get $shape gates] {
-                rect poly [expr {$g - 0.075}] 2.0 [expr {$g + 0.075}] 2.45
-                polycontact $g 2.615
-            }
-            lappend islands [list $net [expr {([lindex $xs 0] + [lindex $xs end]) / 2}] [lindex $xs 0] [lindex $xs end]]
-            set x [expr {$x + $width + 0.27}]
         }
-        set far [expr {$side * ($x - 0.27)}]
-        rect poly [expr {$side * 3.475}] 2.45 [expr {$far - $side * 0.31}] 2.78
+
+        # Gate contacts: gates closer than a contact pad and its spacing share one poly bar
+        set gates [lsort -real -increasing [lmap g $gates {expr {abs($g)}}]]
+        set groups [list [list [lindex $gates 0]]]
+        foreach g [lrange $gates 1 end] {
+            if {$g - [lindex $groups end end] < 0.54} {
+                lset groups end [concat [lindex $groups end] $g]
+            } else {
+                lappend groups [list $g]
+            }
+        }
+        foreach group $groups {
+            set g1 [expr {$side * [lindex $group 0]}]
+            set g2 [expr {$side * [lindex $group end]}]
+            rect poly [expr {min($g1, $g2) - 0.165}] 2.11 [expr {max($g1, $g2) + 0.165}] 2.44
+            set pad [expr {($g1 + $g2) / 2}]
+            polycontact $pad 2.275
+            lappend pads($side) $pad
+        }
+
+        # Each island drops to its trim line at the outermost of its contact columns that keeps a
+        # metal2 pitch from the drops already placed
+        set taken {}
+        foreach item [lsort -real -index 3 $found] {
+            lassign $item net xs strap
+            set pick ""
+            foreach c [lsort -real -decreasing [lmap c $xs {expr {abs($c)}}]] {
+                if {[llength [lmap t $taken {if {abs($t - $c) < 0.48} {set t} else continue}]] == 0} {
+                    set pick $c
+                    break
+                }
+            }
+            if {$pick eq ""} {error "no drop for $net"}
+            lappend taken $pick
+            lappend islands [list $net [expr {$side * $pick}] $strap]
+        }
     }
     set edge [expr {$x - 0.27}]
-    rect li -1.975 2.53 [expr {$x - 0.27 - 0.31}] 2.70
-    rect li [expr {-$x + 0.27 + 0.31}] 2.53 -3.4 2.70
 
-
-    # XN reaches its varactors and the latch in metal1, XP in li1
+    # XP joins its drains over XN's and runs on in li1 along the gate contacts. XN reaches its
+    # varactors and the latch in metal1.
+    rect li -1.975 2.53 1.975 2.70
+    rect li 1.805 2.19 [expr {[lindex $pads(1) end] + 0.165}] 2.36
+    rect li [expr {[lindex $pads(-1) end] - 0.165}] 2.19 [expr {[lindex $pads(-1) 0] + 0.165}] 2.36
     via mcon -0.63 2.275 x
-    strap m1 0.23 -0.63 2.275 -3.6 2.275
-    strap m1 0.23 -3.6 2.275 -3.6 2.615
-    via mcon -3.6 2.615
+    strap m1 0.23 -0.63 2.275 [lindex $pads(-1) 0] 2.275
+    via mcon [lindex $pads(-1) 0] 2.275 x
 
     # Latch tap
     rect psd -2.6 3.0 2.6 3.41
@@ -537,8 +588,12 @@ proc core {} {
     rect li [expr {-$edge}] -3.0 $edge -2.59
     rect psc [expr {0.2 - $edge}] -2.88 [expr {$edge - 0.2}] -2.71
     foreach item $islands {
-        lassign $item net cx
-        if {$net eq "VSS"} {rect li [expr {$cx - 0.085}] -2.59 [expr {$cx + 0.085}] -1.72}
+        lassign $item net x y
+        if {$net ne "VSS"} continue
+        via mcon $x $y
+        via via1 $x $y
+        strap m2 0.26 $x $y $x -2.795
+        via via1 $x -2.795
     }
 
     # Inputs: INP on metal2, INN on metal1, each up to a port above the latch
@@ -607,7 +662,7 @@ proc comparator_cell {} {
     set right [expr {$tx + [dict get $trim width]}]
 
     # Band under the core: each output's track runs on to its farthest drop
-    foreach item [dict get $core islands] {lappend drops([lindex $item 0]) [lindex $item 1]}
+    foreach item [dict get $core islands] {lappend drops([lindex $item 0]) [lrange $item 1 2]}
     set vdd [expr {$tx + [dict get $trim columns VDD]}]
     set vss [expr {$tx + [dict get $trim columns VSS]}]
     set low [expr {$ty + [dict get $trim bottom] - 0.3}]
@@ -617,13 +672,14 @@ proc comparator_cell {} {
     foreach net $outputs {set line($net) [expr {$ty + [dict get $trim tracks below,$net]}]}
     foreach net [array names drops] {
         if {$net eq "VSS"} continue
-        set far [::tcl::mathfunc::max {*}$drops($net)]
+        set far [::tcl::mathfunc::max {*}[lmap drop $drops($net) {lindex $drop 0}]]
         set from [expr {$net eq "VDD" ? $vdd : $right - 0.3}]
         strap m3 0.4 $from $line($net) [expr {$far + 0.3}] $line($net)
-        foreach x $drops($net) {
-            via mcon $x -1.635
-            via via1 $x -1.635
-            strap m2 0.26 $x -1.635 $x $line($net)
+        foreach drop $drops($net) {
+            lassign $drop x y
+            via mcon $x $y
+            via via1 $x $y
+            strap m2 0.26 $x $y $x $line($net)
             via via2 $x $line($net)
         }
     }
