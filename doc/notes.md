@@ -673,6 +673,7 @@ extraction's run took about 0.4 CPU-minutes.
 | bit 5 in halves beside the pair, smaller bits whole on their own side | 21.7, 21.8 | 11.6, 11.1 | 16.0, 19.2 | +1.61 mV | 1.42 ns |
 | hand-placed core, DP and DN side by side over the latch | 6.8, 7.0 | 1.9, 1.9 | 3.3, 4.1 | +0.77 mV | 1.01 ns |
 | hand-placed core, DP beside its inverter | 6.9, 7.0 | 1.9, 1.9 | 2.0, 2.9 | +0.89 mV | 0.99 ns |
+| hand-placed core, varactors in two rows | 5.1, 5.1 | 1.9, 1.9 | 1.7, 2.3 | +1.33 mV | 0.921 ns |
 
 - Each phase of the decision is slower. At +10 mV XP crosses mid-supply 0.44 ns after the
   strobe (schematic 0.26 ns), OP 0.70 ns (0.37 ns) and DP 1.42 ns (0.84 ns). OP's own devices
@@ -706,7 +707,8 @@ the trim drivers still come from the row generator, as a cell of their own left 
   on over the P side's varactors, and XN reaches the N side's varactors and the latch in metal1.
 - The varactors stand beside the pair in common-centroid order on their own side: bits 1 to 5
   in halves about bit 0 and the dummy, all gates on one poly bar under the node's strap, and
-  each island's strap drops on metal2 to its trim line under the core.
+  each island's strap drops on metal2 to its trim line under the core. The third drawing below
+  folds them into two rows.
 - The latch is two inverters with shared gate poly through the n-p gap, where ON and OP cross on
   two li1 levels. The resets share their VDD region with the pull-ups, and each output inverter
   stands at the outer end of its latch side.
@@ -727,6 +729,7 @@ The loop's extraction now gives DP 11.2 fF and DN 11.5 fF of wire outside the ce
 |---|---|---|
 | schematic (signoff sim --schematic, typical) | -0.20 mV | 0.787 ns |
 | extraction (signoff sim, typical) | +0.89 mV | 0.945 ns |
+| extraction, varactors in two rows (signoff sim, typical, commit e373e5f) | +1.33 mV | 0.921 ns |
 
 The decision takes 20.1% longer than on the schematic in the same deck, against the 1.01 ns of
 the comparator_decision_time row, which was set from the old schematic figure. The offset moves
@@ -739,6 +742,44 @@ before it (worst on seed 25), in 10.1 CPU-minutes (signoff sim, two jobs, commit
 loop bench on the new loop extraction reads settle_error_lsb1 0.0013 and pre_strobe_error_lsb1
 0.281 (signoff sim of loop_alone in signoff/loop.toml, typical, commit cfb1cfa), and DRC, LVS and
 extraction pass for both cells of that configuration.
+
+### Varactors in two rows
+The third drawing of the hand-placed core takes wire off XP and XN at the varactors. Each side's
+twelve islands now stand in two rows of six, the lower row hanging from the gate strap and the
+upper row rising from it. Each bit's halves are point-symmetric about the middle of the side's
+array, with bit 0 and the dummy as its middle pair. The long poly bar is gone. Gates closer
+than a contact pad and its spacing share a short poly bar with one contact, so each side has six
+gate contacts on an li1 strap that runs 7.4 um from the pair's outer drain, where fourteen
+contacts sat on 14 um before. Each island drops on metal2 from the outer of its contact columns,
+and the P side's VSS dummy drops to the VSS rail under the core. The core is 6.7 um narrower on
+each side, so DP and DN run 6.7 um less metal3 to the right edge. Device sizes and fingers are
+unchanged.
+
+In the cell's own extraction XP and XN carry 5.1 fF each (2.1 and 1.8 fF to VSS) and DP and DN
+1.7 and 2.3 fF. The comparator_alone bench at typical reads +1.33 mV and 0.921 ns, 17.0% over
+the schematic's 0.787 ns in the same deck (signoff sim and signoff sim --schematic, commit
+e373e5f), so the comparator_decision_time row is met. The offset is 1.53 mV from the
+schematic's -0.20 mV, within the 2 mV allowed but with less room than before. The offset rose
+as XP's wire came level with XN's: +0.89 mV with XP 0.1 fF lighter (commit cfb1cfa), +1.33 to
++1.39 mV with the two level in working copies of the script on the way. The last row of the
+drawing table was read with the loop wire of commit cfb1cfa, the rows above it with the old wire.
+
+The loop's extraction gives DP 12.9 fF and DN 13.9 fF in the loop less 1.7 and 2.3 fF in the
+cell, so the wire outside the cell is 11.2 and 11.6 fF (11.2 and 11.5 before), and OUTP and OUTN are unchanged
+at 13.2 and 14.7 fF. None moved by more than 0.2 fF, so the comparator decks keep their
+constants. With this drawing:
+
+| Run (typical, commit e373e5f) | Figures |
+|---|---|
+| signoff sim of loop_alone in signoff/loop.toml | settle_error_lsb1 0.0008, pre_strobe_error_lsb1 0.280 |
+| signoff sim of comparator in signoff/outstep.toml, two jobs | 0.25 to 0.75 mV after trim over 30 seeds, 0.75 to 23.25 mV before it, 12.2 CPU-minutes |
+| signoff run of signoff/loop.toml, drc, lvs and pex | pass for the loop and the comparator |
+
+The trim search is worst after trim on seeds 1, 3, 6, 10, 16, 20, 22, 26 and 29, and before it
+on seed 13 (trim code 15). The untrimmed spread is wider than the 10.75 mV of before, but a seed
+does not draw the same mismatch from one extraction to the next: seed 25, the worst before,
+now reads 4.25 mV. Every run's cells.spice holds the comparator as extracted by Magic, though
+signoff labels the rows as met on the schematic (the netlist_label item).
 
 ## Strobe against the last select at the fast corner
 With the second cut of the drawn loop in both stages, the phases bench read -0.376 ns at
