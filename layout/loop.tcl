@@ -436,7 +436,7 @@ proc core {} {
         set gates {}
         set found {}
         foreach row $rows {
-            lassign $row level edge order
+            lassign $row level base order
             set x 3.165
             foreach item $order {
                 lassign $item bit w fingers
@@ -451,7 +451,7 @@ proc core {} {
                 for {set f 0} {$f < $fingers} {incr f} {lappend items $gate $net}
                 set width [expr {0.31 * 2 + 0.15 * $fingers + 0.33 * ($fingers - 1)}]
                 set left [expr {$side > 0 ? $x : -$x - $width}]
-                set bottom [expr {$level eq "low" ? $edge - $w : $edge}]
+                set bottom [expr {$level eq "low" ? $base - $w : $base}]
                 set shape [strip n $left $bottom $w 0.15 $items]
                 set xs [lmap {n c} [dict get $shape regions] {set c}]
                 if {$level eq "low"} {
