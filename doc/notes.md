@@ -656,9 +656,12 @@ The phases bench at typical, which also holds the comparator alone, read a small
 0.083 to 0.530 mV (signoff sim, typical).
 
 The gain falls by about 1% because the extracted input wire adds 4.0 fF to VSS and 2.3 fF
-between the plates on each top plate. The amp bench's 42.1 fF on TOP1 still counts 6 fF for the
+between the plates on each top plate. The amp bench's 42.1 fF on TOP1 still counted 6 fF for the
 loop's port, which the loop's extraction gives as 7.8 fF on TOPP and TOPN, all of it inside the
-comparator, so part of that wire is now counted twice.
+comparator, so part of that wire was counted twice. The amp and amp_ac decks now carry 36.1 fF
+(wire and th's strap), and the amp bench at typical reads settle_error_pct 0.221 and
+gain_error_pct -0.88 on the comparator's extraction before its hand placement (signoff sim,
+commit 9d0dc21).
 
 We measured the comparator alone with a scratch deck at typical with no mismatch: the bench's
 circuit at trim code 0, the offset by bisection over nine one-clock trials over +-8 mV, and the
