@@ -523,6 +523,47 @@ The conversion bench had listed the loop's leaf cells and included blocks/loop.s
 its runs took the loop's schematic even after the configuration gave the loop its layout key.
 It now lists the loop cell.
 
+## Whole-channel run time, third pass
+The conversion bench still took 36 to 41 CPU-minutes a run on the loop's extraction in the last
+clean-clone run, against the 20 aimed at, and the five conversions alone took 190 of the 200
+CPU-minutes that CI may use. We profiled the deck once more, cut to its first 20 clocks (13 of
+reset and 7 of conversion) at typical, on the netlist of commit 947d54c, with the configuration's
+trtol of 3 and one thread (ngspice's own statistics, CPU from /usr/bin/time, a machine shared
+with about five other runs):
+
+| Part | Figure |
+|---|---|
+| CPU, user plus system | 335 s |
+| before the first time point | about 100 s |
+| transient analysis | 232 s, of which device loading 170 s and factoring 33 s |
+| Newton iterations, accepted and rejected points | 20,090, 3,753 and 1,185 |
+| memory | 1.7 GB |
+
+- Setup takes about 100 s in every run of the whole channel. Writing the ladder's 528
+  resistors as plain resistors saved 9 s of it. A sampling profile (perf) put about half of the
+  setup in string comparisons inside ngspice, which we did not trace further.
+- Loading costs 8.5 ms an iteration for 2,149 transistors, about twice each device's cost
+  measured alone. Five copies of the deck run together, beside four other runs, took 376 to
+  385 s each (analysis 283 to 291 s), so part of the cost is memory traffic that the other runs
+  on the machine share.
+- The two loops hold 1,512 of the channel's 2,149 transistors. Each has 380 in its 38 level
+  shifters, 296 in the tap, row and dummy switches and 53 in the comparator. The sequencer holds
+  309, stage 2's two sample-and-holds 84, both th 74, the boost 73, the residue amplifier 52
+  and the output buffers 44.
+- A 2 ns maximum step in place of 1 ns saved 2% of the iterations (19,681), because the edges
+  and not the limit set the steps.
+- The 97 clocks from the first conversion to the last code are all needed, since the eighth
+  code leaves the output register 25.5 clocks after its conversion starts. The 13 clocks of
+  reset cost about two thirds as much as conversion clocks (a run at trtol 1).
+
+The solver settings were settled in the earlier passes (Latch decisions and the truncation
+tolerance, and the second pass). The remaining lever is the number of devices. By our
+estimate a level shifter with five or six transistors and the same edges would remove 300 to
+400 of the 2,149, and the typical conversion would still take about 30 CPU-minutes. Reaching
+20 needs a select decode that drives fewer shifted lines, which is a change to the loop's
+design. The 20 CPU-minutes of a conversion and CI's 200 therefore stay open after this third
+pass, with their best figures in signoff/pending.
+
 ## Ladder and comparator on the drawn loop
 The ladder bench now takes the loop cell with every select, hold, strobe and trim low and its
 plates at mid-scale, and reads the taps by the extraction's names. Its 50 seeds on the first cut's
