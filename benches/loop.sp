@@ -9,19 +9,24 @@ Outstep stage-1 decision loop, bottom plates against the selected taps, stage 1 
 * the taps that the search selects are known: x = 0.2, -0.61 and 0.8 of full scale.
 .param period={1/fclk} span={refp-refn}
 .param x0=0.2 x1=-0.61 x2=0.8
-.param reset_end={12.75*period} first={13*period}
-.csparam period={period} span={span} supply={vdd}
+.param reset_end={0.75*period} first={period}
+.csparam period={period} span={span} supply={vdd} first={first}
 
 * SUPPLIES AND REFERENCES
-vvdd vdd_src 0 pwl(0 0 100n {vdd})
+vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.05
-vrefp refp_src 0 pwl(0 0 100n {refp})
+vrefp refp_src 0 {refp}
 rrefp refp_src refp 0.5
-vrefn refn_src 0 pwl(0 0 100n {refn})
+vrefn refn_src 0 {refn}
 rrefn refn_src refn 0.5
 iibias vdd ibias {ibias}
-xboost clk vdd vb 0 boost
 xbias ibias refp refn vcm nbias vdd 0 bias
+
+* BOOSTED RAIL
+* VB starts near its loaded level, so reset ends before the first clock. Start-up from a
+* supply ramp is judged by the boost bench.
+xboost clk vdd vb 0 boost
+.ic v(vb)={2*vdd-0.1}
 
 * CLOCK AND RESET
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
@@ -93,7 +98,8 @@ save v(bp1p) v(bp1n) v(strb1) v(refp) v(refn)
 + v(xloop1.xdac.t40) v(xloop1.xdac.t50) v(xloop1.xdac.t51) v(xloop1.xdac.t52)
 + v(xloop1.xdac.t53) v(xloop1.xdac.t54) v(xloop1.xdac.t56) v(xloop1.xdac.t57)
 + v(xloop1.xdac.t58) v(xloop1.xdac.t59) v(xloop1.xdac.t60)
-tran 0.1n 1.72u 0 0.5n
+let stop = first + 28.5*period + 25n
+tran 0.1n $&stop 0 0.5n
 
 * TAPS OF THE SEARCHES
 * selected: the tap that each decision puts on the P side (the N side takes 64 - k);
@@ -107,7 +113,7 @@ let pre_worst = 0
 let index = 0
 while index < 21
   let conversion = floor(index/7)
-  let edge = (13 + 10*conversion + index - 7*conversion + 2.5) * period
+  let edge = first + (3*conversion + index + 2.5) * period
 
   * settled, 20 ns after the strobing clock edge
   let when = edge + 20n
