@@ -122,12 +122,19 @@ set worst_min = 1e9
 set worst_drift = 0
 
 * EACH RAMP
+* The slow ramp takes a 4 ns maximum step, because its 250 clocks of ramp cost nearly nine
+* tenths of the run at 1 ns. The clock edges still set its steps, and it reads the same count
+* and VB within 1 mV of a run at 1 ns.
 foreach ramp 100n 10u
   alterparam ramp=$ramp
   reset
   option klu
   let t_stop = ramp_end + after*period
-  tran 0.1n $&t_stop 0 1n
+  let max_step = 1n
+  if ramp_end > 1u
+    let max_step = 4n
+  end
+  tran 0.1n $&t_stop 0 $&max_step
   let t_last = t_stop - window*period
   let t_before = t_stop - 2*window*period
   meas tran final avg v(vb) from=$&t_last to=$&t_stop > /dev/null
