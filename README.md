@@ -191,6 +191,12 @@ fewer clocks. Slow inverters in place of clkgen's delay chains and a reltol of 2
 and moved codes at the corners, so neither is kept (doc/notes.md, Whole-channel run time,
 second pass).
 
+After that run the loop bench lost its reset lead-in and the boost bench's 10 us ramp took a
+4 ns maximum step, for 17% and 8% fewer ngspice iterations and 7.3 and 4.9 CPU-minutes a run at
+typical (6.9 at slow_hot and 4.3 at slow_cold, signoff sim with one job, beside other
+simulations), while no cut of the phases bench kept its margins within 20 ps, so it stays near 11
+CPU-minutes a run (Design notes, Run time of the phases, loop and boost benches).
+
 ## Drawn loop
 
 Stage 1's decision loop is drawn by one Magic script, layout/loop.tcl, from the kit's device

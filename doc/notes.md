@@ -716,3 +716,86 @@ bench at typical read 0.23 LSB1 just before the strobe with the 35 fF load and 0
 60 fF in the clean-clone CI run, which read 0.37 to 0.42 LSB1 over the corners, against 0.16 to
 0.18 LSB1 on the schematic loop. That row now has the least room of the channel's rows, and the
 cause of the drift on the extraction was not traced here.
+
+## Run time of the phases, loop and boost benches
+In the second clean-clone CI run the phases, loop and boost benches took 42.9, 30.4 and 15.6
+CPU-minutes over the four corners. Each keeps its loads, its real drivers and its seeds, so only
+simulated time and numerical work that no row reads could go. Every run below took one thread,
+with at most two of them at once. Other simulations shared the machine, and the same deck's CPU
+time per Newton iteration scattered by about 15% between runs, so the iterations that ngspice
+counts (scratch runs of the decks that signoff wrote, at typical) are the firmer figure.
+
+| Bench | Iterations before | Iterations after | Change |
+|---|---|---|---|
+| loop | 56,551 | 47,081 (run to 31T) | no reset lead-in |
+| boost | 133,773 (115,606 for the 10 us ramp) | 123,492 (105,325) | 4 ns maximum step on the 10 us ramp |
+
+- Loop. The supplies and references now start at their levels and VB at 2 VDD - 0.1 V, as in the
+  phases bench, so reset ends at 0.75T and the three conversions start at 1T, 11T and 21T. The
+  run stops 25 ns after the last decision's strobing edge, about 30 clocks in place of 43.
+  Start-up from a supply ramp stays with the boost bench. Fewer conversions would drop decisions
+  that the rows read. Each of the 21 compares its own taps, and in the typical run after the
+  change the worst error before the strobe came from the second decision of the first conversion
+  and the worst settling from the first decision of the third.
+- Boost. The 10 us ramp now takes a 4 ns maximum step (was 1 ns). The clock edges still set most
+  of its steps, so the count and VB moved little. The 100 ns ramp, whose count is the worse one,
+  keeps 1 ns.
+- Phases. No cut is kept. Its lead-in cannot be shorter. Stage 2's first valid sample is taken at
+  19T, because the first conversion has no auto-zero ahead of its amplify phase, and its
+  decisions and tracking run to 26.5T. Stage 1's decisions 5 to 8 are measured in the second
+  conversion (16.5T to 20T), because the third's would run past 26.5T. From 16.5T to 26.5T every
+  half clock opens a 15 ns window that some ordered pair reads, and every measured decision
+  carries its own pairs.
+
+Runs of `signoff sim signoff/outstep.toml BENCH --corner NAME -j 1`, each alone in its folder,
+before (commit 947d54c) and after. The second corner of each bench is the one where its row has
+least room. Before at that corner, the loop and boost figures come from the second clean-clone
+CI run (commit b75ddd2, the same decks) and their CPU time from that run's mean over four
+corners.
+
+| Bench | Corner | Figure before | Figure after | CPU-minutes before | CPU-minutes after | Run after |
+|---|---|---|---|---|---|---|
+| loop | typical | settle 0.01152, pre-strobe 0.39433 LSB1 | 0.01152, 0.39502 LSB1 | 8.9 | 7.3 | signoff sim, 4503b2a |
+| loop | slow_hot | settle 0.022, pre-strobe 0.418 LSB1 | 0.02176, 0.41803 LSB1 | 7.6 (mean) | 6.9 | signoff sim, 4503b2a |
+| boost | typical | 5 clocks, VB 3.4550 V final, 3.3307 V lowest | 5 clocks, 3.4544 V, 3.3307 V | 3.9 | 4.9 | signoff sim, 455d9f8 |
+| boost | slow_cold | 7 clocks | 7 clocks, 3.1206 V, 3.0267 V | 3.9 (mean) | 4.3 | signoff sim, 455d9f8 |
+| phases | typical | min_margin_ns 0.4545 | no change kept | 12.1 | no change kept | |
+| phases | slow_hot | min_margin_ns 0.2955 | no change kept | 10.3 | no change kept | |
+
+The tolerances were 20 ps on every phases margin, 0.01 LSB1 on both loop rows, and for the
+boost bench the same count with VB within 5 mV. The boost runs after the change took more CPU
+time than the run before it, although the same deck took 10,281 fewer iterations, which is the
+scatter named above.
+
+Tried and not kept (scratch runs at typical, and signoff sim at both corners for the first row):
+
+| Change | Iterations | Largest change of a figure | Why not kept |
+|---|---|---|---|
+| phases, trtol 20 before the measured clocks (was 7) | 38,432 (11,888 before the measured clocks, against 18,198) | 12 ps at typical, hold2_strobe_ns -67 ps at slow_hot | beyond 20 ps at slow_hot |
+| phases, measured clocks at trtol 3 | 36,693 | hold2_strobe_ns -95 ps | beyond 20 ps |
+| phases, measured clocks at trtol 2 | 39,073 | bus2_strobe_ns -94 ps | beyond 20 ps |
+| phases, 1 ns maximum step | 42,762 | 14 ps | 4% fewer iterations, within the scatter |
+| phases, reltol 1e-2 before the measured clocks | 19,271 | hold1_handover_ns -363 ps | held for the whole run (below) |
+| phases, device bypass before the measured clocks | 44,997 | no margin | the threshold replicas read nothing |
+| loop, 1 ns maximum step | 45,550 | settle +0.0001 LSB1 | 3% fewer iterations |
+| boost, reltol 1e-2 and 4 ns maximum step on the 10 us ramp | 70,400 | VB lowest -4.8 mV, same count | held for the whole ramp (below) |
+| boost, 4 ns maximum step on the 100 ns ramp too | 16,911 for that ramp, against 18,167 | VB lowest -0.8 mV, same count | 7% on the ramp whose count is the worse one |
+
+The trtol 20 runs took 9.7 and 10.3 CPU-minutes at typical and slow_hot (signoff sim, working
+copy of 455d9f8 with the lead-in's xtrtol set to 20). At slow_hot the stage-2 pairs moved by 23
+to 67 ps while the smallest margin moved by 1.5 ps. The cause was not traced.
+
+A tolerance cannot be loosened for a lead-in and restored at a resume. ngspice's option command
+sets the options of the circuit's default task, while resume continues the task that the tran
+command made from it, so reltol and bypass stay as they were when the tran command ran. A phases
+run with reltol 1e-2 before the measured clocks and 1e-3 set again at the stop took 2,156
+time points in the measured clocks where 5,160 are usual. trtol is the exception, since ngspice
+sets it from the xtrtol variable at every start and resume of a deck with XSPICE devices. The
+boost deck holds none, so its ramp cannot take that route. The slow sweep of the phases bench's
+threshold replicas runs through the lead-in, where the lower thresholds are read, and with bypass
+on the replicas' currents stayed at stale values, so fourteen measures found nothing.
+
+None of the three benches reaches the few CPU-minutes a corner that CI needs from them (phases
+4, loop 3, boost 1.5). The measured clocks of the phases bench hold about 26,500 iterations at
+trtol 1, the loop's three conversions about 47,000, and the boost's 308 clocks of both ramps
+about 120,000, all at the configuration's tolerance.
