@@ -31,7 +31,7 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 670ee41, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+run of .ci/run (commit 789fddb, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
 the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
 Both loops of the channel simulate the extraction of the drawn stage-1 loop, and the comparator
 bench and the amplifier benches the extraction of the drawn comparator. Every other block is
@@ -44,38 +44,38 @@ Magic's extraction of both.
 |---|---|---|---|---|---|
 | 8 DC levels, error at typical | at most 1 LSB | 0.605 LSB | typical | conversion | met, extracted loop |
 | 8 DC levels, error at every corner | at most 2 LSB | 0.984 LSB | fast_hot (0.500 to 0.984) | conversion | met, extracted loop |
-| Power from VDD and the references | at most 8 mW | 2.17 mW | typical | conversion | met, extracted loop |
+| Power from VDD and the references | at most 8 mW | 2.16 mW | typical | conversion | met, extracted loop |
 | 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.56 LSB | typical | conversion | missed, extracted loop |
 | Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.022 LSB1 | slow_hot (0.009 to 0.022) | loop | met, extracted loop |
-| Residue amplifier settling at 300 ns | at most 0.4 % | 0.347 % | slow_hot | amp | met, extracted comparator |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.357 % | slow_hot | amp | met, extracted comparator |
 | Phase margin in amplify | at least 55 deg | 83.6 deg | fast_hot | amp_ac | met, extracted comparator |
-| Phase margin in auto-zero | at least 45 deg | 46.2 deg | fast_hot | amp_ac | met, extracted comparator |
+| Phase margin in auto-zero | at least 45 deg | 46.1 deg | fast_hot | amp_ac | met, extracted comparator |
 | Charge-pump start-up | at most 10 clocks | 7 clocks | slow_cold (4 to 7) | boost | met, schematic |
-| Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.530 mV | typical | ladder | met, extracted loop |
+| Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.473 mV | typical | ladder | met, extracted loop |
 | Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, extracted comparator |
-| Comparator offset before trim (reported) | none | 12.25 mV | typical (0.25 to 12.25) | comparator | measured, extracted comparator |
+| Comparator offset before trim (reported) | none | 23.25 mV | typical (0.75 to 23.25) | comparator | measured, extracted comparator |
 | Model SNDR, model SFDR, model agreement | | | | model | not built |
 | Control bench, reset test, flow | | | | logic, reset, flow | not built |
-| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.418 LSB1 | slow_hot (0.368 to 0.418) | loop | met, extracted loop |
-| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.296 ns | slow_hot (0.296 to 0.455) | phases | met, extracted loop |
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.429 LSB1 | slow_hot (0.362 to 0.429) | loop | met, extracted loop |
+| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.295 ns | slow_hot (0.295 to 0.454) | phases | met, extracted loop |
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
 367.9, 531.5):
 
 | Corner | Codes | Power |
 |---|---|---|
-| typical | 512 767 256 1022 1 672 367 531 | 2.17 mW |
-| slow_cold | 512 768 255 1022 1 672 367 531 | 1.88 mW |
-| slow_hot | 512 768 255 1022 1 672 367 531 | 1.81 mW |
-| fast_hot | 512 767 256 1022 1 672 367 532 | 2.56 mW |
-| typical, 5 MS/s | 512 769 254 1023 0 673 369 531 | 3.10 mW |
+| typical | 512 768 256 1022 1 672 367 531 | 2.16 mW |
+| slow_cold | 512 768 255 1022 1 672 367 531 | 1.87 mW |
+| slow_hot | 512 768 255 1022 1 672 368 531 | 1.81 mW |
+| fast_hot | 512 767 256 1022 1 672 368 532 | 2.54 mW |
+| typical, 5 MS/s | 512 768 254 1023 0 673 369 531 | 3.08 mW |
 
-The power rose from 1.87 mW on the schematic loop to 2.17 mW at typical, with the extraction's
+The power rose from 1.87 mW on the schematic loop to 2.16 mW at typical, with the extraction's
 wiring on every switched net. The amp bench prints the gain at 8T against 16 times the residue:
--1.50 % at typical, -0.46 % at slow_cold, -2.45 % at slow_hot and -4.36 % at fast_hot, about
-1% lower than with the comparator's schematic, because the extracted comparator adds wire on
-the top plates. The boost bench reads 5, 7, 6 and 4 clocks at typical, slow_cold, slow_hot and
-fast_hot.
+-0.15 % at typical, +1.05 % at slow_cold, -1.73 % at slow_hot and -2.80 % at fast_hot, with the
+hand-placed comparator's extraction and without the loop's TOP port, which that extraction now
+carries (doc/floorplan.md, Residue gain). The boost bench reads 5, 7, 6 and 4 clocks at
+typical, slow_cold, slow_hot and fast_hot.
 
 ## Tools
 
@@ -126,25 +126,28 @@ and the fast one on low.
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE | level_error_lsb, power_mw, each level's code |
-| loop | deck | stage 1 with its real load for three conversions whose searches are known: th, the loop, the residue amplifier, stage 2's sample-and-holds, boost, bias and the sequencer; bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
+| loop | deck | stage 1 with its real load for three conversions whose searches are known, from VB near its loaded level with reset ending before the first clock: th, the loop, the residue amplifier, stage 2's sample-and-holds, boost, bias and the sequencer; bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
 | amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
 | phases | deck | the channel without its output buffers: both loops, th, resamp, sh2, boost, bias and the sequencer, with the wire loads of the channel | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
-| boost | deck | charge pump from a 100 ns and a 10 us supply ramp, loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
+| boost | deck | charge pump from a 100 ns and a 10 us supply ramp (a 4 ns maximum step on the slow one), loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
 
-The conversion deck runs with a 1 ns maximum time step. At typical, on the schematic netlist
-before the charge pump's gate pumps (commit b175eaa), `make step-check` at 0.1 ns and the same
-deck at 1 ns (signoff sim) read the same codes:
+The conversion deck runs with a 1 ns maximum time step. `make step-check` runs it at 0.1 ns.
+On the netlist of the clean-clone run above (commit aa4a4f8, whose circuits and layout are those
+of 789fddb), at typical, the two steps read the same worst error, and one code apart on one
+level each, both levels that sit on a stage-1 threshold:
 
-| Maximum step | Codes | Error | Power |
-|---|---|---|---|
-| 0.1 ns | 511 768 255 1022 1 671 367 531 | 0.566 LSB | 1.83 mW |
-| 1 ns | 511 768 255 1022 1 671 367 531 | 0.566 LSB | 1.83 mW |
+| Run | Maximum step | Codes | Error | Power |
+|---|---|---|---|---|
+| 25 MHz | 0.1 ns | 512 768 256 1022 1 672 368 531 | 0.605 LSB | 2.16 mW |
+| 25 MHz | 1 ns | 512 768 256 1022 1 672 367 531 | 0.605 LSB | 2.16 mW |
+| 50 MHz | 0.1 ns | 512 769 254 1023 0 673 369 531 | 1.559 LSB | 3.08 mW |
+| 50 MHz | 1 ns | 512 768 254 1023 0 673 369 531 | 1.559 LSB | 3.08 mW |
 
-The 0.1 ns run took 56 CPU-minutes and the 1 ns run 32. The check has not been repeated on the
-netlist with the loop's extraction (signoff/pending).
+The two 0.1 ns runs took 109 CPU-minutes together (signoff sim with two jobs), the 1 ns runs 40
+and 38 in the clean-clone run.
 
 ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it to 3
 and damps the trapezoidal rule with xmu = 0.4. At 7 the strobe's ICG latch flipped within one
@@ -154,48 +157,39 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run above (commit 670ee41, 8 cores, empty HOME) took 60.7 minutes
-and 341.5 CPU-minutes of user plus system time (/usr/bin/time). Two hand runs of the conversion
-at crossed corners shared the machine for most of it. The table gives each bench's CPU time in
-that run, summed over its processes from a once-a-second sample of every process's CPU time and
-working folder, which added up to 340.7 CPU-minutes.
+The clean-clone run of .ci/run behind the results above (commit 789fddb, 8 cores, empty HOME,
+the machine otherwise idle) took 45.1 minutes and 311.7 CPU-minutes of user plus system time
+(/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
+from a once-a-second sample of every process's CPU time and working folder, which added up to
+310.5 CPU-minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| outstep | conversion | 5 | 39.2 to 46.4 (typical 43.4, 5 MS/s 40.6) | 210.8 |
-| outstep | phases | 4 | 11.2 to 12.7 | 47.4 |
-| outstep | loop | 4 | 8.4 to 9.7 | 35.9 |
-| outstep | boost | 4 | 4.4 to 5.3 | 19.3 |
-| outstep | comparator | 30 seeds | 0.36 | 10.8 |
-| outstep | amp | 4 | 1.4 to 1.9 | 6.8 |
-| outstep | ladder | 50 seeds | 0.05 | 2.6 |
+| outstep | conversion | 5 | 37.2 to 42.8 (typical 40.0, 5 MS/s 38.3) | 197.1 |
+| outstep | phases | 4 | 8.8 to 10.5 | 38.9 |
+| outstep | loop | 4 | 6.6 to 7.5 | 28.3 |
+| outstep | boost | 4 | 3.7 to 6.6 | 19.8 |
+| outstep | comparator | 30 seeds | 0.39 | 11.8 |
+| outstep | amp | 4 | 1.4 to 1.8 | 6.2 |
+| outstep | ladder | 50 seeds | 0.06 | 2.8 |
 | outstep | amp_ac | 4 | 0.05 | 0.2 |
-| outstep | extraction, planted fault | | | 0.6 |
-| loop | loop_alone | 4 | 0.85 | 3.4 |
-| loop | DRC, LVS, pex, planted fault | | | 1.7 |
-| | build, lint, unit tests, layout | | | 1.3 |
-| | all | | | 340.7 |
-
-A second clean-clone run of .ci/run on the machine alone (commit b75ddd2, which changes only
-documents, open items and a comment after 670ee41) ended the same way with the same figures, in
-43.9 minutes and 302.6 CPU-minutes: conversion 189.7 (35.6 to 41.1 a run, typical 39.0), phases
-42.9, loop 30.4, boost 15.6, comparator 8.8 and the rest 15.2 (the same sampling).
+| outstep | extraction, planted fault | | | 0.5 |
+| loop | loop_alone | 4 | 0.6 | 2.4 |
+| loop | comparator_alone | 1 | 0.1 | 0.1 |
+| loop | DRC, LVS, pex, planted fault | | | 1.1 |
+| | build, lint, unit tests, layout | | | 1.1 |
+| | all | | | 310.5 |
 
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). The typical conversion took 43 CPU-minutes under
-CI's load, against 32 on the schematic on a lightly loaded machine, and the five conversions
-alone take 211. The loop
-bench now runs stage 1 alone, the comparator bench the comparator's own extraction (10.8 CPU-
-minutes for 30 seeds, where the whole loop would have taken about 450), and the boost bench 40
-fewer clocks. Slow inverters in place of clkgen's delay chains and a reltol of 2e-3 were tried
-and moved codes at the corners, so neither is kept (doc/notes.md, Whole-channel run time,
-second pass).
-
-After that run the loop bench lost its reset lead-in and the boost bench's 10 us ramp took a
-4 ns maximum step, for 17% and 8% fewer ngspice iterations and 7.3 and 4.9 CPU-minutes a run at
-typical (6.9 at slow_hot and 4.3 at slow_cold, signoff sim with one job, beside other
-simulations), while no cut of the phases bench kept its margins within 20 ps, so it stays near 11
-CPU-minutes a run (Design notes, Run time of the phases, loop and boost benches).
+with the loop's extraction (signoff/pending). The five conversions alone take about 197. Since
+the previous clean-clone run (302.6 CPU-minutes, commit b75ddd2) the loop bench lost its reset
+lead-in and the boost bench's 10 us ramp took a 4 ns maximum step, for 17% and 8% fewer ngspice
+iterations, which the CPU times of a shared machine hardly show. No cut of the phases bench kept
+its margins within 20 ps (Design notes, Run time of the phases, loop and boost benches). A
+profile of the conversion deck puts its time in device loading and in setting up its 2,149 kit
+transistors, not in the solver's settings (Design notes, Whole-channel run time, third pass).
+Slow inverters in place of clkgen's delay chains and a reltol of 2e-3 moved codes at the
+corners in the second pass, so neither is used.
 
 ## Drawn loop
 
@@ -210,15 +204,17 @@ array's left edge, each at the free place nearest its row switches.
 Below the array, the look-ahead and hold gates sit under the buses, with a VSS shield between
 the bus tracks and the bottom-plate tracks. Left of them stand the four shifters of the decision
 (OUTP, OUTN, HUPB, HDNB), then a small cell with the kit buffer and inverter that pass DN and DP
-to the control, and then the comparator. The loop is 270 by 877 um.
+to the control, and then the comparator. The loop is 230 by 877 um, and the comparator 102 by
+26 um.
 
 The comparator is a cell of its own, exactly the subcircuit of blocks/comparator.sp, with its
 ports labelled in the cell. The script also writes it to build/layout/comparator.gds, so that it
-is checked and extracted alone. It is one row, 142 by 44 um, mirror-symmetric about its latch,
-with the ABBA input pair split about the latch. The 13.44 um varactors of trim bit 5 stand in
-halves beside the pair, P and N mirror-wise, and the smaller bits stand whole, the P side's left
-of the pair and the N side's right of it. The trim drivers stand at the left end. XP and XN, OP
-and ON and the two inputs each run on mirror-image tracks of equal wire.
+is checked and extracted alone. Its core is placed by hand about the latch, with the P side on
+the right. The input pair is one lvt strip of eight 2 um fingers in the order AABBBBAA over a
+two-finger tail. Each side's trim varactors stand beside the pair in two rows about a short gate
+strap, each bit's halves placed symmetrically about the middle of that side. The latch is two
+inverters whose outputs cross in local interconnect, and each output inverter stands at the
+outer end of its side. The trim drivers come from the row generator as a cell left of the core.
 
 signoff/loop.toml judges it as an analog block: DRC in the kit's KLayout deck and Magic's rules,
 LVS by Magic and Netgen, and two rows on the extracted loop alone (benches/loop_alone.sp). The
@@ -228,18 +224,29 @@ CKL as the control moves them. It reads the plates against the new taps 20 ns af
 edge, and differentially against tap 32 just before the strobe. A planted fault gives the N
 side's tap switches the P side's column selects, and LVS must catch it.
 
+A second bench, comparator_alone, runs the comparator cell alone at typical with no mismatch and
+the loop's loads on its outputs. It bisects the offset at trim code 0 and times a decision at
++10 mV from the strobe's midpoint to DP's midpoint. Its two rows hold the decision within 20% of
+the schematic's 0.787 ns in the same deck (0.944 ns) and the offset within 2 mV of the
+schematic's -0.20 mV.
+
 In the same clean-clone run of .ci/run, `signoff run signoff/loop.toml` ended SIGNOFF PASS: DRC
-clean and LVS matched for the loop and the comparator, 237,000 um2 for the loop and 6,280 um2 for
-the comparator, and the planted fault caught. The loop_alone rows on the extraction:
+clean and LVS matched for the loop and the comparator, 201,720 um2 for the loop and 2,612 um2 for
+the comparator, and the planted fault caught. The rows on the extraction:
 
 | Corner | Settling, LSB1 (max 0.5) | Before the strobe, LSB1 (max 0.5) |
 |---|---|---|
-| typical | 0.0021 | 0.242 |
-| slow_cold | 0.0026 | 0.242 |
-| slow_hot | 0.0056 | 0.239 |
-| fast_hot | 0.0004 | 0.250 |
+| typical | 0.0008 | 0.280 |
+| slow_cold | 0.0027 | 0.279 |
+| slow_hot | 0.0041 | 0.274 |
+| fast_hot | 0.0019 | 0.291 |
 
-The loop's extraction (`signoff extract`) holds 1,020 device instances and 4,346 capacitors,
+| Row, typical | Extraction | Limit |
+|---|---|---|
+| comparator decision at +10 mV | 0.921 ns | at most 0.944 ns |
+| comparator offset at trim code 0 | +1.33 mV | -2.2 to +1.8 mV |
+
+The loop's extraction (`signoff extract`) holds 1,044 device instances and 4,332 capacitors,
 against 1,419 and 5,551 for the first cut. Its loads:
 
 | Net | Extracted wire |
@@ -249,15 +256,13 @@ against 1,419 and 5,551 for the first cut. Its loads:
 | row selects | 37 to 135 fF, mean 85 fF |
 | hold gates (HUPB, HDNB) | 17.0 and 16.5 fF |
 | comparator outputs (OUTP, OUTN) | 13.2 and 14.7 fF |
-| DP and DN | 30.8 and 34.3 fF, of which 16.0 and 19.2 fF in the comparator cell |
-| XP and XN | 21.7 and 21.8 fF |
-| OP and ON | 11.6 and 11.1 fF |
+| DP and DN | 12.9 and 13.9 fF, of which 1.7 and 2.3 fF in the comparator cell |
+| XP and XN | 5.1 and 5.1 fF |
+| OP and ON | 1.9 and 1.9 fF |
 | bottom plate to each bus | 1.5 fF, the switch's own contact rows |
 
-On the comparator's extraction alone at typical, with the loads of the comparator bench, its
-offset at trim code 0 is +1.61 mV against -0.20 mV on the schematic, and it decides 10 mV in
-1.42 ns against 0.84 ns (doc/notes.md, Comparator cell). The offset lies within the 2 mV aimed
-at, but the decision takes 70% longer, where 20% is the aim.
+The bus, select and hold figures were read from the extraction before the comparator's hand
+placement, which changed only the comparator cell and the wire of DP and DN.
 
 ![Stage-1 decision loop](doc/loop_layout.png)
 

@@ -564,6 +564,9 @@ estimate a level shifter with five or six transistors and the same edges would r
 design. The 20 CPU-minutes of a conversion and CI's 200 therefore stay open after this third
 pass, with their best figures in signoff/pending.
 
+The clean-clone run of .ci/run that followed (commit 789fddb, the machine otherwise idle) took
+311.7 CPU-minutes, with conversions of 37.2 to 42.8 CPU-minutes a run (README, Run time).
+
 ## Ladder and comparator on the drawn loop
 The ladder bench now takes the loop cell with every select, hold, strobe and trim low and its
 plates at mid-scale, and reads the taps by the extraction's names. Its 50 seeds on the first cut's
