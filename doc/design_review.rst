@@ -175,13 +175,15 @@ severity, the fix, and the run that covers it.
        channel's loads and no mismatch one decision went the wrong way at +20 mV and took
        7 to 8 ns, against 1.2 ns on the schematic.
      - fatal once the extraction is in the channel
-     - The comparator is a drawn cell of its own, mirrored about its latch, with its tracks
-       matched: 21.7 fF on each of XP and XN, 3.0 fF between them, and no select, hold or
-       bus line over it. On its extraction alone it sits at +1.61 mV at trim code 0 against
-       -0.20 mV on the schematic, and decides 10 mV in 1.42 ns against 0.84 ns, which still
-       misses the 20% aimed at (signoff/pending).
-     - comparator bench on the comparator's extraction, 30 seeds; loop_alone decision 4 mV
-       above a tap; conversion at every corner with the loop's layout key
+     - The comparator is a drawn cell of its own with a hand-placed core: the pair in one
+       AABBBBAA strip, the trim varactors in common-centroid rows beside it, the latch crossed
+       in local interconnect. XP and XN carry 5.1 fF each and OP and ON 1.9 fF, and no
+       select, hold or bus line runs over it. On its extraction alone it sits at +1.33 mV at
+       trim code 0 against -0.20 mV on the schematic, and decides 10 mV in 0.921 ns against
+       0.787 ns in the same deck, 17% more.
+     - comparator_alone rows at typical (signoff/loop.toml); comparator bench on the
+       comparator's extraction, 30 seeds; loop_alone decision 4 mV above a tap; conversion at
+       every corner with the loop's layout key
    * - 21
      - The loop's own row decided with 150 to 200 mV of overdrive and read the plates 20 ns
        after the strobe, so a slow or wrong decision passed (0.009 LSB1 on the extraction that
@@ -221,6 +223,8 @@ severity, the fix, and the run that covers it.
      - The loop bench runs stage 1 alone, the comparator bench the comparator's own extraction,
        and the boost bench 40 fewer clocks. Slow inverters in place of clkgen's delay chains
        and a looser reltol were tried and moved codes at the corners, so neither is kept. A
-       clean-clone run took 341.5 CPU-minutes with the extraction in the channel, so the budget
-       is still missed (signoff/pending).
+       clean-clone run took 341.5 CPU-minutes with the extraction in the channel. A third pass
+       cut the loop and boost benches' iterations and profiled the conversion, whose cost is
+       set by its 2,149 kit transistors. The last clean-clone run took 311.7 CPU-minutes, so
+       the budget is still missed (signoff/pending).
      - README, recorded runs
