@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 TEMPLATE = Path(__file__).with_name("comparator_search.sp")
+PLATES = Path(__file__).with_name("comparator_plates.sp")
+OUTPUTS = Path(__file__).with_name("comparator_outputs.sp")
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BOUND_V = 0.064  # search range, about 9 sigma of the untrimmed offset
 STEPS = 8  # 0.5 mV resolution over the range, an eighth of the 4 mV limit
@@ -30,6 +32,7 @@ def build_deck(template, header, netlist_path, netlist_text, stdcells, vdd, fclk
     boost = "xboost clockb vdd vb 0 boost\n.ic v(vb)={2*vdd}"
 
     fields = {"HEADER": header, "NETLIST": netlist_path, "STDCELLS": stdcells, "BOOST": boost,
+              "PLATES": str(PLATES), "OUTPUTS": str(OUTPUTS),
               "FCLK": repr(float(fclk)), "VDD": repr(float(vdd)), "CYCLES": str(CYCLES),
               "BOUND": repr(BOUND_V), "WINDOW": repr(WINDOW_V), "STEPS": str(STEPS)}
     deck = re.sub(r"@(\w+)@", lambda match: fields[match[1]], template)

@@ -21,27 +21,9 @@ xclock clock 0 0 vdd vdd clockb sky130_fd_sc_hd__inv_2
 xstrobe clockb 0 0 vdd vdd strobe_early sky130_fd_sc_hd__inv_2
 xstrobe2 strobe_early 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2
 
-* INPUTS
-* The top plates and their loads as in the trim search
-VCM cm 0 {vcm}
-VIP sp cm 0
-VIN sn cm 0
-RIP sp topp 10k
-RIN sn topn 10k
-XCHP topp bpp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-XCHN topn bpn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-RBPP cm bpp 1.3k
-RBPN cm bpn 1.3k
-CTOPP topp 0 36.1f
-CTOPN topn 0 36.1f
-XVCMP topp 0 cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-XVCMN topn 0 cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-XCONNP topp 0 farp 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XCONNN topn 0 farn 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XCINP cm farp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
-XCINN cm farn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
-CFARP farp 0 9.3f
-CFARN farn 0 9.3f
+* TOP PLATES
+* As in the trim search
+.include $ROOT/benches/comparator_plates.sp
 
 * TRIM CODE 0
 * Code 0 is the sign bit's midpoint, where every trim input is low.
@@ -56,29 +38,7 @@ xt0 0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 xdut topp topn strobe dp dn t5 t4 t3 t2 t1 t0 vdd 0 comparator
 
 * OUTPUT LOADS
-* As in the trim search: the decision buffer and inverter, the two output shifters, the four
-* look-ahead gates onto buses at mid-scale, and the wire of the loop's extraction outside the cell.
-xabv dn 0 0 vdd vdd above sky130_fd_sc_hd__buf_2
-xblw dp 0 0 vdd vdd below sky130_fd_sc_hd__inv_1
-xsp dp outp vdd vb 0 lvlshift
-xsn dn outn vdd vb 0 lvlshift
-XMLDP bpp outp dnp 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLDN bpn outp dnn 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLUP bpp outn upp 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLUN bpn outn upn 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-RUPP cm upp 1.3k
-RDNP cm dnp 1.3k
-RUPN cm upn 1.3k
-RDNN cm dnn 1.3k
-CUPP upp 0 245f
-CDNP dnp 0 245f
-CUPN upn 0 245f
-CDNN dnn 0 245f
-CDP dp 0 11.2f
-CDN dn 0 11.5f
-COUTP outp 0 13.2f
-COUTN outn 0 14.7f
-CABOVE above 0 97.5f
+.include $ROOT/benches/comparator_outputs.sp
 
 .control
 set num_threads=1

@@ -19,30 +19,8 @@ xclock clock 0 0 vdd vdd clockb sky130_fd_sc_hd__inv_2
 xstrobe clockb 0 0 vdd vdd strobe_early sky130_fd_sc_hd__inv_2
 xstrobe2 strobe_early 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_2
 
-* INPUTS
-* Each input reaches its top plate through 10 kOhm, and the plates carry the loads that the
-* channel gives TOP1: C_H to a bottom plate held at mid-scale through about the resistance of
-* a tap path, the wire to th and resamp, th's open VCM switch, and the open CONN switch with
-* C_in behind it.
-VCM cm 0 {vcm}
-VIP sp cm 0
-VIN sn cm 0
-RIP sp topp 10k
-RIN sn topn 10k
-XCHP topp bpp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-XCHN topn bpn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-RBPP cm bpp 1.3k
-RBPN cm bpn 1.3k
-CTOPP topp 0 36.1f ; 160 um x 0.19 fF/um between blocks and th's 30 um strap
-CTOPN topn 0 36.1f
-XVCMP topp 0 cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-XVCMN topn 0 cm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-XCONNP topp 0 farp 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XCONNN topn 0 farn 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XCINP cm farp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
-XCINN cm farn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=26
-CFARP farp 0 9.3f ; C_in bottom plate and 20 um
-CFARN farn 0 9.3f
+* TOP PLATES
+.include "@PLATES@"
 
 * REFERENCES
 VREFP refp 0 {refp}
@@ -66,35 +44,7 @@ xt0 s0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 xdut topp topn strobe dp dn t5 t4 t3 t2 t1 t0 vdd 0 comparator
 
 * OUTPUT LOADS
-* What the drawn loop hangs on DP and DN: the decision buffer and inverter, the two output
-* shifters and the four look-ahead gates. Every select and hold is low in the loop, so the gates
-* close onto buses that float on open tap switches, here a tap path to mid-scale and the bus wire.
-xabv dn 0 0 vdd vdd above sky130_fd_sc_hd__buf_2
-xblw dp 0 0 vdd vdd below sky130_fd_sc_hd__inv_1
-xsp dp outp vdd vb 0 lvlshift
-xsn dn outn vdd vb 0 lvlshift
-XMLDP bpp outp dnp 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLDN bpn outp dnn 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLUP bpp outn upp 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-XMLUN bpn outn upn 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
-RUPP cm upp 1.3k
-RDNP cm dnp 1.3k
-RUPN cm upn 1.3k
-RDNN cm dnn 1.3k
-CUPP upp 0 245f
-CDNP dnp 0 245f
-CUPN upn 0 245f
-CDNN dnn 0 245f
-
-* Wire of the loop's extraction outside the comparator cell (signoff extract of signoff/loop.toml,
-* layout/loop.tcl as committed with this deck, hand-placed comparator): DP 13.1 fF in the loop less
-* 2.0 fF in the cell, DN 14.4 less 2.9 fF, and the shifter outputs to the gates. The buses carry
-* 161 to 173 fF of wire and about 75 fF of tap-switch junctions.
-CDP dp 0 11.2f
-CDN dn 0 11.5f
-COUTP outp 0 13.2f
-COUTN outn 0 14.7f
-CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
+.include "@OUTPUTS@"
 
 .control
 set num_threads=1
