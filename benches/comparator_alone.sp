@@ -1,6 +1,7 @@
 Outstep comparator cell alone, offset and decision time at trim code 0
 
 .include $ROOT/blocks/lvlshift.sp
+.include $ROOT/blocks/boost.sp
 
 * The latch amplifies the solver's tolerance on its internal nodes, as in the trim search, so
 * the offset is bisected at the same reltol.
@@ -10,10 +11,10 @@ Outstep comparator cell alone, offset and decision time at trim code 0
 .csparam supply={vdd} period={period}
 
 * SUPPLIES
-* VB comes from the charge pump in the channel. A source at twice VDD, where the trim bench
-* starts its pump, stands in, because only the output shifters' gates load DP and DN here.
+* VB from the charge pump, started at twice VDD as in the trim search
 VDD vdd 0 {vdd}
-VVB vb 0 {2*vdd}
+xboost clockb vdd vb 0 boost
+.ic v(vb)={2*vdd}
 
 * CLOCK AND STROBE
 VCK clock 0 pulse({vdd} 0 {0.5*period} 0.2n 0.2n {0.5*period-0.2n} {period})

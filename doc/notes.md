@@ -828,6 +828,12 @@ does not draw the same mismatch from one extraction to the next: seed 25, the wo
 now reads 4.25 mV. Every run's cells.spice holds the comparator as extracted by Magic, though
 signoff labels the rows as met on the schematic (the netlist_label item).
 
+After the clean-clone run of commit 789fddb the comparator_alone bench takes VB from the charge
+pump, started at twice VDD as in the trim search, in place of a fixed source. It then reads
+0.922 ns and +1.33 mV on the extraction and 0.788 ns and -0.17 mV on the schematic (signoff sim
+and signoff sim --schematic, typical), 17.0% and 1.50 mV apart. The rows keep their limits of
+0.944 ns and -2.2 to +1.8 mV, which are taken from the schematic's 0.787 ns and -0.20 mV.
+
 ## Strobe against the last select at the fast corner
 With the second cut of the drawn loop in both stages, the phases bench read -0.376 ns at
 fast_hot: the last stage-1 column select reached the top of the tap range
