@@ -31,7 +31,7 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 789fddb, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+run of .ci/run (commit c385464, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
 the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
 Both loops of the channel simulate the extraction of the drawn stage-1 loop, and the comparator
 bench and the amplifier benches the extraction of the drawn comparator. Every other block is
@@ -157,31 +157,32 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run behind the results above (commit 789fddb, 8 cores, empty HOME,
-the machine otherwise idle) took 45.1 minutes and 311.7 CPU-minutes of user plus system time
-(/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
-from a once-a-second sample of every process's CPU time and working folder, which added up to
-310.5 CPU-minutes.
+The clean-clone run of .ci/run behind the results above (commit c385464, 8 cores, empty HOME,
+the machine otherwise idle) took 46.6 minutes and 314.4 CPU-minutes of user plus system time
+(/usr/bin/time). An earlier run at commit 789fddb, before the comparator decks shared their
+loads, read the same figures in 45.1 minutes and 311.7 CPU-minutes. The table gives each bench's
+CPU time in the run at c385464, summed over its processes from a once-a-second sample of every
+process's CPU time and working folder, which added up to 313.3 CPU-minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| outstep | conversion | 5 | 37.2 to 42.8 (typical 40.0, 5 MS/s 38.3) | 197.1 |
-| outstep | phases | 4 | 8.8 to 10.5 | 38.9 |
-| outstep | loop | 4 | 6.6 to 7.5 | 28.3 |
-| outstep | boost | 4 | 3.7 to 6.6 | 19.8 |
-| outstep | comparator | 30 seeds | 0.39 | 11.8 |
-| outstep | amp | 4 | 1.4 to 1.8 | 6.2 |
-| outstep | ladder | 50 seeds | 0.06 | 2.8 |
-| outstep | amp_ac | 4 | 0.05 | 0.2 |
-| outstep | extraction, planted fault | | | 0.5 |
-| loop | loop_alone | 4 | 0.6 | 2.4 |
-| loop | comparator_alone | 1 | 0.1 | 0.1 |
-| loop | DRC, LVS, pex, planted fault | | | 1.1 |
+| outstep | conversion | 5 | 37.7 to 44.4 (typical 41.1, 5 MS/s 39.1) | 201.8 |
+| outstep | phases | 4 | 10.5 to 11.9 | 45.2 |
+| outstep | loop | 4 | 6.3 to 7.1 | 26.8 |
+| outstep | boost | 4 | 3.4 to 4.6 | 16.1 |
+| outstep | comparator | 30 seeds | 0.34 | 10.2 |
+| outstep | amp | 4 | 1.1 to 1.4 | 5.3 |
+| outstep | ladder | 50 seeds | 0.04 | 2.0 |
+| outstep | amp_ac | 4 | 0.08 | 0.3 |
+| outstep | extraction, planted fault | | | 0.6 |
+| loop | loop_alone | 4 | 0.6 | 2.3 |
+| loop | comparator_alone | 1 | 0.4 | 0.4 |
+| loop | DRC, LVS, pex, planted fault | | | 1.4 |
 | | build, lint, unit tests, layout | | | 1.1 |
-| | all | | | 310.5 |
+| | all | | | 313.3 |
 
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). The five conversions alone take about 197. Since
+with the loop's extraction (signoff/pending). The five conversions alone take about 200. Since
 the previous clean-clone run (302.6 CPU-minutes, commit b75ddd2) the loop bench lost its reset
 lead-in and the boost bench's 10 us ramp took a 4 ns maximum step, for 17% and 8% fewer ngspice
 iterations, which the CPU times of a shared machine hardly show. No cut of the phases bench kept
@@ -243,7 +244,7 @@ the comparator, and the planted fault caught. The rows on the extraction:
 
 | Row, typical | Extraction | Limit |
 |---|---|---|
-| comparator decision at +10 mV | 0.921 ns | at most 0.944 ns |
+| comparator decision at +10 mV | 0.922 ns | at most 0.944 ns |
 | comparator offset at trim code 0 | +1.33 mV | -2.2 to +1.8 mV |
 
 The loop's extraction (`signoff extract`) holds 1,044 device instances and 4,332 capacitors,

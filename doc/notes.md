@@ -565,7 +565,8 @@ design. The 20 CPU-minutes of a conversion and CI's 200 therefore stay open afte
 pass, with their best figures in signoff/pending.
 
 The clean-clone run of .ci/run that followed (commit 789fddb, the machine otherwise idle) took
-311.7 CPU-minutes, with conversions of 37.2 to 42.8 CPU-minutes a run (README, Run time).
+311.7 CPU-minutes, with conversions of 37.2 to 42.8 CPU-minutes a run. The run at commit c385464 took 314.4 CPU-minutes
+with the same figures (README, Run time).
 
 ## Ladder and comparator on the drawn loop
 The ladder bench now takes the loop cell with every select, hold, strobe and trim low and its
