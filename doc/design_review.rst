@@ -179,8 +179,9 @@ severity, the fix, and the run that covers it.
        AABBBBAA strip, the trim varactors in common-centroid rows beside it, the latch crossed
        in local interconnect. XP and XN carry 5.1 fF each and OP and ON 1.9 fF, and no
        select, hold or bus line runs over it. On its extraction alone it sits at +1.33 mV at
-       trim code 0 against -0.17 mV on the schematic, and decides 10 mV in 0.922 ns against
-       0.788 ns in the same deck, 17% more (clean-clone run at commit c385464).
+       trim code 0 and decides 10 mV in 0.922 ns (clean-clone run at commit c385464), against
+       -0.17 mV and 0.788 ns on the schematic in the same deck (signoff sim --schematic), 17%
+       more.
      - comparator_alone rows at typical (signoff/loop.toml); comparator bench on the
        comparator's extraction, 30 seeds; loop_alone decision 4 mV above a tap; conversion at
        every corner with the loop's layout key
