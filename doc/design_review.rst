@@ -217,6 +217,21 @@ severity, the fix, and the run that covers it.
        before the strobe, against 0.16 to 0.18 on the schematic loop, and the figure grows as
        the strobe comes later.
      - loop bench on the extraction (pre-strobe row), every corner
+   * - 24
+     - The amp bench read -3.08% of residue gain at fast_hot and -5.74% at fast transistors, 85 C
+       and 1.62 V, against 1.66% for 0.3 LSB at the largest stage-1 residue of 18 LSB. An integer
+       model of the search with 0.30 LSB rms of noise put the SNDR at that crossing 0.1 dB above
+       the 54 dB row.
+     - serious
+     - The own row amp_gain_error holds the gain error within 1.66% either way at every corner.
+       Three op-amp redesigns brought the worst of five corners from 5.74% to 2.50% but lost the
+       auto-zero margin at fast_hot, and with a gain of 1e5 in place of the op-amp the error
+       still moves 2.65% between the capacitor corners, because the loads on TOP1 do not follow
+       the MiM corner (design notes, Residue gain over the corners). The op-amp stays as built
+       and the row stands unmet in signoff/pending. The model bench takes the residue gain from
+       the amp deck's timing at each corner, so its SNDR carries the error.
+     - amp bench, every corner (amp_gain_error); model bench, every corner and once at the
+       crossing
    * - 25
      - A clean-clone run of CI took 351 CPU-minutes, about three hours on a machine with two
        cores against CI's 120 minutes.

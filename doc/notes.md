@@ -941,3 +941,42 @@ None of the three benches reaches the few CPU-minutes a corner that CI needs fro
 4, loop 3, boost 1.5). The measured clocks of the phases bench hold about 26,500 iterations at
 trtol 1, the loop's three conversions about 47,000, and the boost's 308 clocks of both ramps
 about 120,000, all at the configuration's tolerance.
+
+## Residue gain over the corners
+The amp bench compares the output at 8T with 16 times the residue, for a residue of 50 mV
+(outputs at 0.5 and 1.3 V). With the op-amp as built it reads -0.15% at typical, +1.05% at
+slow_cold, -1.73% at slow_hot and -2.80% at fast_hot (clean-clone CI at c385464, schematic), and
+-5.74% at fast transistors, 85 C and 1.62 V (crossed corners above). The plan allows 0.3 LSB at
+the largest stage-1 residue of 18 LSB, so 1.66% either way, and the own row amp_gain_error now
+holds that at every corner. It is not met, and stands in signoff/pending.
+
+We probed where the error comes from, with the amp and amp_ac decks and an open-loop gain deck
+(output held at VCM plus a level by a DC loop through 1 TH, ac at 1 to 10 Hz), five corners a
+variant, scratch runs of `signoff sim` on a configuration that adds the crossing:
+- With the op-amp replaced by a gain of 1e5, the gain error is +1.81% at typical, +3.00% and
+  +2.95% at the slow corners and +0.37% and +0.35% at the fast ones. The charge sharing of C_H and
+  C_in against about 5.6 units of wire, junctions and comparator input on TOP1 moves 2.65% between
+  the high and low capacitor corners, because those loads do not follow the MiM corner. That leaves
+  0.67% of the 3.32% window for the op-amp's loss, which must stay between 1.34% (slow) and 2.02%
+  (fast).
+- The open-loop gain of the built op-amp falls at the ends of the swing at 1.62 V. At the
+  crossing it reads 60.7 dB at VCM, 41.6 dB with the output at 1.3 V and 54.9 dB at 0.5 V. The
+  output PMOS has 0.32 V across it at 1.3 V. At fast_hot the first stage gives only 23 dB,
+  because the mirror's output device has 0.50 V across it against a saturation voltage of 0.45 V.
+
+Three redesigns were tried (amp settle_error_pct and gain_error_pct, amp_ac auto-zero margin;
+typical, slow_cold, slow_hot, fast_hot, crossing):
+
+| Op-amp | Gain error (%) | Auto-zero margin (deg) | Settling (%) |
+|---|---|---|---|
+| Built: mirror 4/1, M6 40/1, M7 6/1 | -0.15, +1.05, -1.73, -2.80, -5.74 | 46.1 worst | 0.357 worst |
+| 1. Mirror 8/1, M6 100/1, M7 18/1 | +0.40, +1.59, -0.76, -2.18, -3.07 | 47.6, 42.4, 63.0, 34.8, 36.7 | 0.316 worst |
+| 2. Mirror 16/1 matched to M6's current density, M8 8/1 | +0.25, +1.35, +1.38, -2.08, -2.50 | 46.7, 52.5, 63.4, 31.0, 32.4 | 0.377 worst |
+| 3. As 2, M7 biased from NBIAS through 100 kOhm, V1 through C_B | +0.29, +1.47, +0.94, -1.82, -4.34 | 53.8, 71.9, 67.5, 36.3, 36.5 | 0.403 worst |
+
+A fourth run with M7 halved (M6 at the current density of a 200/1 device) read -3.32% and -3.96%
+at the fast corners. Every variant that lifts the fast corners' gain loses the auto-zero margin
+there, because the wider mirror and output devices load the mirror node, and none brings the five
+figures inside 3.32%. Holding the gain needs either an op-amp with about 6 dB more gain at the
+ends of the swing at 1.62 V and its auto-zero margin kept, or a TOP1 load that follows the MiM
+corner, and both change the channel beyond the amplifier. The op-amp stays as built.
