@@ -1,4 +1,5 @@
 RTL := rtl/outstep_pkg.sv rtl/outstep_dual_edge.sv rtl/outstep_search.sv rtl/outstep_control.sv rtl/outstep_cosim.sv
+MODEL_RTL := rtl/outstep_pkg.sv rtl/outstep_dual_edge.sv rtl/outstep_search.sv rtl/outstep_control.sv rtl/outstep_model.sv
 COSIM := build/cosim/outstep_cosim.so
 CONFIG := signoff/outstep.toml
 
@@ -17,8 +18,11 @@ $(COSIM): $(RTL)
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# The model sets its own time unit and the control has none, so Verilator is given the same default
 lint:
 	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module outstep_cosim $(RTL)
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --timing --no-sched-zero-delay --timescale 1ns/1ps --top-module model_tb $(MODEL_RTL) benches/model_tb.sv
+	iverilog -g2012 -t null $(MODEL_RTL) benches/model_tb.sv
 
 # MAIN SIMULATION
 sim: cosim
