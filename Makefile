@@ -42,6 +42,27 @@ test: cosim lint unit layout
 step-check: cosim
 	OUTSTEP_STEP=0.1n signoff sim $(CONFIG) conversion --corner typical
 
+# LONG MODEL RECORDS
+# By default the records take the parameters that the model bench writes at typical, and that
+# bench is run first when its file is missing. A failed bench leaves no file behind.
+MODEL_BENCH := build/model/bench/spec/model/typical
+PARAMS ?= $(MODEL_BENCH)/model.params
+
+.PHONY: model-histogram model-sweep model-plots
+
+$(MODEL_BENCH)/model.params:
+	signoff sim $(CONFIG) model --corner typical -j 1 --out build/model/bench || { rm -f $@; exit 1; }
+	@test -f $@ || { echo "the model bench wrote no $@"; exit 1; }
+
+model-histogram: $(PARAMS)
+	python3 benches/model_records.py histogram --params $(PARAMS) --out build/model
+
+model-sweep: $(PARAMS)
+	python3 benches/model_records.py sweep --params $(PARAMS) --out build/model
+
+model-plots:
+	python3 benches/model_plots.py build/model
+
 # STAGE-1 LOOP LAYOUT
 # Magic writes the generated device cells beside the GDS, so the folder is made afresh.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -50,6 +50,11 @@ def trim_code(offset, step):
     return min(TRIM_CODES, key=lambda code: (abs(offset + code * step), abs(code)))
 
 
+def trim_codes(params):
+    return (trim_code(params["comparator1_offset_v"], params["comparator1_trim_step_v"]),
+            trim_code(params["comparator2_offset_v"], params["comparator2_trim_step_v"]))
+
+
 def input_noise_lsb(params, refp, refn, shares):
     """rms of each noise source referred to the input, in LSB, following the model's equations.
     Stage-1 decision noise is corrected by the overrange search, so it stays out of the total."""
@@ -76,8 +81,7 @@ def model_figures(params, params_path, folder, corner):
             raise BenchError(f"the parameters lack {name}")
     rate = corner["fclk"] / model_run.CLOCKS_PER_SAMPLE
     cycles = model_run.coherent_cycles(SAMPLES, FREQUENCY, rate)
-    trims = (trim_code(params["comparator1_offset_v"], params["comparator1_trim_step_v"]),
-             trim_code(params["comparator2_offset_v"], params["comparator2_trim_step_v"]))
+    trims = trim_codes(params)
     binary = model_run.build(folder)
     codes = model_run.run(binary, params_path, folder, model_run.Sine(SAMPLES, cycles, model_run.amplitude_of(DBFS)),
                           name="sine", fclk=corner["fclk"], refp=corner["refp"], refn=corner["refn"],

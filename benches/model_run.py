@@ -65,6 +65,24 @@ def amplitude_of(dbfs):
     return 10 ** (dbfs / 20)
 
 
+def read_params(path):
+    """The parameter file as a dict, lists for the tap errors; the model itself checks it in full."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        line = line.split("#")[0]
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        try:
+            values = [float(word) for word in text.split()]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: a value is not a number") from None
+        if not equals or not name.strip() or not values:
+            raise ModelError(f"{path}:{number}: expected name = value")
+        params[name.strip()] = values if name.strip().startswith("tap") else values[0]
+    return params
+
+
 # BUILD
 def build(folder):
     """The Verilator binary of the testbench in folder, built again when a source is newer."""

@@ -18,17 +18,6 @@ ENVIRONMENT = {"SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP"
                "SIGNOFF_REFP": "1.4", "SIGNOFF_REFN": "0.4", "SIGNOFF_IBIAS": "1e-05"}
 
 
-def read_params(path):
-    params = {}
-    for line in Path(path).read_text().split("\n"):
-        line = line.split("#")[0]
-        if "=" in line:
-            name, text = line.split("=")
-            values = [float(word) for word in text.split()]
-            params[name.strip()] = values if len(values) > 1 else values[0]
-    return params
-
-
 def noise_params(**values):
     params = {"hold1_noise_v": 0.0, "hold2_noise_v": 0.0, "amp_noise_v": 0.0, "comparator1_noise_v": 0.0,
               "comparator2_noise_v": 0.0, "residue_gain": 16.0}
@@ -105,7 +94,7 @@ def test_missing_or_garbled_corner_fails(change):
 
 def test_ideal_parameters_give_a_ten_bit_quantiser():
     path = CASES / "ideal.params"
-    figures, run = model.model_figures(read_params(path), path, BUILD, CORNER)
+    figures, run = model.model_figures(model_run.read_params(path), path, BUILD, CORNER)
     assert figures["sndr_db"] == pytest.approx(60.96, abs=0.3)
     assert figures["noise_total_lsb"] == 0
     assert run["cycles"] == 1967 and run["trims"] == (0, 0)
@@ -113,7 +102,7 @@ def test_ideal_parameters_give_a_ten_bit_quantiser():
 
 def test_parameters_lacking_a_noise_fail():
     path = CASES / "ideal.params"
-    params = read_params(path)
+    params = model_run.read_params(path)
     del params["amp_noise_v"]
     with pytest.raises(model.BenchError, match="amp_noise_v"):
         model.model_figures(params, path, BUILD, CORNER)
@@ -122,7 +111,7 @@ def test_parameters_lacking_a_noise_fail():
 def fake_blocks(source):
     def extract(header, netlist, folder, corner, noise=True):
         assert noise and corner == CORNER
-        return read_params(source)
+        return model_run.read_params(source)
 
     def write_params(params, path):
         shutil.copy(source, path)

@@ -95,3 +95,14 @@ def test_no_coherent_sine_above_nyquist():
     with pytest.raises(model_run.ModelError):
         model_run.coherent_cycles(4096, 1.3e6, 2.5e6)
     assert model_run.coherent_cycles(4096, 1.2e6, 2.5e6) == 1967
+
+
+def test_reads_parameter_file():
+    params = model_run.read_params(CASES / "plausible.params")
+    assert params["residue_gain"] == 15.98 and params["seed"] == 7
+    assert len(params["tap1_error_v"]) == 65
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(model_run.ModelError, match=":11:"):
+        model_run.read_params(CASES / "model_bad_number.params")
