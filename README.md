@@ -80,8 +80,9 @@ typical, slow_cold, slow_hot and fast_hot.
 ## Tools
 
 The project needs ngspice (with d_cosim), Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU
-make, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
-of this machine.
+make, Python 3 with pytest and numpy (both installed by .ci/run), the sky130A PDK under `$PDK_ROOT`,
+and `signoff`, the sign-off command of this machine. The model's plots need matplotlib, which CI
+does not use.
 `signoff run` judges every row of the specification table and prints a verdict as its last line.
 Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item stands in
 signoff/pending, which CI prints.
@@ -95,6 +96,9 @@ signoff/pending, which CI prints.
 | `make step-check` | the same conversion at a 0.1 ns maximum time step, to compare its codes with the 1 ns run |
 | `make layout` | draws stage 1's decision loop from layout/loop.tcl into build/layout/loop.gds, and its comparator into build/layout/comparator.gds |
 | `make layout-image` | renders doc/loop_layout.png from that GDS |
+| `make model-histogram` | DNL and INL of the model at typical from a ramp of at least 64 samples a code, into build/model/histogram.csv and histogram.txt; `PARAMS=FILE` takes another parameter file than the one the model bench writes at typical (build/model/bench), which is made first when missing |
+| `make model-sweep` | SNDR and SFDR of the model at typical from 0.1 MHz to 1.245 MHz at -1 dBFS, into build/model/sweep.csv and sweep.txt, with the same `PARAMS` |
+| `make model-plots` | PNG plots of both records in build/model |
 | `signoff sim tests/cases/crossed_corners.toml BENCH --corner NAME` | a bench at one of the four crossed corners, outside CI (conversion_25mhz for the conversion at 25 MHz alone, tests/cases/crossed_loop.toml for loop_alone) |
 
 ## Pins
@@ -132,6 +136,7 @@ and the fast one on low.
 | phases | deck | the channel without its output buffers: both loops, th, resamp, sh2, boost, bias and the sequencer, with the wire loads of the channel | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
+| model | command (benches/model.py) | block runs at the corner for the model's parameters, then the real-number model (rtl/outstep_model.sv around the control) on 4,096 samples of a coherent sine at -1 dBFS near 1.2 MHz | sndr_db, sfdr_db, each noise source's rms at the input in LSB (estimates from .noise) |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp (a 4 ns maximum step on the slow one), loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
 
 The conversion deck runs with a 1 ns maximum time step. `make step-check` runs it at 0.1 ns.

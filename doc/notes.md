@@ -941,3 +941,23 @@ None of the three benches reaches the few CPU-minutes a corner that CI needs fro
 4, loop 3, boost 1.5). The measured clocks of the phases bench hold about 26,500 iterations at
 trtol 1, the loop's three conversions about 47,000, and the boost's 308 clocks of both ramps
 about 120,000, all at the configuration's tolerance.
+
+## Channel model
+The real-number model (rtl/outstep_model.sv) wraps the real control, so CODE and DONE keep the
+transistors' timing, and only the analog around it is behavioural. The comparators see the held
+difference scaled by C_H against the other loads on the top plate, so their offset and noise reach
+the signal divided by that factor: 53/58.6 on TOP1 and about 10/13.4 on TOP2, both from the wire
+estimates and the comparator input. The residue gain needs no such factor, because the amp deck
+measures it from the bottom plates.
+
+- Stage-1 decision noise is corrected by the overrange search, as long as it stays within the
+  overrange, so the model bench prints it but leaves it out of noise_total_lsb. Stage 2's last two
+  decisions have no overrange, so its comparator counts in full.
+- The model samples inp - inn exactly at the fall of track1. It has no tracking bandwidth, no
+  bottom-plate settling and no common-mode path, so SNDR against input frequency is flat by
+  construction, and the sweep shows only what the parameters do.
+- Icarus 13 took the model only after four changes: no case on a string, no queue in an
+  automatic task (vvp crashed), no initialiser from a module variable in an automatic function
+  (vvp crashed), and character codes in place of "\r", which it read as the letter r.
+- Verilator counts the seed of $dist_normal as written only and calls it unused, so that one
+  warning is waived on the seed declarations. Both simulators draw the same sequence from a seed.
