@@ -273,9 +273,11 @@ module outstep_model
   // STAGE 1
   // The middle tap, preset on UP, reaches the bottom plates as tracking ends. After each decision the
   // look-ahead gates put the chosen bus on them, and the floating plates keep it until the next one.
+  // Edges in reset are skipped, because the unknown phases that Icarus starts with fall to 0 there
+  // and would take an extra draw.
   always begin
     real noise;
-    @(negedge track1);
+    do @(negedge track1); while (!rst_n);
     noise = hold1_noise_v * $dist_normal(seed_hold1, 0, DRAW_SCALE) / real'(DRAW_SCALE);
     held1 = inp - inn + noise;
     if (tap_of(up1_row, up1_column) >= 0) plate1_tap = tap_of(up1_row, up1_column);
@@ -305,7 +307,7 @@ module outstep_model
   // C_in has taken the top plates in auto-zero, and amplify runs from the fall of CONN until stage 2
   // samples. The output carries the sign of the top plates (tap minus input).
   always begin
-    @(negedge connect);
+    do @(negedge connect); while (!rst_n);
     residue_settled = residue_gain * (level1(plate1_tap) - held1);
     amplify_start = $realtime;
   end
@@ -314,7 +316,7 @@ module outstep_model
   // AOUTN drives the P side, so stage 2 holds minus the amplifier output.
   always begin
     real noise;
-    @(negedge track2);
+    do @(negedge track2); while (!rst_n);
     amplified = residue_settled * (1.0 - $exp(-($realtime - amplify_start) * 1.0e-9 / residue_tau_s));
     amplified += amp_noise_v * $dist_normal(seed_amp, 0, DRAW_SCALE) / real'(DRAW_SCALE);
     noise = hold2_noise_v * $dist_normal(seed_hold2, 0, DRAW_SCALE) / real'(DRAW_SCALE);

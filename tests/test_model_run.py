@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -106,3 +107,18 @@ def test_reads_parameter_file():
 def test_garbled_parameter_file_fails():
     with pytest.raises(model_run.ModelError, match=":11:"):
         model_run.read_params(CASES / "model_bad_number.params")
+
+
+def test_icarus_draws_the_same_codes(binary, tmp_path):
+    arguments = ["+params=" + str(CASES / "plausible.params"), "+mode=ramp", "+samples=256", "+start=-0.9",
+                 "+stop=0.9", "+trim1=3", "+trim2=-2"]
+    compiled = tmp_path / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, model_run.SOURCES + [model_run.TESTBENCH])],
+                   check=True)
+    subprocess.run(["vvp", "-n", str(compiled), *arguments, f"+codes={tmp_path / 'icarus.codes'}"], check=True,
+                   capture_output=True)
+    subprocess.run([str(binary), *arguments, f"+codes={tmp_path / 'verilator.codes'}"], check=True,
+                   capture_output=True)
+    icarus = model_run.read_codes(tmp_path / "icarus.codes", 256)
+    assert icarus == model_run.read_codes(tmp_path / "verilator.codes", 256)
+    assert icarus != model_run.run(binary, CASES / "ideal.params", tmp_path, model_run.Ramp(256, -0.9, 0.9))
