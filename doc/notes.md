@@ -959,5 +959,9 @@ measures it from the bottom plates.
 - Icarus 13 took the model only after four changes: no case on a string, no queue in an
   automatic task (vvp crashed), no initialiser from a module variable in an automatic function
   (vvp crashed), and character codes in place of "\r", which it read as the letter r.
+- In Icarus the control's phases start unknown and fall to 0 when reset is applied, which is a
+  falling edge. The model skips edges during reset, because that extra draw had moved half of the
+  noisy codes by one against Verilator. Both now give the same codes from the same seed
+  (tests/test_model_run.py).
 - Verilator counts the seed of $dist_normal as written only and calls it unused, so that one
-  warning is waived on the seed declarations. Both simulators draw the same sequence from a seed.
+  warning is waived on the seed declarations.
