@@ -104,10 +104,15 @@ module model_tb;
     first_sample = 6.5 * period;
     written = 0;
 
+    // The run stops by clock count when codes stop coming
     fork
       forever #(period / 2) clk = !clk;
       #(4.25 * period) rst_n = 1;
       drive_inputs();
+      begin
+        #(first_sample + (samples * CLOCKS_PER_SAMPLE + LATENCY + 2) * period);
+        $fatal(1, "model_tb: %0d of %0d codes came", written, samples);
+      end
     join_none
   end
 
@@ -121,6 +126,7 @@ module model_tb;
     case (shape)
       SINE: return amplitude * $sin(2.0 * PI * frequency * elapsed * 1.0e-9);
       RAMP: return start_level + (stop_level - start_level) * elapsed / (samples * CLOCKS_PER_SAMPLE * period);
+      // Each level holds from half a conversion before its sample to half a conversion after
       default: begin
         sample = $rtoi($floor((elapsed + 0.5 * CLOCKS_PER_SAMPLE * period) / (CLOCKS_PER_SAMPLE * period)));
         if (sample < 0) sample = 0;
