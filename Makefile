@@ -1,4 +1,5 @@
 RTL := rtl/outstep_pkg.sv rtl/outstep_dual_edge.sv rtl/outstep_search.sv rtl/outstep_control.sv rtl/outstep_cosim.sv
+MODEL_RTL := rtl/outstep_pkg.sv rtl/outstep_dual_edge.sv rtl/outstep_search.sv rtl/outstep_control.sv rtl/outstep_model.sv
 COSIM := build/cosim/outstep_cosim.so
 CONFIG := signoff/outstep.toml
 
@@ -17,8 +18,11 @@ $(COSIM): $(RTL)
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# The model sets its own time unit and the control has none, so Verilator is given the same default
 lint:
 	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module outstep_cosim $(RTL)
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --timing --no-sched-zero-delay --timescale 1ns/1ps --top-module model_tb $(MODEL_RTL) benches/model_tb.sv
+	iverilog -g2012 -t null $(MODEL_RTL) benches/model_tb.sv
 
 # MAIN SIMULATION
 sim: cosim
@@ -37,6 +41,27 @@ test: cosim lint unit layout
 # The conversion at a 0.1 ns maximum step, to compare its codes with the 1 ns run
 step-check: cosim
 	OUTSTEP_STEP=0.1n signoff sim $(CONFIG) conversion --corner typical
+
+# LONG MODEL RECORDS
+# By default the records take the parameters that the model bench writes at typical, and that
+# bench is run first when its file is missing. A failed bench leaves no file behind.
+MODEL_BENCH := build/model/bench/spec/model/typical
+PARAMS ?= $(MODEL_BENCH)/model.params
+
+.PHONY: model-histogram model-sweep model-plots
+
+$(MODEL_BENCH)/model.params:
+	signoff sim $(CONFIG) model --corner typical -j 1 --out build/model/bench || { rm -f $@; exit 1; }
+	@test -f $@ || { echo "the model bench wrote no $@"; exit 1; }
+
+model-histogram: $(PARAMS)
+	python3 benches/model_records.py histogram --params $(PARAMS) --out build/model
+
+model-sweep: $(PARAMS)
+	python3 benches/model_records.py sweep --params $(PARAMS) --out build/model
+
+model-plots:
+	python3 benches/model_plots.py build/model
 
 # STAGE-1 LOOP LAYOUT
 # Magic writes the generated device cells beside the GDS, so the folder is made afresh.

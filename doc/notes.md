@@ -980,3 +980,27 @@ there, because the wider mirror and output devices load the mirror node, and non
 figures inside 3.32%. Holding the gain needs either an op-amp with about 6 dB more gain at the
 ends of the swing at 1.62 V and its auto-zero margin kept, or a TOP1 load that follows the MiM
 corner, and both change the channel beyond the amplifier. The op-amp stays as built.
+
+## Channel model
+The real-number model (rtl/outstep_model.sv) wraps the real control, so CODE and DONE keep the
+transistors' timing, and only the analog around it is behavioural. The comparators see the held
+difference scaled by C_H against the other loads on the top plate, so their offset and noise reach
+the signal divided by that factor: 53/58.6 on TOP1 and about 10/13.4 on TOP2, both from the wire
+estimates and the comparator input. The residue gain needs no such factor, because the amp deck
+measures it from the bottom plates.
+
+- Stage-1 decision noise is corrected by the overrange search, as long as it stays within the
+  overrange, so the model bench prints it but leaves it out of noise_total_lsb. Stage 2's last two
+  decisions have no overrange, so its comparator counts in full.
+- The model samples inp - inn exactly at the fall of track1. It has no tracking bandwidth, no
+  bottom-plate settling and no common-mode path, so SNDR against input frequency is flat by
+  construction, and the sweep shows only what the parameters do.
+- Icarus 13 took the model only after four changes: no case on a string, no queue in an
+  automatic task (vvp crashed), no initialiser from a module variable in an automatic function
+  (vvp crashed), and character codes in place of "\r", which it read as the letter r.
+- In Icarus the control's phases start unknown and fall to 0 when reset is applied, which is a
+  falling edge. The model skips edges during reset, because that extra draw had moved half of the
+  noisy codes by one against Verilator. Both now give the same codes from the same seed
+  (tests/test_model_run.py).
+- Verilator counts the seed of $dist_normal as written only and calls it unused, so that one
+  warning is waived on the seed declarations.
