@@ -133,6 +133,12 @@ and the fast one on low.
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp (a 4 ns maximum step on the slow one), loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
+| logic | command (benches/logic.py) | the control inside the real-number model in Verilator with ideal parameters: every code centre, the eight levels, all stage-1 thresholds, inputs beyond both ends, a sampling-edge window, resets in four clocks of a conversion, 5 MS/s; codes against the bench's own search and decode, DONE 23 clocks after each sampling edge (doc/control.md) | failures |
+| reset | command (benches/reset.py) | the control in Icarus from unknown registers and inputs, every output bit after each edge from reset to 35 clocks after its release | unknown_outputs |
+| flow | command (benches/flow.py) | the control through the kit's OpenROAD flow on sky130hd, repaired and timed at the slow and fast Liberty corners with a 5% derate, 25 MHz (doc/control.md) | route_violations, setup_slack_ns, hold_slack_ns, power_mw |
+
+The logic, reset and flow benches run the control alone, in Verilator, Icarus and the OpenROAD
+flow, and no analog corner bears on them.
 
 The conversion deck runs with a 1 ns maximum time step. `make step-check` runs it at 0.1 ns.
 On the netlist of the clean-clone run above (commit aa4a4f8, whose circuits and layout are those
@@ -273,8 +279,9 @@ placement, which changed only the comparator cell and the wire of DP and DN.
 |---|---|
 | blocks/ | one SPICE subcircuit a file; loop, resamp, sequencer and outstep are the wrappers |
 | rtl/ | the conversion control and its d_cosim wrapper |
+| flow/ | the OpenROAD flow configuration and constraints of the control |
 | benches/ | ngspice decks and the Python of the command benches |
 | signoff/ | the configuration, the locked specification table and the open items |
 | tests/ | unit tests of the bench code, with their inputs and the crossed-corner configurations in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | the Magic script of the drawn loop and its comparator, and the script that renders its picture |
-| doc/ | design review table, design notes, floorplan and wire loads, layout picture |
+| doc/ | design review table, design notes, floorplan and wire loads, control verification, layout picture |
