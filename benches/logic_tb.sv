@@ -65,7 +65,7 @@ module logic_tb;
   function automatic int convert(real difference);
     real position1, position2;
     int residue_tap, raw;
-    position1 = real'(TAPS / 2) * (difference / (REFP - REFN) + 1.0);
+    position1 = real'(TAPS / 2) * (difference / SPAN + 1.0);
     residue_tap = search(position1, 1'b1);
     position2 = 16.0 * (position1 - real'(residue_tap)) + real'(TAPS / 2);
     raw = 16 * residue_tap + search(position2, 1'b0) - TAPS / 2;
@@ -120,8 +120,9 @@ module logic_tb;
     bit expected = samples.size() > 0 && samples[0].clock + LATENCY == clock_count;
     if ($isunknown(done) || $isunknown(code)) begin
       fail($sformatf("DONE %b, CODE %b", done, code));
+      if (expected) void'(samples.pop_front());
     end else if (done && !expected) begin
-      fail($sformatf("DONE %0d clocks after reset with no sample %0d clocks before (CODE %0d)",
+      fail($sformatf("DONE %0d clocks after release with no sample %0d clocks before (CODE %0d)",
                      clock_count, LATENCY, code));
     end else if (!done && expected) begin
       fail($sformatf("no DONE %0d clocks after the sample of %s at %.6f V", LATENCY, samples[0].label,

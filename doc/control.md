@@ -33,7 +33,7 @@ pending samples, so a DONE that carries a code from before a reset is counted as
 | stage-1 thresholds | all 65 stage-1 taps, in steps of 29 taps modulo 65 | ties at every stage-1 decision, back to back and far apart |
 | beyond the ends | 1, 1 + 1/512, 1.05, 1.2 and 1.5 of full scale, each sign in turn | codes clip at 0 and 1023 and never wrap |
 | sampling edge | four levels held only from three quarters of a clock before the sampling edge to a quarter of a clock after it, with the opposite level at other times | the sample is taken on the right edge |
-| reset | reset asserted 5.55, 8.55, 11.55 and 14.55 clocks after a sampling edge, each in a different clock of the conversion, then four new levels | no stale DONE, and the first code 26 clocks after release |
+| reset | reset asserted 5.55, 8.3, 11.3 and 14.3 clocks after a sampling edge, each in a different clock of the conversion, then four new levels | no stale DONE, and the first code 26 clocks after release |
 | 5 MS/s | the eight levels and every 37th code centre at 50 MHz | the same codes at twice the clock |
 
 Note that with ideal parameters every comparator decision is exact, so the stage-1 overrange is
@@ -76,7 +76,7 @@ saves about 100 CPU-s. flow/final_report.tcl writes the worst setup and hold sla
 with the extracted parasitics of the final report, and benches/flow.py prints the worst of the
 two. power_mw is the larger of the two corners' totals in the flow's report_power. OpenSTA's
 default activity is used, so it is an estimate for the datasheet's power table and not a
-measured figure.
+measured figure. Both corners' totals lie above the plan's 0.5 mW target for the control.
 
 ## Results
 
@@ -103,3 +103,17 @@ cells, 165 of them flip-flops and 127 buffers from timing repair, beside 435 tap
 tests/faults/control_stage2_overrange.patch gives stage 2 an overrange of one tap at decision 6,
 as in stage 1's row. Its [[fault]] entry expects the logic_bench row to fail. With the patch
 applied to a copy of the project, the logic bench printed failures = 520.
+
+Other slips were tried the same way, each on its own copy, and are not kept as faults:
+
+| Slip | failures |
+|---|---|
+| codes above 1023 wrap instead of clipping | 8 |
+| k1 copied to the stage-2 register at 1T instead of 8T | 206 |
+| the pipeline count is not cleared by reset | 26 |
+| DONE one clock late | 3,352 |
+| stage 1 samples one clock late | 479 |
+| stage 1's overrange at decision 6 is 2 taps instead of 1 | 0 |
+
+The last one is not caught, because no decision of the ideal model needs the overrange (see
+Testbench).
