@@ -30,16 +30,17 @@ pending samples, so a DONE that carries a code from before a reset is counted as
 |---|---|---|
 | ramp | the centre of every code from 0 to 1023, one a conversion | every code appears, each where it should |
 | conversion levels | the eight levels of the transistor conversion bench, in its order and at its common modes | the same cases as the transistors |
-| stage-1 thresholds | all 65 stage-1 taps, in steps of 29 taps modulo 65 | ties at every stage-1 decision, back to back and far apart |
+| stage-1 thresholds | all 65 stage-1 taps, in steps of 29 taps modulo 65 | inputs that tie a stage-1 decision, back to back and far apart |
 | beyond the ends | 1, 1 + 1/512, 1.05, 1.2 and 1.5 of full scale, each sign in turn | codes clip at 0 and 1023 and never wrap |
 | sampling edge | four levels held only from three quarters of a clock before the sampling edge to a quarter of a clock after it, with the opposite level at other times | the sample is taken on the right edge |
 | reset | reset asserted 5.55, 8.3, 11.3 and 14.3 clocks after a sampling edge, each in a different clock of the conversion, then four new levels | no stale DONE, and the first code 26 clocks after release |
 | 5 MS/s | the eight levels and every 37th code centre at 50 MHz | the same codes at twice the clock |
 
 Note that with ideal parameters every comparator decision is exact, so the stage-1 overrange is
-never used. A wrong stage-1 overrange entry leaves every code of this bench unchanged, while a
-wrong stage-2 entry changes about half of the ramp's codes. The stage-1 overrange is exercised
-by the model bench and the transistor runs, where the comparators carry offset and noise.
+never used. The stage-1 slip tried below left every code of this bench unchanged, while the
+planted stage-2 slip changes about half of the ramp's codes. The stage-1 overrange only matters
+where a decision is wrong (from settling, offset or noise), as in the transistor runs and in the
+model bench with its block parameters.
 
 ## Reset test
 
