@@ -23,6 +23,7 @@ module logic_tb;
   real  inn;
   logic [9:0] code;
   logic done;
+  logic [5:0] trim1 = '0;
 
   initial begin
     clk = 1'b0;
@@ -30,7 +31,7 @@ module logic_tb;
   end
 
   outstep_model model (
-    .inp, .inn, .refp(REFP), .refn(REFN), .clk, .rst_n, .trim1(6'd0), .trim2(6'd0), .code, .done
+    .inp, .inn, .refp(REFP), .refn(REFN), .clk, .rst_n, .trim1, .trim2(6'd0), .code, .done
   );
 
   // SEARCH AND DECODE
@@ -87,6 +88,8 @@ module logic_tb;
   int      failures = 0;
   int      conversions = 0;
   bit      seen [CODES];
+  bit      settling = 1'b0;
+  int      previous_tap;
 
   task automatic fail(string message);
     failures++;
@@ -114,7 +117,28 @@ module logic_tb;
       end
       check_output();
     end
+    trim1 = settling && rst_n ? settle() : '0;
   end
+
+  // STAGE-1 SETTLING
+  // Each level on the bottom plate is left short of its tap, towards the level before it, by the
+  // overrange of its decision or by the whole step if that is smaller. TRIM1 is set just after a
+  // rising edge for the strobe that follows the falling edge, and with the stage-1 error parameters
+  // each trim step is one tap. The first level comes from the held input, so its error could not
+  // change the decision and none is applied.
+  function automatic logic [5:0] settle();
+    int decision = (clock_count - SAMPLE_EDGE) % CLOCKS;
+    int tap = model.plate1_tap;
+    int error;
+    if (clock_count < SAMPLE_EDGE || decision == 0 || decision >= DECISIONS) error = 0;
+    else begin
+      error = tap > previous_tap ? tap - previous_tap : previous_tap - tap;
+      if (error > overrange1[decision]) error = overrange1[decision];
+      if (tap < previous_tap) error = -error;  // a positive trim lowers the compared level
+    end
+    previous_tap = tap;
+    return 6'(error);
+  endfunction
 
   task automatic check_output();
     bit expected = samples.size() > 0 && samples[0].clock + LATENCY == clock_count;
@@ -215,21 +239,21 @@ module logic_tb;
     return SPAN * (real'(level) - 511.5) / 512.0;
   endfunction
 
+  task automatic ramp(string name);
+    seen = '{default: 1'b0};
+    for (int level = 0; level < CODES; level++) add(code_centre(level));
+    run(name);
+    foreach (seen[level])
+      if (!seen[level]) fail($sformatf("%s: code %0d never appeared", name, level));
+  endtask
+
   // SEQUENCE
   real beyond [5] = '{1.0, 1.0 + 1.0 / 512.0, 1.05, 1.2, 1.5};
   real windowed [4] = '{0.7, -0.3, 0.05, -0.9};
 
-  initial begin
-    $timeformat(-9, 1, " ns", 1);
-    rst_n = 1'b0;
-    drive(0.0, COMMON);
-    assert_reset();
-
-    // Ramp of code centres
-    for (int level = 0; level < CODES; level++) add(code_centre(level));
-    run("ramp");
-    foreach (seen[level])
-      if (!seen[level]) fail($sformatf("ramp: code %0d never appeared", level));
+  // With ideal parameters
+  task automatic ideal_runs();
+    ramp("ramp");
 
     // Levels of the transistor conversion bench, in its order
     add_conversion_levels();
@@ -265,7 +289,22 @@ module logic_tb;
     add_conversion_levels();
     for (int level = 0; level < CODES; level += 37) add(code_centre(level));
     run("5 MS/s");
+  endtask
 
+  // With a stage-1 error parameter file
+  task automatic stage1_error_runs();
+    ramp("ramp, stage-1 offset");
+    settling = 1'b1;
+    ramp("ramp, stage-1 offset and settling");
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, " ns", 1);
+    rst_n = 1'b0;
+    drive(0.0, COMMON);
+    assert_reset();
+    if ($test$plusargs("stage1_errors")) stage1_error_runs();
+    else ideal_runs();
     $display("conversions = %0d", conversions);
     $display("failures = %0d", failures);
     $finish;

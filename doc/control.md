@@ -14,12 +14,13 @@ its locked row.
 
 ## Testbench
 
-benches/logic_tb.sv drives outstep_model with real pin voltages (REFP 1.4 V, REFN 0.4 V) and the
-parameters of tests/cases/ideal.params, so the codes depend on the control alone. The bench keeps
-its own copy of the search table and of the decode, and computes every expected code from the
-held input. It does not call into the RTL. Each expected code is computed for the input 1 nV
-below and 1 nV above the sampled level, and either result is accepted. The two differ only for a
-level that sits exactly on a code boundary, where the comparator's tie decides.
+benches/logic_tb.sv drives outstep_model with real pin voltages (REFP 1.4 V, REFN 0.4 V). It is
+built once and run three times, first with the parameters of tests/cases/ideal.params, so that the
+codes depend on the control alone, and then with each of two stage-1 error files (see Stage-1
+errors). The bench keeps its own copy of the search table and of the decode, and computes every
+expected code from the held input. It does not call into the RTL. Each expected code is computed
+for the input 1 nV below and 1 nV above the sampled level, and either result is accepted. The two
+differ only for a level that sits exactly on a code boundary, where the comparator's tie decides.
 
 The sampling edge is the third rising edge after reset is released and every tenth one after it.
 At every rising edge the bench checks that DONE is high exactly 23 clocks after a sampling edge
@@ -35,12 +36,26 @@ pending samples, so a DONE that carries a code from before a reset is counted as
 | sampling edge | four levels held only from three quarters of a clock before the sampling edge to a quarter of a clock after it, with the opposite level at other times | the sample is taken on the right edge |
 | reset | reset asserted 5.55, 8.3, 11.3 and 14.3 clocks after a sampling edge, each in a different clock of the conversion, then four new levels | no stale DONE, and the first code 26 clocks after release |
 | 5 MS/s | the eight levels and every 37th code centre at 50 MHz | the same codes at twice the clock |
+| ramp, stage-1 offset | the ramp, with each stage-1 error file | a stage-1 offset of either sign moves no code |
+| ramp, stage-1 offset and settling | the ramp, with each file and every stage-1 level short of its tap | the stage-1 overrange absorbs settling errors up to its size |
 
-Note that with ideal parameters every comparator decision is exact, so the stage-1 overrange is
-never used. The stage-1 slip tried below left every code of this bench unchanged, while the
-planted stage-2 slip changes about half of the ramp's codes. The stage-1 overrange only matters
-where a decision is wrong (from settling, offset or noise), as in the transistor runs and in the
-model bench with its block parameters.
+### Stage-1 errors
+
+With ideal parameters every decision is exact, so the stage-1 overrange is never used. The files
+tests/cases/stage1_errors_positive.params and stage1_errors_negative.params give the stage-1
+comparator an offset of +4 mV and -4 mV at the input and a trim step of one tap, and the bench
+run with `+stage1_errors` converts only the two ramps above. An offset alone does not use the
+overrange, because every decision is then exact for the shifted input. It only moves the residue.
+
+In the second ramp the bench also leaves each stage-1 level short of its tap. Just after each
+rising edge it reads the tap on the model's bottom plate and sets TRIM1, so that the level
+compared at the next strobe lies towards the previous level by the overrange of that decision,
+or by the whole step if that is smaller. The first decision gets no error, because its level
+comes from the held input and an error there cannot change the decision.
+
+The size follows the Search and decode section of the Outstep channel architecture: with settling
+errors up to the overrange and a 4 mV stage-1 offset, every residue stays within 1.13 LSB1. Stage 2
+covers 2 LSB1 on either side, so every code must still be the one of the ideal search.
 
 ## Reset test
 
@@ -85,7 +100,7 @@ Each bench was run alone with `signoff sim signoff/outstep.toml BENCH --corner t
 
 | Bench | Figures | CPU time |
 |---|---|---|
-| logic | failures = 0 over 1,164 conversions | 20 s, most of it Verilator's build |
+| logic | failures = 0 over 5,260 conversions (1,164 with ideal parameters, 2,048 with each stage-1 error file) | 18 to 22 s, most of it Verilator's build |
 | reset | unknown_outputs = 0 over 75 checks | 2 s |
 | flow | route_violations = 0, setup_slack_ns = 0.203, hold_slack_ns = 0.198, power_mw = 1.42 | 262 s |
 
@@ -103,18 +118,25 @@ cells, 165 of them flip-flops and 127 buffers from timing repair, beside 435 tap
 
 tests/faults/control_stage2_overrange.patch gives stage 2 an overrange of one tap at decision 6,
 as in stage 1's row. Its [[fault]] entry expects the logic_bench row to fail. With the patch
-applied to a copy of the project, the logic bench printed failures = 520.
+applied to a copy of the project, the logic bench printed failures = 2,440, of which 520 came from
+the run with ideal parameters.
 
-Other slips were tried the same way, each on its own copy, and are not kept as faults:
+Other slips were tried the same way, each on its own copy, and are not kept as faults. A wrong
+code in a ramp usually also leaves the right code missing, so it counts twice.
 
-| Slip | failures |
-|---|---|
-| codes above 1023 wrap instead of clipping | 8 |
-| k1 copied to the stage-2 register at 1T instead of 8T | 206 |
-| the pipeline count is not cleared by reset | 26 |
-| DONE one clock late | 3,352 |
-| stage 1 samples one clock late | 479 |
-| stage 1's overrange at decision 6 is 2 taps instead of 1 | 0 |
+| Slip | Ideal parameters | Stage-1 errors, both files | Total |
+|---|---|---|---|
+| codes above 1023 wrap instead of clipping | 8 | 0 | 8 |
+| k1 copied to the stage-2 register at 1T instead of 8T | 206 | 264 | 470 |
+| the pipeline count is not cleared by reset | 26 | 4 | 30 |
+| DONE one clock late | 3,352 | 12,288 | 15,640 |
+| stage 1 samples one clock late | 479 | 2,071 | 2,550 |
+| stage 1's overrange at decision 2 is 2 taps instead of 4 | 0 | 6 | 6 |
+| stage 1's overrange at decision 6 is 0 taps instead of 1 | 0 | 42 | 42 |
+| stage 1's overrange at decision 7 is 2 taps instead of 1 | 0 | 30 | 30 |
+| stage 1's overrange at decision 6 is 2 taps instead of 1 | 0 | 0 | 0 |
 
-The last one is not caught, because no decision of the ideal model needs the overrange (see
-Testbench).
+The last one is still not caught, and no code can show it with errors that the search is meant
+to absorb. With 2 taps at decision 6 some conversions compare the same tap at decisions 6 and 7,
+but every residue still stays within 1.13 LSB1 under the errors above, as with the right table.
+Only a check of the taps on the bottom plate would see it.
