@@ -18,14 +18,12 @@ BOUND_CODE4_V = 0.020      # code +4 bracket, four trim steps of up to 2.2 mV be
 TRIM_CODE = 4
 NOISE_FLOOR_HZ = 1e5       # auto-zero removes what changes slower than the 320 ns to stage 2's sample
 LADDER_SEED = 1            # the model bench's one mismatch draw of both ladders
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PORT_HZ = 100e9            # hold ports are read far above their switches' corners
 
 NAMES = ["hold1_noise_v", "hold2_noise_v", "tap1_error_v", "tap2_error_v",
          "comparator1_offset_v", "comparator2_offset_v", "comparator1_trim_step_v", "comparator2_trim_step_v",
          "comparator1_noise_v", "comparator2_noise_v", "residue_gain", "residue_tau_s", "amp_noise_v", "seed"]
 LISTS = {"tap1_error_v", "tap2_error_v"}
-NOISY = {"hold1_noise_v", "hold2_noise_v", "comparator1_noise_v", "comparator2_noise_v", "amp_noise_v"}
 
 SOURCES = {
     "hold1_noise_v": "model_noise.sp, .noise of two th in track across C_H, at least 2kT/C of the port",
@@ -253,7 +251,7 @@ def read_spectrum(path):
 def noise_totals(text):
     """Integrated noise (V^2, ngspice's sqrnoise) of every generator in a printed noise summary."""
     found = {}
-    for name, number in re.findall(rf"(?m)^(onoise_total\S*)\s*=\s*(\S+)\s*$", text):
+    for name, number in re.findall(r"(?m)^(onoise_total\S*)\s*=\s*(\S+)\s*$", text):
         try:
             found[name] = float(number)
         except ValueError:
@@ -297,8 +295,8 @@ def noise_figures(folder, log, temperature, integration):
     hold1 = noise_totals((Path(folder) / "model_noise_hold1.txt").read_text())
     hold2 = noise_totals((Path(folder) / "model_noise_hold2.txt").read_text())
     amp = noise_totals((Path(folder) / "model_noise_amp.txt").read_text())
-    hold1_v, hold1_c = hold_noise(hold1["onoise_total"], hold1_port, 100e9, temperature)
-    hold2_v, hold2_c = hold_noise(device_noise(hold2, ["xsh2p.", "xsh2n."]), hold2_port, 100e9, temperature)
+    hold1_v, hold1_c = hold_noise(hold1["onoise_total"], hold1_port, PORT_HZ, temperature)
+    hold2_v, hold2_c = hold_noise(device_noise(hold2, ["xsh2p.", "xsh2n."]), hold2_port, PORT_HZ, temperature)
     frequencies, densities = read_spectrum(Path(folder) / "model_noise_comparator.data")
     check = {"hold1_capacitance_f": hold1_c, "hold2_capacitance_f": hold2_c,
              "hold1_simulated_v": math.sqrt(hold1["onoise_total"])}
@@ -340,7 +338,7 @@ def extract(header, netlist, folder, corner, noise=True, report=None, mismatch_s
               "residue_gain": gain, "residue_tau_s": tau}
     if noise:
         log, report["cpu_s"]["noise"] = run_deck("noise", folder, header, netlist,
-                                                 {"FLOOR": f"{NOISE_FLOOR_HZ:g}"})
+                                                 {"FLOOR": f"{NOISE_FLOOR_HZ:g}", "PORT": f"{PORT_HZ:g}"})
         figures, check = noise_figures(folder, log, corner["temp"], integration)
         params.update(figures)
         report.update(check)

@@ -83,12 +83,12 @@ op
 echo "noise_op = $&v(xcmpn.xp) $&v(xcmpn.xn) $&v(xcmpn.op) $&v(xcmpn.on) $&v(xcmpn.tail) $&v(xthp.g)"
 
 * PORT CAPACITANCE
-* A unit current across each hold capacitor at 100 GHz, where the switches are far above their corners.
+* A unit current across each hold capacitor, far above the switches' corners.
 alter @ith[acmag] = 1
 alter @ish2[acmag] = 1
 alter @vin1p[acmag] = 0
 alter @vcp[acmag] = 0
-ac lin 1 100g 100g
+ac lin 1 @PORT@ @PORT@
 let hold1 = imag(v(top1p) - v(bp1p))
 let hold2 = imag(v(top2p) - v(bp2p))
 echo "noise_port_imag = $&hold1 $&hold2"

@@ -941,3 +941,115 @@ None of the three benches reaches the few CPU-minutes a corner that CI needs fro
 4, loop 3, boost 1.5). The measured clocks of the phases bench hold about 26,500 iterations at
 trtol 1, the loop's three conversions about 47,000, and the boost's 308 clocks of both ramps
 about 120,000, all at the configuration's tolerance.
+
+## Model parameters from block runs
+benches/model_blocks.py gives the channel model its parameters at one corner. Its function
+extract() runs four short decks through signoff's header and netlist and returns the names of the
+model's parameter file, and write_params() writes that file with a comment on the run behind each
+parameter. The model and conversion benches call it at their own corner. The bench model_blocks
+of signoff/outstep.toml prints the parameters at one corner, a list as its largest magnitude. The
+decks need the cells loop, comparator, lvlshift, th, sh2, opamp, bias, boost and clkgen.
+
+| Run | Deck | Contents | Parameters |
+|---|---|---|---|
+| ladder | model_ladder.sp | two drawn loops with every select low, operating point | tap1_error_v, tap2_error_v |
+| comparator | model_comparator.sp | three drawn comparators with the loads of the comparator benches and VB from the pump: stage-1 plates at trim codes 0 and +4, stage-2 plates (C_H2, its wire and sh2's open VCM switch) at code 0, bisected together in nine trials of one strobe | offsets, trim steps, integration time |
+| amp | model_amp.sp | the amp bench's circuit and clkgen phases for one conversion that samples, holds a 50 mV residue and auto-zeroes, then one that amplifies it, with the clock held low after 8.5T | residue_gain, residue_tau_s |
+| noise | model_noise.sp | .noise of two th in track, the amplifier in amplify with two sh2 in track, and the comparator while its input pair integrates | hold, amplifier and comparator noise |
+
+With noise=False the noise run is left out.
+
+### Definitions
+- A tap error is the differential level at tap k (tap k less tap 64 - k) against (k - 32)/32 of
+  REFP - REFN at the pins. Without mismatch every error stays below 10 uV. With mismatch_seed
+  (the trial bench passes LADDER_SEED = 1) the ladder run gets a copy of the header with
+  MC_MM_SWITCH = 1 and that seed, and the two loops draw apart. The kit draws mismatch while
+  the deck is parsed, so an `.option seed` after the header changed nothing.
+- An offset is the comparator's threshold at its own inputs, the top plates. It is positive when
+  ABOVE (DN) is decided as if the input were that much higher, the sign of the comparator_alone
+  bench, which reads +1.33 mV at typical where we read +1.36 mV. It is not divided by the plates'
+  charge-sharing factor.
+- The trim step is the offset change a code from code 0 to +4, negative because a higher code
+  lowers the offset. Stage 2 takes stage 1's step. At typical a scratch run read -1.506 mV a code
+  for stage 2 against -1.522 mV for stage 1. The step is not quite linear across the sign bit:
+  -1.60 mV a code from -4 to 0 and -1.52 mV from 0 to +8.
+
+### Residue gain and settling
+The output at stage 2's sampling (TRK2 falling) over the residue on BP1 gives the sampled gain,
+and the output at 10.4T the settled one. The amplify time runs from AZ falling to TRK2 falling
+(320 ns). At every corner run so far the kick of stage 2's connection at 5.5T leaves the output
+above its settled value at 8T, which no first-order step reaches, so tau is taken from the output
+just before that kick (TRK2 rising). The gain is then the one whose first-order step meets the
+sampled value at 8T exactly. Where the sampled value lies below the settled one, tau is the one
+that takes the settled value to it.
+
+Stage 1 tracks from the start of the run, so the operating point puts TOP1 and, through CONN, the
+far plates of C_in at VCM, where a running channel keeps them. From a floating start they sat
+near ground, the charge sharing in clock 9 ran at a top-plate common mode of 0.63 V instead of
+0.90 V, and the gain at 8T read 0.28% lower at typical.
+
+The amp bench prints the worse of two conversions, after an output of zero and after one of the
+other sign. At the same corner and step our 8T gain is to be compared with its first conversion:
+
+| Corner | amp bench, after zero | amp bench, after the other sign (printed) | model_amp.sp |
+|---|---|---|---|
+| typical | 16.0154 (+0.10%) | 15.9759 (-0.15%) | 16.0304 (+0.19%) |
+| slow_hot | 15.7235 (-1.73%) | 15.7791 (-1.38%) | 15.8739 (-0.79%) |
+
+At typical we are 0.09% from the amp bench's conversion of the same history, but 0.34% from its
+printed figure. At slow_hot we are 0.96% above it. In the amp bench the top plates meet C_in at a
+common mode of 0.80 V, because its far plates have had only two conversions to climb from ground,
+but that explains only a part: at slow_hot our run read 15.8524 from the floating start as well.
+The charge sharing itself differs, by 0.03163 V against 0.03136 V on the top plates after clock
+9 from the same 0.04597 V before it, and the amp bench's top plates take a kick of about 10 mV
+at 9.7T of its conversion 1 that ours do not. A stretched copy of our deck, with the clock held
+low from 8.5T to 19T before auto-zero as in the amp bench, read the same gain as ours, so the
+pause is not the cause. The cause was not found.
+
+### Noise
+Every noise figure is an estimate from .noise, since ngspice's devices are silent in transient.
+- Hold noise is read across the hold capacitors of both sides (the difference of the two sides,
+  so VCM's noise cancels) and compared with 2kT/C of one side's port, C being the port's
+  capacitance at 100 GHz. The switches carry no current in track, so their noise across the port
+  must integrate to kT/C, and the larger figure is kept. The kit reads a fully-on nfet_g5v0d10v5
+  low: a 1.5/0.5 um switch on 1 pF read 16% of kT/C with a 3.4 V gate and 74% with 2.4 V, and
+  .noise gave stage 1 63 uV against 116 uV from kT/C. So kT/C is what both hold figures carry.
+- th's bootstrap capacitor holds its charge from the hold phase, which an operating point cannot
+  know, so a noiseless 1 GOhm sets its top plate to IN + 0.9 VDD. The amplifier's summing nodes
+  and joined far plates hold the charge of auto-zero in the channel, so noiseless 1 GOhm resistors
+  give them their DC levels.
+- The amplifier's noise is its differential output from 100 kHz to 10 GHz. Auto-zero removes what
+  changes slower than the 320 ns to stage 2's sample. The joined far plates hang on a fully-on
+  JOIN switch, which the kit reads low. It gives 1.1% of the output noise power at typical, so
+  even six times that would add about 3% to the rms.
+- The comparator's figure takes the input-referred density while the input pair integrates
+  through the response of an integrator of the integration time, |sinc(pi f T)|^2. An operating
+  point cannot hold that state, so noiseless 1 kOhm resistors keep XP and XN a quarter volt below
+  VDD. The integration time runs from the strobe's midpoint until OP and ON have fallen by a
+  tenth of VDD (0.38 ns at typical), taken from the comparator run. The white density reads
+  6.3 nV/rtHz at typical, and the input pair gives 97% of the noise there. At the latch's
+  balanced point with the strobe high the input pair sat far from its integrating bias and the
+  density read 164 nV/rtHz, so that point was not used. Both stages take the same figure.
+
+### Figures
+`signoff sim signoff/outstep.toml model_blocks --corner NAME -j 1`, one corner at a time, with the
+tap errors of seed 1:
+
+| Parameter | typical | slow_hot | fast_hot |
+|---|---|---|---|
+| hold1_noise_v | 116.5 uV | 116.2 uV | 139.9 uV |
+| hold2_noise_v | 254 uV | 256 uV | 302 uV |
+| tap1_error_v, tap2_error_v (largest) | 147 uV, 217 uV | 140 uV, 207 uV | 142 uV, 210 uV |
+| comparator1_offset_v, comparator2_offset_v | +1.36 mV, +2.70 mV | +0.73 mV, +1.77 mV | +1.95 mV, +3.64 mV |
+| trim step | -1.52 mV | -1.35 mV | -1.87 mV |
+| comparator noise | 230 uV | 262 uV | 279 uV |
+| residue_gain, residue_tau_s | 16.033, 36.9 ns | 15.902, 50.2 ns | 15.647, 35.2 ns |
+| amp_noise_v (output) | 3.04 mV | 3.10 mV | 3.65 mV |
+| ngspice CPU, without the noise run | 88.7 s | 53.2 s | 52.5 s |
+| ngspice CPU, all | 91.1 s | 55.3 s | 55.1 s |
+
+The CPU time is ngspice's own, summed over the runs. It moves with the machine's load: the
+typical run above shared the machine with other jobs, and an earlier typical run of the same
+decks took 52.3 s without the noise run. The amp run takes half of it. Its 691 devices, 310 of
+them in clkgen, set the cost of a time point, and neither leaving out the stage-1 strobes of the
+amplifying conversion nor starting the strobe 15 ns earlier in the comparator trials saved time.
