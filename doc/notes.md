@@ -1000,9 +1000,9 @@ At typical we are 0.09% from the amp bench's conversion of the same history, but
 printed figure. At slow_hot we are 0.96% above it. In the amp bench the top plates meet C_in at a
 common mode of 0.80 V, because its far plates have had only two conversions to climb from ground,
 but that explains only a part: at slow_hot our run read 15.8524 from the floating start as well.
-The charge sharing itself differs, by 0.03163 V against 0.03136 V on the top plates after clock
-9 from the same 0.04597 V before it, and the amp bench's top plates take a kick of about 10 mV
-at 9.7T of its conversion 1 that ours do not. A stretched copy of our deck, with the clock held
+The charge sharing itself differs at slow_hot: the top plates hold 0.04597 V before auto-zero in
+both runs and 0.03168 V against 0.03135 V after it. The amp bench's top plates also take a kick
+of about 10 mV 0.7 of a clock into its auto-zero clock that ours do not. A stretched copy of our deck, with the clock held
 low from 8.5T to 19T before auto-zero as in the amp bench, read the same gain as ours, so the
 pause is not the cause. The cause was not found.
 
@@ -1049,7 +1049,7 @@ tap errors of seed 1:
 | ngspice CPU, all | 91.1 s | 55.3 s | 55.1 s |
 
 The CPU time is ngspice's own, summed over the runs. It moves with the machine's load: the
-typical run above shared the machine with other jobs, and an earlier typical run of the same
-decks took 52.3 s without the noise run. The amp run takes half of it. Its 691 devices, 310 of
+typical run above shared the machine with other jobs, and an earlier typical run took 52.3 s
+without the noise run, with one loop in the ladder run (2.6 s of it). The amp run takes half of it. Its 691 devices, 310 of
 them in clkgen, set the cost of a time point, and neither leaving out the stage-1 strobes of the
 amplifying conversion nor starting the strobe 15 ns earlier in the comparator trials saved time.
