@@ -17,7 +17,7 @@ BOUND_V = 0.008            # code 0 bracket, as in the comparator alone
 BOUND_CODE4_V = 0.020      # code +4 bracket, four trim steps of up to 2.2 mV beyond it
 TRIM_CODE = 4
 NOISE_FLOOR_HZ = 1e5       # auto-zero removes what changes slower than the 320 ns to stage 2's sample
-LADDER_SEED = 1            # the model bench's one mismatch draw of both ladders
+LADDER_SEED = 1            # the model bench's mismatch draw of stage 1's ladder, and the next of stage 2's
 PORT_HZ = 100e9            # hold ports are read far above their switches' corners
 
 NAMES = ["hold1_noise_v", "hold2_noise_v", "tap1_error_v", "tap2_error_v",
@@ -43,6 +43,11 @@ SOURCES = {
                    "differential output from 100 kHz to 10 GHz",
     "seed": "the model's own random draws",
 }
+
+
+FAILURE = re.compile(r"(?mi)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
+                     r"timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|"
+                     r"unable to open input file|cannot open|^too (few|many) parameters for subcircuit|singular matrix")
 
 
 class BenchError(Exception):
@@ -93,8 +98,7 @@ def run_deck(name, folder, header, netlist, fields=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (Path(folder) / f"model_{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(
-            r"(?m)^\s*(Error|Fatal)|simulation\(s\) aborted|Timestep too small|Cannot open|singular matrix", log):
+    if done.returncode != 0 or FAILURE.search(log):
         raise BenchError(f"ngspice failed on model_{name}, see {deck.with_suffix('.log')}")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return log, seconds
@@ -136,8 +140,8 @@ def tap_errors(taps):
     return [(taps[k] - taps[64 - k]) - (k - 32) / 32 * span for k in range(TAPS)]
 
 
-def ladders(log):
-    return [tap_errors([value(log, f"ladder{stage}_tap_{k}") for k in range(TAPS)]) for stage in (1, 2)]
+def ladder(log):
+    return tap_errors([value(log, f"ladder_tap_{k}") for k in range(TAPS)])
 
 
 def mismatch_header(header, seed, path):
@@ -313,15 +317,25 @@ def extract(header, netlist, folder, corner, noise=True, report=None, mismatch_s
     report = {} if report is None else report
     report["cpu_s"] = {}
 
-    ladder_header = header
-    if mismatch_seed is not None:
-        ladder_header = mismatch_header(header, mismatch_seed, folder / "model_ladder_header.spice")
-    log, report["cpu_s"]["ladder"] = run_deck("ladder", folder, ladder_header, netlist)
-    taps1, taps2 = ladders(log)
+    # Both stages are the same drawn loop, so without mismatch one run serves both.
     report["sources"] = {}
-    if mismatch_seed is not None:
-        for name in ("tap1_error_v", "tap2_error_v"):
-            report["sources"][name] = SOURCES[name].replace("no mismatch", f"mismatch of seed {int(mismatch_seed)}")
+    if mismatch_seed is None:
+        log, report["cpu_s"]["ladder"] = run_deck("ladder", folder, header, netlist)
+        taps1 = ladder(log)
+        taps2 = list(taps1)
+    else:
+        report["cpu_s"]["ladder"] = 0.0
+        taps = []
+        for stage, seed in ((1, int(mismatch_seed)), (2, int(mismatch_seed) + 1)):
+            stage_folder = folder / f"ladder{stage}"
+            stage_folder.mkdir(exist_ok=True)
+            stage_header = mismatch_header(header, seed, stage_folder / "header.spice")
+            log, seconds = run_deck("ladder", stage_folder, stage_header, netlist)
+            report["cpu_s"]["ladder"] += seconds
+            taps.append(ladder(log))
+            name = f"tap{stage}_error_v"
+            report["sources"][name] = SOURCES[name].replace("no mismatch", f"mismatch of seed {seed}")
+        taps1, taps2 = taps
 
     log, report["cpu_s"]["comparator"] = run_deck(
         "comparator", folder, header, netlist,

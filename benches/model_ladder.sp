@@ -1,4 +1,4 @@
-Outstep ladder taps of both stages at the corner for the channel model
+Outstep ladder taps at the corner for the channel model
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -19,50 +19,29 @@ RTOPP cm topp 10k
 RTOPN cm topn 10k
 RBPP cm bpp 10k
 RBPN cm bpn 10k
-RTOPP2 cm topp2 10k
-RTOPN2 cm topn2 10k
-RBPP2 cm bpp2 10k
-RBPN2 cm bpn2 10k
 
-* DEVICES UNDER TEST
-* One loop a stage, so that a run with mismatch draws each stage's ladder apart. Every select, hold,
-* strobe and trim input is low. The taps are read by the extraction's flat names.
-XDUT1 topp topn bpp bpn 0 0 0
+* DEVICE UNDER TEST
+* Every select, hold, strobe and trim input is low. The taps are read by the extraction's flat names.
+XDUT topp topn bpp bpn 0 0 0
 + 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 above1
++ 0 0 0 0 0 0 above
 + refp refn vdd vb 0 loop
-XDUT2 topp2 topn2 bpp2 bpn2 0 0 0
-+ 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 above2
-+ refp refn vdd vb 0 loop
-CABOVE1 above1 0 97.5f ; 390 um x 0.25 fF/um to the control
-CABOVE2 above2 0 97.5f
+CABOVE above 0 97.5f ; 390 um x 0.25 fF/um to the control
 
 .control
 set num_threads=1
 op
-echo "ladder1_tap_0 = $&v(refn)"
+echo "ladder_tap_0 = $&v(refn)"
 let k = 1
 while k < 64
-  let level = v(xdut1.xdac_t$&k)
-  echo "ladder1_tap_$&k = $&level"
+  let level = v(xdut.xdac_t$&k)
+  echo "ladder_tap_$&k = $&level"
   let k = k + 1
 end
-echo "ladder1_tap_64 = $&v(refp)"
-echo "ladder2_tap_0 = $&v(refn)"
-let k = 1
-while k < 64
-  let level = v(xdut2.xdac_t$&k)
-  echo "ladder2_tap_$&k = $&level"
-  let k = k + 1
-end
-echo "ladder2_tap_64 = $&v(refp)"
+echo "ladder_tap_64 = $&v(refp)"
 quit
 .endc
 .end

@@ -45,18 +45,17 @@ def test_raised_tap_shows_on_both_levels():
     assert errors[39] == pytest.approx(0, abs=1e-12)
 
 
-def test_recorded_ladders():
-    first, second = blocks.ladders(LADDER_LOG)
-    for errors in (first, second):
-        assert len(errors) == 65 and errors[0] == errors[32] == pytest.approx(0, abs=1e-12)
-        assert 20e-6 < max(abs(error) for error in errors) < 1e-3
-    assert first != second
+def test_recorded_ladder():
+    errors = blocks.ladder(LADDER_LOG)
+    assert len(errors) == 65 and errors[0] == errors[32] == pytest.approx(0, abs=1e-12)
+    assert 20e-6 < max(abs(error) for error in errors) < 1e-3
+    assert errors[20] == pytest.approx(-errors[44])
 
 
-@pytest.mark.parametrize("change", [("ladder2_tap_17 = ", "ladder2_tap_17x = "), ("ladder1_tap_3 = 0.", "ladder1_tap_3 = q.")])
+@pytest.mark.parametrize("change", [("ladder_tap_17 = ", "ladder_tap_17x = "), ("ladder_tap_3 = 0.", "ladder_tap_3 = q.")])
 def test_broken_ladder_fails(change):
     with pytest.raises(blocks.BenchError):
-        blocks.ladders(LADDER_LOG.replace(*change))
+        blocks.ladder(LADDER_LOG.replace(*change))
 
 
 def test_mismatch_header(tmp_path):
@@ -213,3 +212,11 @@ def test_written_file(tmp_path):
 def test_bad_file_contents_fail(tmp_path, params):
     with pytest.raises(blocks.BenchError):
         blocks.write_params(params, tmp_path / "model.params")
+
+
+@pytest.mark.parametrize("line, fails", [("Error: no such vector inoise_spectrum", True),
+                                         ("doAnalyses: TRAN:  Timestep too small; time = 1e-9", True),
+                                         ("Undefined parameter [sw_rdp]", True),
+                                         ("error = 0.25", False), ("amp_late = 1.29 0.50", False)])
+def test_failure_lines(line, fails):
+    assert bool(blocks.FAILURE.search(f"ngspice log\n{line}\n")) == fails

@@ -997,14 +997,19 @@ other sign. At the same corner and step our 8T gain is to be compared with its f
 | slow_hot | 15.7235 (-1.73%) | 15.7791 (-1.38%) | 15.8739 (-0.79%) |
 
 At typical we are 0.09% from the amp bench's conversion of the same history, but 0.34% from its
-printed figure. At slow_hot we are 0.96% above it. In the amp bench the top plates meet C_in at a
-common mode of 0.80 V, because its far plates have had only two conversions to climb from ground,
-but that explains only a part: at slow_hot our run read 15.8524 from the floating start as well.
-The charge sharing itself differs at slow_hot: the top plates hold 0.04597 V before auto-zero in
-both runs and 0.03168 V against 0.03135 V after it. The amp bench's top plates also take a kick
-of about 10 mV 0.7 of a clock into its auto-zero clock that ours do not. A stretched copy of our deck, with the clock held
-low from 8.5T to 19T before auto-zero as in the amp bench, read the same gain as ours, so the
-pause is not the cause. The cause was not found.
+printed figure, which comes from the conversion after an output of the other sign.
+
+At slow_hot the amp bench's conversion after zero is not clean. In its conversion 1 the stage-1
+strobe fires 0.7 of a clock into the auto-zero clock, with EN1 low since 19T: the strobe's ICG
+(dlclkp) passes the clock although its enable fell 4 ns before the strobe clock went low. The
+comparator then decides while the top plates share charge with C_in, and they take a kick of about
+10 mV. That is the auto-zero of the residue that conversion 2 amplifies, so the printed -1.73% at
+slow_hot comes from a disturbed conversion. Conversions 0, 2 and 3 show no such strobe, nor does any
+conversion at typical, nor our deck, whose clock runs on through clock 9 as the channel's does. A
+scratch copy of our deck with the clock held low from 8.5T to 19T before auto-zero, as in the amp
+bench, read the same gain as ours, so the pause alone does not cause it. The amp bench's clean
+conversion at slow_hot (-1.38%, after an output of the other sign) is 0.6% below ours, which starts
+after zero.
 
 ### Noise
 Every noise figure is an estimate from .noise, since ngspice's devices are silent in transient.
