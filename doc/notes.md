@@ -952,7 +952,7 @@ decks need the cells loop, comparator, lvlshift, th, sh2, opamp, bias, boost and
 
 | Run | Deck | Contents | Parameters |
 |---|---|---|---|
-| ladder | model_ladder.sp | two drawn loops with every select low, operating point | tap1_error_v, tap2_error_v |
+| ladder | model_ladder.sp | the drawn loop with every select low, operating point, one run a stage where mismatch is drawn | tap1_error_v, tap2_error_v |
 | comparator | model_comparator.sp | three drawn comparators with the loads of the comparator benches and VB from the pump: stage-1 plates at trim codes 0 and +4, stage-2 plates (C_H2, its wire and sh2's open VCM switch) at code 0, bisected together in nine trials of one strobe | offsets, trim steps, integration time |
 | amp | model_amp.sp | the amp bench's circuit and clkgen phases for one conversion that samples, holds a 50 mV residue and auto-zeroes, then one that amplifies it, with the clock held low after 8.5T | residue_gain, residue_tau_s |
 | noise | model_noise.sp | .noise of two th in track, the amplifier in amplify with two sh2 in track, and the comparator while its input pair integrates | hold, amplifier and comparator noise |
@@ -961,10 +961,11 @@ With noise=False the noise run is left out.
 
 ### Definitions
 - A tap error is the differential level at tap k (tap k less tap 64 - k) against (k - 32)/32 of
-  REFP - REFN at the pins. Without mismatch every error stays below 10 uV. With mismatch_seed
-  (the trial bench passes LADDER_SEED = 1) the ladder run gets a copy of the header with
-  MC_MM_SWITCH = 1 and that seed, and the two loops draw apart. The kit draws mismatch while
-  the deck is parsed, so an `.option seed` after the header changed nothing.
+  REFP - REFN at the pins. Without mismatch every error stays below 10 uV, and both stages take
+  the same run. With mismatch_seed (the trial bench passes LADDER_SEED = 1) each stage's run gets
+  a copy of the header with MC_MM_SWITCH = 1, stage 1 with that seed and stage 2 with the next.
+  The kit draws mismatch while the deck is parsed, so an `.option seed` after the header changed
+  nothing.
 - An offset is the comparator's threshold at its own inputs, the top plates. It is positive when
   ABOVE (DN) is decided as if the input were that much higher, the sign of the comparator_alone
   bench, which reads +1.33 mV at typical where we read +1.36 mV. It is not divided by the plates'
@@ -1038,23 +1039,25 @@ Every noise figure is an estimate from .noise, since ngspice's devices are silen
 
 ### Figures
 `signoff sim signoff/outstep.toml model_blocks --corner NAME -j 1`, one corner at a time, with the
-tap errors of seed 1:
+ladders of seeds 1 and 2:
 
 | Parameter | typical | slow_hot | fast_hot |
 |---|---|---|---|
 | hold1_noise_v | 116.5 uV | 116.2 uV | 139.9 uV |
 | hold2_noise_v | 254 uV | 256 uV | 302 uV |
-| tap1_error_v, tap2_error_v (largest) | 147 uV, 217 uV | 140 uV, 207 uV | 142 uV, 210 uV |
+| tap1_error_v, tap2_error_v (largest) | 140 uV, 463 uV | 142 uV, 458 uV | 147 uV, 465 uV |
 | comparator1_offset_v, comparator2_offset_v | +1.36 mV, +2.70 mV | +0.73 mV, +1.77 mV | +1.95 mV, +3.64 mV |
 | trim step | -1.52 mV | -1.35 mV | -1.87 mV |
 | comparator noise | 230 uV | 262 uV | 279 uV |
 | residue_gain, residue_tau_s | 16.033, 36.9 ns | 15.902, 50.2 ns | 15.647, 35.2 ns |
+| gain at 8T against 16 | +0.19% | -0.79% | -2.22% |
 | amp_noise_v (output) | 3.04 mV | 3.10 mV | 3.65 mV |
-| ngspice CPU, without the noise run | 88.7 s | 53.2 s | 52.5 s |
-| ngspice CPU, all | 91.1 s | 55.3 s | 55.1 s |
+| ngspice CPU without the noise run, loaded machine | 73.8 s | 86.9 s | 61.1 s |
+| ngspice CPU of all runs, loaded machine | 75.7 s | 90.0 s | 64.2 s |
 
-The CPU time is ngspice's own, summed over the runs. It moves with the machine's load: the
-typical run above shared the machine with other jobs, and an earlier typical run took 52.3 s
-without the noise run, with one loop in the ladder run (2.6 s of it). The amp run takes half of it. Its 691 devices, 310 of
-them in clkgen, set the cost of a time point, and neither leaving out the stage-1 strobes of the
+The CPU time is ngspice's own, summed over the runs, and it moves with the machine's load. The runs
+above shared the machine with two other workers' simulations. Earlier runs of the same decks on a
+quieter machine took 52.3 s (typical), 53.2 s (slow_hot) and 52.5 s (fast_hot) without the noise
+run and 53.8 to 55.3 s in all. The amp run takes half of it. Its 691 devices, 310 of them in
+clkgen, set the cost of a time point, and neither leaving out the stage-1 strobes of the
 amplifying conversion nor starting the strobe 15 ns earlier in the comparator trials saved time.
