@@ -1056,7 +1056,7 @@ ladders of seeds 1 and 2:
 | ngspice CPU of all runs, loaded machine | 75.7 s | 90.0 s | 64.2 s |
 
 The CPU time is ngspice's own, summed over the runs, and it moves with the machine's load. The runs
-above shared the machine with two other workers' simulations. Earlier runs of the same decks on a
+above shared the machine with other simulations. Earlier runs of nearly the same decks on a
 quieter machine took 52.3 s (typical), 53.2 s (slow_hot) and 52.5 s (fast_hot) without the noise
 run and 53.8 to 55.3 s in all. The amp run takes half of it. Its 691 devices, 310 of them in
 clkgen, set the cost of a time point, and neither leaving out the stage-1 strobes of the
