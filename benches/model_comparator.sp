@@ -1,8 +1,5 @@
 Outstep comparator offsets at trim codes 0 and +4 for the channel model
 
-.include $ROOT/blocks/lvlshift.sp
-.include $ROOT/blocks/boost.sp
-
 * The latch amplifies the solver's tolerance on its internal nodes, as in the trim search, so the
 * offsets are bisected at the same reltol.
 .option reltol=1e-5
