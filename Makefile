@@ -60,8 +60,19 @@ model-histogram: $(PARAMS)
 model-sweep: $(PARAMS)
 	python3 benches/model_records.py sweep --params $(PARAMS) --out build/model
 
+# The model bench at the four corners and at fast transistors, 85 C and 1.62 V
+MODEL_CORNERS := typical slow_cold slow_hot fast_hot
+
+.PHONY: model-corners
+model-corners:
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model/corners/$$corner || exit 1; \
+	done
+	signoff sim tests/cases/crossed_corners.toml model --corner fast_hot_low_supply -j 1 --out build/model/corners/fast_hot_low_supply
+
+# The datasheet's model plots, from the records above, into doc/
 model-plots:
-	python3 benches/model_plots.py build/model
+	python3 benches/model_plots.py build/model doc
 
 # STAGE-1 LOOP LAYOUT
 # Magic writes the generated device cells beside the GDS, so the folder is made afresh.

@@ -147,6 +147,10 @@ XMHOLD2P BP2P GATEHOLD2 UP2P 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=
 .control
 set num_threads=1
 option klu
+* Without an XSPICE device ngspice keeps trtol at 7. At slow_hot the strobe ICG's latch then
+* flipped within one 1 ns step as its clock rose after the clock pause, and a stray strobe
+* kicked the top plates in auto-zero. 3 is the configuration's trtol for XSPICE decks.
+option trtol=3
 save v(AOUTP) v(AOUTN) v(BP1P) v(BP1N)
 tran 1n $&tstop
 

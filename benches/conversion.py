@@ -7,6 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_blocks  # noqa: E402
+import model_run  # noqa: E402
+
 LEVELS = 8
 FIRST_CLOCK = 13          # conversion 0 starts on this rising clock edge
 CLOCKS = 10               # clocks a conversion
@@ -164,6 +168,30 @@ def run(root, folder, header, netlist, step):
     return log
 
 
+# MODEL BESIDE THE TRANSISTORS
+# The model takes its parameters from this bench's own block runs at the same corner. The transistor
+# run is noiseless, so the model runs without noise, and with the deck's trim codes of zero.
+NOISE_PARAMETERS = ("hold1_noise_v", "hold2_noise_v", "comparator1_noise_v", "comparator2_noise_v", "amp_noise_v")
+
+
+def code_differences(model_codes, transistor_codes):
+    if len(model_codes) != len(transistor_codes) or not model_codes:
+        raise BenchError(f"{len(model_codes)} model codes for {len(transistor_codes)} transistor codes")
+    return [abs(model - transistor) for model, transistor in zip(model_codes, transistor_codes)]
+
+
+def model_codes(folder, header, netlist, corner, inputs):
+    folder.mkdir(parents=True, exist_ok=True)
+    params = model_blocks.extract(header, netlist, folder / "blocks", corner, noise=False)
+    params.update({name: 0.0 for name in NOISE_PARAMETERS})
+    params["seed"] = 1
+    path = folder / "model.params"
+    model_blocks.write_params(params, path)
+    binary = model_run.build(folder)
+    return model_run.run(binary, path, folder, model_run.Levels(list(inputs)), name="levels",
+                         fclk=corner["fclk"], refp=corner["refp"], refn=corner["refn"])
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ.get("SIGNOFF_DIR", root / "build" / "conversion"))
@@ -179,13 +207,18 @@ def main():
         codes = output_codes(columns, vdd)
         inputs = sampled_inputs(columns, 1 / fclk)
         errors = level_errors([code for _, code in codes], inputs)
-    except (BenchError, KeyError) as error:
+        corner = model_blocks.corner_from_environment()
+        modelled = model_codes(folder / "model", header, netlist, corner, inputs)
+        differences = code_differences(modelled, [code for _, code in codes])
+    except (BenchError, model_run.ModelError, model_blocks.BenchError, KeyError, OSError) as error:
         print(f"conversion bench: {error}", file=sys.stderr)
         return 1
-    for level, ((_, code), x, error) in enumerate(zip(codes, inputs, errors)):
+    for level, ((_, code), x, model) in enumerate(zip(codes, inputs, modelled)):
         print(f"level{level}_code = {code}")
+        print(f"level{level}_model = {model}")
         print(f"level{level}_ideal = {512 + 512 * x:.3f}")
     print(f"level_error_lsb = {worst(errors):.4f}")
+    print(f"model_error_lsb = {max(differences)}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0
 

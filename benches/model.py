@@ -12,6 +12,7 @@ SAMPLES = 4096
 FREQUENCY = 1.2e6
 DBFS = -1.0
 TRIM_CODES = range(-32, 32)
+SEED = 1                 # the model's noise draws
 
 
 class BenchError(Exception):
@@ -107,7 +108,9 @@ def main():
 
     try:
         import model_blocks
-        params = model_blocks.extract(header, netlist, folder, corner, noise=True)
+        params = model_blocks.extract(header, netlist, folder / "blocks", corner, noise=True,
+                                      mismatch_seed=model_blocks.LADDER_SEED)
+        params["seed"] = SEED
         params_path = folder / "model.params"
         model_blocks.write_params(params, params_path)
     except Exception as error:

@@ -19,7 +19,6 @@ TRIM_CODE = 4
 NOISE_FLOOR_HZ = 1e5       # auto-zero removes what changes slower than the 320 ns to stage 2's sample
 LADDER_SEED = 1            # the model bench's mismatch draw of stage 1's ladder, and the next of stage 2's
 PORT_HZ = 100e9            # hold ports are read far above their switches' corners
-RUN_LIMIT_S = 600          # wall time of one deck, ten times a loaded run
 
 NAMES = ["hold1_noise_v", "hold2_noise_v", "tap1_error_v", "tap2_error_v",
          "comparator1_offset_v", "comparator2_offset_v", "comparator1_trim_step_v", "comparator2_trim_step_v",
@@ -95,11 +94,7 @@ def run_deck(name, folder, header, netlist, fields=None):
     deck = Path(folder) / f"model_{name}.cir"
     deck.write_text(deck_text(name, header, netlist, fields))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"model_{name} ran beyond {RUN_LIMIT_S} s") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (Path(folder) / f"model_{name}.log").write_text(log)

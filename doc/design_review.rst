@@ -6,9 +6,9 @@ only the requirements and the plan. They worked concrete cases through it by rea
 arithmetic, and two claims about device strength were checked with DC sweeps of single devices at
 slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), a
 review of the first cut another six (14 to 19), and a review of the corners work and the first
-drawn loop five more (20 to 23 and 25, numbered as in that review, whose cases on noise and
-residue gain are entered with the model). The table keeps each failing case, its
-severity, the fix, and the run that covers it.
+drawn loop five more (20 to 23 and 25, numbered as in that review). Its case on residue gain (24)
+and the first cut's case on noise (26) were entered with the model. The table keeps each failing
+case, its severity, the fix, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +229,8 @@ severity, the fix, and the run that covers it.
        still moves 2.65% between the capacitor corners, because the loads on TOP1 do not follow
        the MiM corner (design notes, Residue gain over the corners). The op-amp stays as built
        and the row stands unmet in signoff/pending. The model bench takes the residue gain from
-       the amp deck's timing at each corner, so its SNDR carries the error.
+       the amp deck's timing at each corner, so its SNDR carries the error: 58.7 dB at fast_hot and
+       56.2 dB at the crossing (make model-corners).
      - amp bench, every corner (amp_gain_error); model bench, every corner and once at the
        crossing
    * - 25
@@ -244,3 +245,14 @@ severity, the fix, and the run that covers it.
        set by its 2,149 kit transistors. The last clean-clone run took 311.7 CPU-minutes, so
        the budget is still missed (signoff/pending).
      - README, recorded runs
+   * - 26
+     - kT/C, the op-amps and the comparators were estimated at about 0.30 LSB rms at the input,
+       twice the plan's 0.15 LSB, for an SNR of about 57.5 dB at -1 dBFS with quantisation.
+     - moderate
+     - The model bench takes each source from a .noise run of its block at the corner and
+       prints it referred to the input. At typical: hold 0.060, amplifier 0.097, stage-2 sample
+       0.008 and stage-2 comparator 0.010 LSB, 0.115 LSB in all, and 0.140 LSB at fast_hot. The
+       stage-1 comparator's 0.13 LSB is absorbed by the overrange and left out of the total. The
+       model reads 58.7 to 60.3 dB of SNDR over the corners. Every noise figure is an estimate
+       from .noise, since ngspice's devices are silent in transient.
+     - model bench, every corner

@@ -145,3 +145,17 @@ def test_deck_fills_the_control_library_path():
     assert "$ROOT" not in text
     assert ".subckt sequencer " in text
     assert f'd_cosim(simulation="{root}/build/cosim/outstep_cosim.so"' in text
+
+
+# MODEL AGREEMENT
+
+def test_code_differences_in_both_orders():
+    assert max(conversion.code_differences([512, 770, 3], [512, 768, 4])) == 2
+    assert max(conversion.code_differences([512, 768, 4], [512, 770, 3])) == 2
+    assert conversion.code_differences([0, 1023], [0, 1023]) == [0, 0]
+
+
+@pytest.mark.parametrize("model, transistors", [([512, 768], [512]), ([], [])])
+def test_missing_model_codes_fail(model, transistors):
+    with pytest.raises(conversion.BenchError):
+        conversion.code_differences(model, transistors)

@@ -109,14 +109,14 @@ def test_parameters_lacking_a_noise_fail():
 
 
 def fake_blocks(source):
-    def extract(header, netlist, folder, corner, noise=True):
-        assert noise and corner == CORNER
+    def extract(header, netlist, folder, corner, noise=True, mismatch_seed=None):
+        assert noise and corner == CORNER and mismatch_seed == 1
         return model_run.read_params(source)
 
     def write_params(params, path):
         shutil.copy(source, path)
 
-    return types.SimpleNamespace(extract=extract, write_params=write_params)
+    return types.SimpleNamespace(extract=extract, write_params=write_params, LADDER_SEED=1)
 
 
 def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
@@ -140,7 +140,7 @@ def test_bench_fails_when_extraction_fails(tmp_path, monkeypatch, capsys):
     def extract(*arguments, **keywords):
         raise RuntimeError("ngspice stopped")
 
-    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(extract=extract))
+    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(extract=extract, LADDER_SEED=1))
     for name, value in ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

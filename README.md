@@ -98,7 +98,8 @@ signoff/pending, which CI prints.
 | `make layout-image` | renders doc/loop_layout.png from that GDS |
 | `make model-histogram` | DNL and INL of the model at typical from a ramp of at least 64 samples a code, into build/model/histogram.csv and histogram.txt; `PARAMS=FILE` takes another parameter file than the one the model bench writes at typical (build/model/bench), which is made first when missing |
 | `make model-sweep` | SNDR and SFDR of the model at typical from 0.1 MHz to 1.245 MHz at -1 dBFS, into build/model/sweep.csv and sweep.txt, with the same `PARAMS` |
-| `make model-plots` | PNG plots of both records in build/model |
+| `make model-corners` | the model bench at the four corners and at fast transistors, 85 C and 1.62 V, into build/model/corners |
+| `make model-plots` | the datasheet's model plots (spectrum at typical, SNDR and SFDR against corner, DNL and INL, SNDR against frequency) from the three records above, into doc/ |
 | `signoff sim tests/cases/crossed_corners.toml BENCH --corner NAME` | a bench at one of the four crossed corners, outside CI (conversion_25mhz for the conversion at 25 MHz alone, tests/cases/crossed_loop.toml for loop_alone) |
 
 ## Pins
@@ -129,7 +130,7 @@ and the fast one on low.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE | level_error_lsb, power_mw, each level's code |
+| conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE; then the model's noiseless block runs at the same corner (ladder, comparators, residue amplifier) and the model on the same eight levels in the same order | level_error_lsb, power_mw, each level's code and model code, model_error_lsb |
 | loop | deck | stage 1 with its real load for three conversions whose searches are known, from VB near its loaded level with reset ending before the first clock: th, the loop, the residue amplifier, stage 2's sample-and-holds, boost, bias and the sequencer; bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
 | amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
 | amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
@@ -138,7 +139,7 @@ and the fast one on low.
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
 | model | command (benches/model.py) | block runs at the corner for the model's parameters, then the real-number model (rtl/outstep_model.sv around the control) on 4,096 samples of a coherent sine at -1 dBFS near 1.2 MHz | sndr_db, sfdr_db, each noise source's rms at the input in LSB (estimates from .noise) |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp (a 4 ns maximum step on the slow one), loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
-| logic | command (benches/logic.py) | the control inside the real-number model in Verilator with ideal parameters: every code centre, the eight levels, all stage-1 thresholds, inputs beyond both ends, a sampling-edge window, resets in four clocks of a conversion, 5 MS/s; codes against the bench's own search and decode, DONE 23 clocks after each sampling edge (doc/control.md) | failures |
+| logic | command (benches/logic.py) | the control inside the real-number model in Verilator, with ideal parameters and then with stage-1 offsets and settling errors that the overrange must absorb: every code centre, the eight levels, all stage-1 thresholds, inputs beyond both ends, a sampling-edge window, resets in four clocks of a conversion, 5 MS/s; codes against the bench's own search and decode, DONE 23 clocks after each sampling edge (doc/control.md) | failures |
 | reset | command (benches/reset.py) | the control in Icarus from unknown registers and inputs, every output bit after each edge from reset to 35 clocks after its release | unknown_outputs |
 | flow | command (benches/flow.py) | the control through the kit's OpenROAD flow on sky130hd, repaired and timed at the slow and fast Liberty corners with a 5% derate, 25 MHz (doc/control.md) | route_violations, setup_slack_ns, hold_slack_ns, power_mw |
 

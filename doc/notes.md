@@ -948,7 +948,10 @@ The amp bench compares the output at 8T with 16 times the residue, for a residue
 slow_cold, -1.73% at slow_hot and -2.80% at fast_hot (clean-clone CI at c385464, schematic), and
 -5.74% at fast transistors, 85 C and 1.62 V (crossed corners above). The plan allows 0.3 LSB at
 the largest stage-1 residue of 18 LSB, so 1.66% either way, and the own row amp_gain_error now
-holds that at every corner. It is not met, and stands in signoff/pending.
+holds that at every corner. It is not met, and stands in signoff/pending. With the amp deck at a
+trtol of 3 (Stray strobe in the amp bench below) the four corners read -0.17%, +1.02%, -1.41% and
+-2.79%, and the crossing -5.49% (signoff sim, one corner a run), so fast_hot and the crossing miss.
+The redesigns below were run before that change, at a trtol of 7.
 
 We probed where the error comes from, with the amp and amp_ac decks and an open-loop gain deck
 (output held at VCM plus a level by a DC loop through 1 TH, ac at 1 to 10 Hz), five corners a
@@ -1063,17 +1066,11 @@ other sign. At the same corner and step our 8T gain is to be compared with its f
 At typical we are 0.09% from the amp bench's conversion of the same history, but 0.34% from its
 printed figure, which comes from the conversion after an output of the other sign.
 
-At slow_hot the amp bench's conversion after zero is not clean. In its conversion 1 the stage-1
-strobe fires 0.7 of a clock into the auto-zero clock, with EN1 low since 19T: the strobe's ICG
-(dlclkp) passes the clock although its enable fell 4 ns before the strobe clock went low. The
-comparator then decides while the top plates share charge with C_in, and they take a kick of about
-10 mV. That is the auto-zero of the residue that conversion 2 amplifies, so the printed -1.73% at
-slow_hot comes from a disturbed conversion. Conversions 0, 2 and 3 show no such strobe, nor does any
-conversion at typical, nor our deck, whose clock runs on through clock 9 as the channel's does. A
-scratch copy of our deck with the clock held low from 8.5T to 19T before auto-zero, as in the amp
-bench, read the same gain as ours, so the pause alone does not cause it. The amp bench's clean
-conversion at slow_hot (-1.38%, after an output of the other sign) is 0.6% below ours, which starts
-after zero.
+At slow_hot the amp bench's conversion after zero was not clean. In its conversion 1 the stage-1
+strobe fired 0.7 of a clock into the auto-zero clock, with EN1 low since 19T, and the comparator
+kicked the top plates by about 10 mV while they shared charge with C_in. That was the auto-zero of
+the residue that conversion 2 amplifies, so the printed -1.73% at slow_hot came from a disturbed
+conversion. The cause and the fix are in the next section.
 
 ### Noise
 Every noise figure is an estimate from .noise, since ngspice's devices are silent in transient.
@@ -1124,3 +1121,22 @@ quieter machine took 52.3 s (typical), 53.2 s (slow_hot) and 52.5 s (fast_hot) w
 run and 53.8 to 55.3 s in all. The amp run takes half of it. Its 691 devices, 310 of them in
 clkgen, set the cost of a time point, and neither leaving out the stage-1 strobes of the
 amplifying conversion nor starting the strobe 15 ns earlier in the comparator trials saved time.
+
+## Stray strobe in the amp bench
+The amp and model_amp decks have no XSPICE device, so ngspice keeps its default trtol of 7 there,
+while the configuration runs every deck with d_cosim at 3. A scratch copy of the amp deck at
+slow_hot that saved the strobe ICG's nodes showed the latch node of conversion 1 fall from 1.62 V
+to 0.07 V within one 1 ns step, as the ICG's clock rose at 39.7T, with the latch transparent and
+its enable at 0 V for the 21 ns before. Conversions 0, 2 and 3 took the same edge correctly.
+`set xtrtol=1` in the deck changed nothing, since it acts only on XSPICE decks. With
+`option trtol=3` the stray strobe is gone:
+
+| amp, slow_hot | trtol 7 | trtol 3 |
+|---|---|---|
+| gain_error_pct | -1.73 | -1.41 |
+| settle_error_pct | 0.357 | 0.363 |
+| CPU (s, one corner) | about 80 (README, Run time) | 174 |
+
+At typical the gain error moved from -0.15% to -0.17% and settling from 0.242% to 0.250%. Both
+decks now set trtol to 3, which doubles the amp bench's CPU time. The channel's own runs carry
+d_cosim and were at 3 already.
