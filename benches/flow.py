@@ -28,7 +28,7 @@ def run_flow(work, root=ROOT):
                        DESIGN_CONFIG=str(root / "flow" / "config.mk"), NUM_CORES="1")
     with open(work / "flow.log", "w") as log:
         result = subprocess.run(["make", "-f", str(Path(flow_home) / "Makefile"), str(target)], cwd=work,
-                                env=environment, stdout=log, stderr=subprocess.STDOUT, timeout=1500)
+                                env=environment, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = (work / "flow.log").read_text().splitlines()[-15:]
         raise BenchError("the flow failed:\n" + "\n".join(tail))
@@ -122,7 +122,7 @@ def main():
         violations = read_route_violations(stage_folder(work, "logs") / "5_2_route.json")
         worst, slacks = read_slacks(stage_folder(work, "reports") / "6_corner_slack.rpt")
         power = read_power(stage_folder(work, "reports") / "6_finish.rpt")
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 

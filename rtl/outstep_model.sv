@@ -270,6 +270,20 @@ module outstep_model
     return (refp - refn) * real'(tap - TAPS / 2) / real'(TAPS / 2) + tap2_error_v[tap];
   endfunction
 
+  // COMPARATORS
+  // Offset and noise are referred to the comparator input, so the top plate's sharing factor divides them
+  function automatic bit decides_above(real held, real level, logic [5:0] trim, real offset_v, real step_v,
+                                       real noise, real share);
+    return held - level + (offset_v + real'($signed(trim)) * step_v + noise) / share >= 0;
+  endfunction
+
+  // The look-ahead gate that the decision closes, or the plate's tap when its bus holds none
+  function automatic int chosen_tap(bit above, int plate, int up_tap, int down_tap);
+    if (above && up_tap >= 0) return up_tap;
+    if (!above && down_tap >= 0) return down_tap;
+    return plate;
+  endfunction
+
   // STAGE 1
   // The middle tap, preset on UP, reaches the bottom plates as tracking ends. After each decision the
   // look-ahead gates put the chosen bus on them, and the floating plates keep it until the next one.
@@ -285,18 +299,14 @@ module outstep_model
 
   // Each decision follows the strobe, and the outputs reset low as the strobe falls again
   always begin
-    int up_tap, down_tap;
-    real offset, noise;
+    real noise;
     @(negedge clk);
     #(STROBE_DELAY);
     if (strobe1_enable) begin
-      up_tap = tap_of(up1_row, up1_column);
-      down_tap = tap_of(down1_row, down1_column);
-      offset = comparator1_offset_v + real'($signed(trim1)) * comparator1_trim_step_v;
       noise = comparator1_noise_v * $dist_normal(seed_comparator1, 0, DRAW_SCALE) / real'(DRAW_SCALE);
-      above1 = held1 - level1(plate1_tap) + (offset + noise) / SHARE1 >= 0;
-      if (above1 && up_tap >= 0) plate1_tap = up_tap;
-      if (!above1 && down_tap >= 0) plate1_tap = down_tap;
+      above1 = decides_above(held1, level1(plate1_tap), trim1, comparator1_offset_v, comparator1_trim_step_v,
+                             noise, SHARE1);
+      plate1_tap = chosen_tap(above1, plate1_tap, tap_of(up1_row, up1_column), tap_of(down1_row, down1_column));
     end
     @(posedge clk);
     #(STROBE_DELAY);
@@ -325,18 +335,14 @@ module outstep_model
   end
 
   always begin
-    int up_tap, down_tap;
-    real offset, noise;
+    real noise;
     @(negedge clk);
     #(STROBE_DELAY);
     if (strobe2_enable) begin
-      up_tap = tap_of(up2_row, up2_column);
-      down_tap = tap_of(down2_row, down2_column);
-      offset = comparator2_offset_v + real'($signed(trim2)) * comparator2_trim_step_v;
       noise = comparator2_noise_v * $dist_normal(seed_comparator2, 0, DRAW_SCALE) / real'(DRAW_SCALE);
-      above2 = held2 - level2(plate2_tap) + (offset + noise) / SHARE2 >= 0;
-      if (above2 && up_tap >= 0) plate2_tap = up_tap;
-      if (!above2 && down_tap >= 0) plate2_tap = down_tap;
+      above2 = decides_above(held2, level2(plate2_tap), trim2, comparator2_offset_v, comparator2_trim_step_v,
+                             noise, SHARE2);
+      plate2_tap = chosen_tap(above2, plate2_tap, tap_of(up2_row, up2_column), tap_of(down2_row, down2_column));
     end
     @(posedge clk);
     #(STROBE_DELAY);
