@@ -243,7 +243,7 @@ case, its severity, the fix, and the run that covers it.
        clean-clone run took 341.5 CPU-minutes with the extraction in the channel. A third pass
        cut the loop and boost benches' iterations and profiled the conversion, whose cost is
        set by its 2,149 kit transistors. The last clean-clone run, with the model, control and
-       flow benches, took 395.2 CPU-minutes, so the budget is still missed (signoff/pending).
+       flow benches, took 396.5 CPU-minutes, so the budget is still missed (signoff/pending).
      - README, recorded runs
    * - 26
      - kT/C, the op-amps and the comparators were estimated at about 0.30 LSB rms at the input,

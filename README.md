@@ -31,7 +31,7 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 9653f30, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+run of .ci/run (commit 136f639, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
 the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
 Both loops of the channel simulate the extraction of the drawn stage-1 loop, and the comparator
 bench and the amplifier benches the extraction of the drawn comparator. Every other block is
@@ -181,36 +181,37 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run behind the results above (commit 9653f30, 8 cores, empty HOME,
-the machine otherwise idle) took 59.2 minutes and 395.2 CPU-minutes of user plus system time
-(/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
-from a once-a-second sample of every process's CPU time and working folder, which added up to
-392.3 CPU-minutes.
+The clean-clone run of .ci/run behind the results above (commit 136f639, 8 cores, empty HOME,
+the machine otherwise idle) took 60.4 minutes and 396.5 CPU-minutes of user plus system time
+(/usr/bin/time). The run before it, at 9653f30, read every figure and code the same in 59.2
+minutes and 395.2 CPU-minutes. The table gives each bench's CPU time in the run at 136f639,
+summed over its processes from a once-a-second sample of every process's CPU time and working
+folder, which added up to 393.6 CPU-minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| outstep | conversion, with the model's block runs | 5 | 45.2 to 53.0 (typical 49.4, 5 MS/s 46.1; block runs 1.3 to 1.8) | 240.8 |
-| outstep | phases | 4 | 11.4 to 13.7 | 50.6 |
-| outstep | loop | 4 | 7.8 to 9.1 | 33.8 |
-| outstep | boost | 4 | 3.4 to 4.6 | 16.1 |
-| outstep | comparator | 30 seeds | 0.39 | 11.7 |
-| outstep | amp | 4 | 2.6 to 3.1 | 11.7 |
-| outstep | model | 4 | 2.1 to 2.4 | 8.8 |
-| outstep | planted faults (amp_ac, model and logic reruns) | | | 6.1 |
-| outstep | flow | 1 | 3.9 | 3.9 |
-| outstep | ladder | 50 seeds | 0.04 | 2.1 |
-| outstep | logic, reset | 1 each | 0.3 | 0.3 |
+| outstep | conversion, with the model's block runs | 5 | 45.2 to 52.3 (typical 49.3, 5 MS/s 45.3; block runs 1.4 to 2.2) | 238.6 |
+| outstep | phases | 4 | 11.0 to 13.2 | 48.7 |
+| outstep | loop | 4 | 7.4 to 8.1 | 30.9 |
+| outstep | boost | 4 | 4.7 to 5.8 | 21.0 |
+| outstep | comparator | 30 seeds | 0.43 | 12.8 |
+| outstep | amp | 4 | 2.1 to 2.9 | 10.5 |
+| outstep | planted faults (amp_ac, model and logic reruns) | | | 8.5 |
+| outstep | model | 4 | 1.8 to 2.3 | 8.2 |
+| outstep | flow | 1 | 4.0 | 4.0 |
+| outstep | ladder | 50 seeds | 0.05 | 2.4 |
+| outstep | logic, reset | 1 each | 0.2 | 0.2 |
 | outstep | amp_ac | 4 | 0.08 | 0.3 |
 | outstep | extraction | | | 0.3 |
-| loop | loop_alone | 4 | 0.7 | 2.7 |
-| loop | comparator_alone | 1 | 0.2 | 0.2 |
-| loop | DRC, LVS, pex, planted fault | | | 1.2 |
-| | build, lint, unit tests, layout | | | 1.8 |
-| | all | | | 392.3 |
+| loop | loop_alone | 4 | 0.9 | 3.5 |
+| loop | comparator_alone | 1 | 0.3 | 0.3 |
+| loop | DRC, LVS, pex, planted fault | | | 1.4 |
+| | build, lint, unit tests, layout | | | 2.0 |
+| | all | | | 393.6 |
 
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). Against the previous clean-clone run (314.4
-CPU-minutes, commit c385464) the model, flow and control benches and their faults add about 19
+with the loop's extraction (signoff/pending). Against the clean-clone run at c385464 (314.4
+CPU-minutes), measured at 9653f30, the model, flow and control benches and their faults add about 19
 CPU-minutes, the model's block runs inside the conversions about 8, and the amp bench's trtol of
 3 about 6 (design notes, Stray strobe in the amp bench). The rest, about 46, is the same decks
 taking 10 to 25% more CPU each, with more of CI's jobs running beside them: the five
