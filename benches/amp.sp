@@ -1,9 +1,10 @@
-Residue amplifier settling and gain with the channel's phases and stage 2 as load
+Residue amplifier settling and gain with clkgen's phases and stage 2 loading all of amplify
 .include blocks/resamp.sp
 
 * Each conversion here is 20 clock periods long: the control's ten clocks, with the clock held low for ten
-* periods after the falling edge at 8.5T. The control has no edge to act on in that pause, so every phase
-* keeps the sequence of the RTL, and the amplifier goes on amplifying until the edge at 19T (the control's 9T).
+* periods after the falling edge at 8.5T. The control has no edge to act on in that pause, so every phase but
+* stage 2's keeps the sequence of the RTL, and the amplifier goes on amplifying until the edge at 19T (the
+* control's 9T).
 * Its value at 18.5T is then the settled reference for the same step.
 .param tclk={1/fclk}
 .param tconv={20*tclk}
@@ -44,16 +45,22 @@ RCLK CLKSRC CLK 50
 xboost CLK VDD VB 0 boost
 
 * CONTROL OUTPUTS
-* One conversion of each control bit, repeated. Above1 and above2 are taken as 1, so only the UP holds move.
+* One conversion of each control bit, repeated. Above1 is taken as 1, so only the stage-1 UP hold moves.
 VAZI AZI 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
 VCNI CNI 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
 VBYP1 BYP1 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
 VJNI JNI 0 pwl(0 0 {edge(0)} 0 {edge(0)+tedge} {vdd} {edge(19)} {vdd} {edge(19)+tedge} 0 {tconv} 0) r=0
 VEN1 EN1 0 pwl(0 0 {edge(2)} 0 {edge(2)+tedge} {vdd} {edge(19)} {vdd} {edge(19)+tedge} 0 {tconv} 0) r=0
-VEN2 EN2 0 pwl(0 {vdd} {edge(5)} {vdd} {edge(5)+tedge} 0 {edge(8)} 0 {edge(8)+tedge} {vdd} {tconv} {vdd}) r=0
 VTR1 TR1 0 pwl(0 0 {edge(0.5)} 0 {edge(0.5)+tedge} {vdd} {edge(2)} {vdd} {edge(2)+tedge} 0 {tconv} 0) r=0
-VTR2 TR2 0 pwl(0 0 {edge(5.5)} 0 {edge(5.5)+tedge} {vdd} {edge(8)} {vdd} {edge(8)+tedge} 0 {tconv} 0) r=0
 VHL1D HL1D 0 0
+
+* Stage 2 tracks from the start of amplify to its 8T sample, not from 5.5T as in the channel, so that its
+* sampling network loads the whole step. Joining at 5.5T would kick the outputs by an amount set by stage 2's
+* previous search, which is no part of the amplifier's settling. Its strobes are off while it tracks and its
+* hold gates are left out, so BP2 keeps the 8T sample until the next amplify.
+VTR2 TR2 0 pwl(0 0 {edge(0)} 0 {edge(0)+tedge} {vdd} {edge(8)} {vdd} {edge(8)+tedge} 0 {tconv} 0) r=0
+VEN2 EN2 0 pwl(0 {vdd} {edge(0)} {vdd} {edge(0)+tedge} 0 {edge(8)} 0 {edge(8)+tedge} {vdd} {tconv} {vdd}) r=0
+VHL2U HL2U 0 0
 VHL2D HL2D 0 0
 
 * Stage-1 hold: set on every rising edge from 2T, cleared on the falling edges, and kept through clock 9.
@@ -66,17 +73,6 @@ VHL1U HL1U 0 pwl(0 {vdd} {edge(0.5)} {vdd} {edge(0.5)+tedge} 0
 + {edge(7)} 0 {edge(7)+tedge} {vdd} {edge(7.5)} {vdd} {edge(7.5)+tedge} 0
 + {edge(8)} 0 {edge(8)+tedge} {vdd} {edge(8.5)} {vdd} {edge(8.5)+tedge} 0
 + {edge(19)} 0 {edge(19)+tedge} {vdd} {tconv} {vdd}) r=0
-
-* Stage-2 hold: set on the rising edges from 8T to 4T of the next conversion, cleared on every falling edge.
-VHL2U HL2U 0 pwl(0 0
-+ {edge(0)} 0 {edge(0)+tedge} {vdd} {edge(0.5)} {vdd} {edge(0.5)+tedge} 0
-+ {edge(1)} 0 {edge(1)+tedge} {vdd} {edge(1.5)} {vdd} {edge(1.5)+tedge} 0
-+ {edge(2)} 0 {edge(2)+tedge} {vdd} {edge(2.5)} {vdd} {edge(2.5)+tedge} 0
-+ {edge(3)} 0 {edge(3)+tedge} {vdd} {edge(3.5)} {vdd} {edge(3.5)+tedge} 0
-+ {edge(4)} 0 {edge(4)+tedge} {vdd} {edge(4.5)} {vdd} {edge(4.5)+tedge} 0
-+ {edge(8)} 0 {edge(8)+tedge} {vdd} {edge(8.5)} {vdd} {edge(8.5)+tedge} 0
-+ {edge(19)} 0 {edge(19)+tedge} {vdd} {edge(19.5)} {vdd} {edge(19.5)+tedge} 0
-+ {tconv} 0) r=0
 
 * PHASES
 xclk CLK EN1 EN2 HL1U HL1D BYP1 HL2U HL2D TR1 TR2 AZI CNI JNI CKL STRB1 STRB2 H1U H1D H2U H2D
@@ -126,23 +122,6 @@ CBP2P BP2P 0 47.5f ; 250 um x 0.19 fF/um
 CBP2N BP2N 0 39.9f ; 210 um x 0.19 fF/um
 CVCM VCM 0 129f ; 680 um x 0.19 fF/um
 CNBIAS NBIAS 0 26.6f ; 140 um x 0.19 fF/um
-
-* STAGE-2 TAPS
-* From 8T the UP hold gate of stage 2 puts a tap on BP2 in every high clock half until 4.5T. The tap is the
-* ideal amplified residue, so BP2 ends near the sampled output, less the charge that the gate leaves on it as it
-* opens: at typical TOP2 then sits 0.35 to 0.5 V below VCM until tracking starts, and the kick that stage 2
-* gives the amplifier at 5.5T depends on that state and on the previous output.
-VUP2N UP2NSRC 0 pwl(0 0.9
-+ {2*tconv+6*tclk} 0.9 {2*tconv+6*tclk+1n} 1.3
-+ {3*tconv+6*tclk} 1.3 {3*tconv+6*tclk+1n} 0.5)
-VUP2P UP2PSRC 0 pwl(0 0.9
-+ {2*tconv+6*tclk} 0.9 {2*tconv+6*tclk+1n} 0.5
-+ {3*tconv+6*tclk} 0.5 {3*tconv+6*tclk+1n} 1.3)
-XRUP2N UP2NSRC UP2N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-XRUP2P UP2PSRC UP2P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-xshifthold2 H2U GATEHOLD2 VDD VB 0 lvlshift
-XMHOLD2N BP2N GATEHOLD2 UP2N 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XMHOLD2P BP2P GATEHOLD2 UP2P 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 .control
 set num_threads=1
@@ -194,6 +173,8 @@ foreach conversion 2 3
     * settling, from the auto-zero level to the value at 18.5T
     let settle = abs(early$side$conversion - final$side$conversion)
     let settle = settle / abs(final$side$conversion - start$side$conversion)
+    let settle_pct = 100 * settle
+    echo "conversion $conversion, aout$side: settling error $&settle_pct %"
     if settle > settle_worst
       let settle_worst = settle
     end
