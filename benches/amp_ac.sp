@@ -1,12 +1,6 @@
 Residue amplifier loop gain in amplify and auto-zero, with both stages' loops and the stage-1 track-and-hold
 .include blocks/resamp.sp
 
-* The channel's cells around the amplifier, in two static states:
-* - amplify: JOIN closed, AZ and CONN open, stage 2 tracking, outputs at 0.5 V, VCM and 1.3 V
-* - auto-zero (clock 9): AZ and CONN closed, JOIN open, TRK1 and TRK2 low. The stage-1 bottom plates are held
-*   only through the loop's 1 um UP hold gate, behind which sit the UP bus, the tap switches and the ladder.
-* Stage 1 keeps the auto-zero state in amplify too, where CONN cuts it off from the amplifier.
-
 * SUPPLIES AND REFERENCES
 * The boosted rail is a DC source here because the pump needs a running clock. 1.83 VDD is the low end of its
 * level in a conversion.
@@ -34,9 +28,9 @@ xbuftrk1 TRK1SRC 0 0 VDD VDD TRK1 sky130_fd_sc_hd__buf_2
 xbuftrk2 TRK2SRC 0 0 VDD VDD TRK2 sky130_fd_sc_hd__buf_2
 
 * LOOP CONTROLS
-* Each behind 50 ohm. Stage 1 holds tap 32 on its UP bus (row 4, column 0) with the UP hold gate on, its strobe
-* low and its trims at 0. Stage 2's strobe, holds, selects and trims are all low. Both comparators are in reset,
-* and their decisions (ABOVE1, ABOVE2) drive no load here.
+* In clock 9 the stage-1 bottom plates are held only through the loop's 1 um UP hold gate, behind which sit the
+* UP bus, the tap switches and the ladder, so stage 1 holds tap 32 (row 4, column 0) that way in both states.
+* Where CONN is open, in amplify, it is cut off from the amplifier. Both comparators stay in reset.
 VLOW LOWSRC 0 0
 RLOW LOWSRC LOW 50
 VHIGH HIGHSRC 0 {vdd}
