@@ -1,6 +1,6 @@
 .subckt bias IBIAS REFP REFN VCM NBIAS VDD VSS
 * CURRENT REFERENCE
-XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA, mirrored 1:4.5 into each op-amp tail
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA, mirrored 1:3.6 into each op-amp tail
 
 * The filter keeps one op-amp's tail kick off the other's bias line.
 XRN IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=22 ; about 20 kOhm
