@@ -7,7 +7,8 @@ arithmetic, and two claims about device strength were checked with DC sweeps of 
 slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), a
 review of the first cut another six (14 to 19), and a review of the corners work and the first
 drawn loop five more (20 to 23 and 25, numbered as in that review). Its case on residue gain (24)
-and the first cut's case on noise (26) were entered with the model. The table keeps each failing
+and the first cut's case on noise (26) were entered with the model, and two cases on the
+residue amplifier's benches (27 and 28) with its redesign. The table keeps each failing
 case, its severity, the fix, and the run that covers it.
 
 .. list-table::
@@ -256,3 +257,14 @@ case, its severity, the fix, and the run that covers it.
        model reads 58.7 to 60.3 dB of SNDR over the corners. Every noise figure is an estimate
        from .noise, since ngspice's devices are silent in transient.
      - model bench, every corner
+   * - 27
+     - Against the DC phase, with the plates held through the hold gate, the auto-zero margin
+       read 37.7 deg at fast_hot.
+     - serious
+     - M6 31/0.75 um, mirror 6.4/1 um, C_c 21 units. 52.8 deg worst.
+     - amp_ac bench, every corner
+   * - 28
+     - With stage 2 loading the whole step, settling at 300 ns read 0.494% at slow_hot.
+     - serious
+     - The same redesign takes M6 out of triode at 1.3 V. 0.165% worst.
+     - amp bench, every corner

@@ -132,8 +132,8 @@ signoff/pending, which CI prints.
 Every bench of signoff/outstep.toml is an ngspice run with junction areas on every device. The
 drawn stage-1 loop and its comparator carry their extraction, and every other block its schematic
 with the estimated wire loads of doc/floorplan.md. Decks that instantiate the loop (conversion,
-loop, phases, ladder) take the loop's flat extraction, for both stages' loops where a deck has
-both, and decks that hold the comparator without the loop (comparator, amp, amp_ac) take the
+loop, phases, ladder, amp_ac) take the loop's flat extraction, for both stages' loops where a deck
+has both, and decks that hold the comparator without the loop (comparator, amp) take the
 comparator's own extraction. `signoff sim --schematic` runs the same decks on the schematics, but
 for the ladder bench, which reads the taps by the extraction's flat names (xdac_t1 to xdac_t63).
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V,
@@ -144,8 +144,8 @@ and the fast one on low.
 |---|---|---|---|
 | conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE; then the model's noiseless block runs at the same corner (ladder, comparators, residue amplifier) and the model on the same eight levels in the same order | level_error_lsb, power_mw, each level's code and model code, model_error_lsb |
 | loop | deck | stage 1 with its real load for three conversions whose searches are known, from VB near its loaded level with reset ending before the first clock: th, the loop, the residue amplifier, stage 2's sample-and-holds, boost, bias and the sequencer; bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
-| amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
-| amp_ac | deck | loop gain by double injection in amplify (differential and common mode) and auto-zero | pm_amplify_deg, pm_autozero_deg |
+| amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads that track from the start of amplify to the 8T sample, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V, each output read 300 ns into amplify against its own settled value | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
+| amp_ac | deck | loop gain by double injection at both op-amp outputs, phase against its value near DC (sweep from 10 Hz), with th and both stages' loops: amplify with stage 2 tracking (outputs at 0.5 V, VCM and 1.3 V) and auto-zero with the stage-1 plates held through the loop's hold gate on tap 32, each in differential and common mode | pm_amplify_deg, pm_autozero_deg (worse of the two modes), each mode's margin, crossover and gain margin |
 | phases | deck | the channel without its output buffers: both loops, th, resamp, sh2, boost, bias and the sequencer, with the wire loads of the channel | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |

@@ -254,9 +254,9 @@ Figures from the amp and amp_ac benches and scratch runs of the op-amp alone.
   | 50 uA | 4.7 to 7.5 kOhm | 0.29 to 0.31% | 44.5 to 45.5 deg | -2.2% |
   | 45 uA | 6.6 kOhm | 0.34% | 46.1 deg | -1.7% |
 
-  The tail is now 45 uA with R_z of 6.6 kOhm. More current costs open-loop gain, and the
-  auto-zero margin is held down by the larger C_in and the top-plate loads rather than by R_z,
-  so both rows are met with little room.
+  The tail then went to 45 uA with R_z of 6.6 kOhm. These margins were read against the loop's
+  phase at 10 kHz, and the settling with stage 2 joining at 5.5T, so both were optimistic. The
+  op-amp was redrawn later (Auto-zero margin and settling at the corners).
 
 ## Comparator and its trim search
 Figures from the comparator bench and scratch runs.
@@ -982,7 +982,9 @@ at the fast corners. Every variant that lifts the fast corners' gain loses the a
 there, because the wider mirror and output devices load the mirror node, and none brings the five
 figures inside 3.32%. Holding the gain needs either an op-amp with about 6 dB more gain at the
 ends of the swing at 1.62 V and its auto-zero margin kept, or a TOP1 load that follows the MiM
-corner, and both change the channel beyond the amplifier. The op-amp stays as built.
+corner, and both change the channel beyond the amplifier. The margins in the table were read
+against the loop's phase at 10 kHz. The op-amp was later redrawn for its auto-zero margin and
+settling, and its gain error is given in that section.
 
 ## Channel model
 The real-number model (rtl/outstep_model.sv) wraps the real control, so CODE and DONE keep the
@@ -1056,7 +1058,9 @@ near ground, the charge sharing in clock 9 ran at a top-plate common mode of 0.6
 0.90 V, and the gain at 8T read 0.28% lower at typical.
 
 The amp bench prints the worse of two conversions, after an output of zero and after one of the
-other sign. At the same corner and step our 8T gain is to be compared with its first conversion:
+other sign. At the same corner and step our 8T gain is to be compared with its first conversion.
+The table compares with the amp bench and op-amp of that time, when stage 2 joined at 5.5T in the
+amp bench too:
 
 | Corner | amp bench, after zero | amp bench, after the other sign (printed) | model_amp.sp |
 |---|---|---|---|
@@ -1140,3 +1144,73 @@ its enable at 0 V for the 21 ns before. Conversions 0, 2 and 3 took the same edg
 At typical the gain error moved from -0.15% to -0.17% and settling from 0.242% to 0.250%. Both
 decks now set trtol to 3, which doubles the amp bench's CPU time. The channel's own runs carry
 d_cosim and were at 3 already.
+
+## Auto-zero margin and settling at the corners
+Two bench faults hid two faults of the residue op-amp.
+- amp_ac took each margin against the loop's phase at 10 kHz, where the op-amp's dominant pole
+  (near 0.1 MHz) had already turned the loop by 5 to 9 deg, and it held the stage-1 plates from an
+  ideal 0.9 V source through 1.1 kOhm. The deck now sweeps from 10 Hz and takes the phase against
+  the multiple of 180 deg nearest its value there. In auto-zero it holds the plates as clock 9
+  does, through the loop's 1 um hold gate, the UP bus and the tap switches to tap 32, with both
+  loops extracted, th on both sides and VB at 1.83 VDD. The differential and the common-mode loop
+  are both judged.
+- amp read the settling with stage 2 joining at 5.5T, 80 ns before the reading. The kick of that
+  join follows stage 2's previous state, and at slow_hot it pulled the outputs towards their final
+  values. Stage 2 now tracks from the start of amplify to its 8T sample, with its hold gate off.
+
+The op-amp as built, on the repaired benches (signoff sim, one corner a run):
+
+| | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Auto-zero margin, differential / common mode (deg) | 45.8 / 45.9 | 39.6 / 41.1 | 61.2 / 61.5 | 38.2 / 37.7 |
+| Auto-zero crossover (MHz) | 186 | 261 | 130 | 159 |
+| Settling error at 300 ns (%) | 0.084 | 0.067 | 0.494 | 0.116 |
+| Gain error at 8T (%) | +0.94 | +0.97 | -1.53 | -2.33 |
+
+Both faults sat in the output stage. M6 (40/1 um at 145 uA) put 218 fF of gate on V1, so the
+pole of R_z with V1 and the output pole lay near 100 and 135 MHz, under the unity-feedback
+crossover, and the gain margin was 3.6 to 5.7 dB. M6's saturation voltage of 0.31 to 0.36 V left
+it in triode with the output at 1.3 V at 1.62 V (gm/gds of 4 at slow_hot). The amplify loop gain
+fell to 15 dB there, and the step ended in a tail of about 58 ns.
+
+The topology is kept, and the devices were resized:
+
+| Device | Was | Now | Reason |
+|---|---|---|---|
+| M5, tail | 9/1 um, 45 uA | 7.2/1 um, 36 uA | the first stage keeps its gain with less current |
+| M1, M2 | 6/2 um | 8/1 um | near weak inversion, 227 against 178 uS, 38 against 65 fF on the summing node |
+| M3, M4 | 4/1 um | 6.4/1 um | 0.34 V of saturation voltage against 0.44 V at fast_hot, so M4 stays saturated |
+| M6 | 40/1 um | 31/0.75 um | 114 fF of gate, 0.27 V of saturation voltage |
+| M7 over M9 | 6/1 over 1/1 um, 145 uA | 14.5/1 over 2.8/1 um, 72 uA | 0.2 V of saturation voltage at the 0.5 V output, against 0.35 to 0.41 V |
+| C_B | 4 units | 12 units | keeps M7's share of the push-pull action at high frequency |
+| C_c, R_z | 16 units, 6.6 kOhm | 21 units, 7.5 kOhm | places the crossover and zero for the new output pole |
+
+The sizes came from a scratch AC deck, the amp_ac circuit with an equivalent of the hold network
+(hold gate, 170 fF of bus, two 12 um tap switches, 1.4 kOhm of ladder), which read 1.5 to 2 deg
+below the bench. About 400 variants were swept at the four corners for the auto-zero margin, the
+amplify loop gain with the outputs at 0.5 V, VCM and 1.3 V, and the shift of the summing node over
+the output swing, which sets the static gain loss. M6 at 0.5 um alone lifted the fast_hot margin to
+57 deg but cost 6 to 10 dB of gain. Lower output current with wider M7 and a wider mirror won the
+gain back. The chosen sizes on the project's benches:
+
+| | typical | slow_cold | slow_hot | fast_hot | fast, 85 C, 1.62 V |
+|---|---|---|---|---|---|
+| Auto-zero margin, worse mode (deg) | 63.8 | 56.2 | 73.9 | 52.8 | 53.5 |
+| Amplify margin (deg) | 90.3 | 96.1 | 95.9 | 81.8 | 82.3 |
+| Settling error at 300 ns (%) | 0.066 | 0.047 | 0.165 | 0.103 | 0.085 |
+| Gain error at 8T (%) | +1.03 | +1.15 | +1.29 | -2.01 | -2.77 |
+
+The crossing column comes from tests/cases/crossed_corners.toml, where the old op-amp read -5.49%.
+At slow transistors, -40 C and 1.98 V the auto-zero margin reads 52.8 deg. The conversion at
+typical reads the same codes and 1.84 mW against 2.16 mW, and the model bench there reads 0.077 LSB
+of amplifier noise at the input against 0.097. The gain error at fast_hot is still out of reach
+(Residue gain over the corners).
+
+A run of the amp deck with stage 2's extracted loop on TOP2 and BP2, its selects and strobe low,
+read 0.497% against 0.494% at slow_hot on the old op-amp and 0.163% against 0.165% on the new one,
+with the gain within 0.1%. It took 367 CPU-seconds a corner against about 70, so the deck leaves
+the loop out. With the loop's strobe first wired to clkgen's STRB2, a saved run at fast_hot showed
+the strobe ICG's latch flip within one 1 ns step as its clock rose at 5.6T and 7.6T, with EN2 low,
+and the kicked comparator moved the outputs by up to 0.6%. At slow_hot that deck read 0.611% on
+the old op-amp. A run at trtol 1 showed no such strobe. In the amp deck STRB2 drives nothing, but
+the same latch drives STRB2 in the channel, whose runs are at trtol 3.
