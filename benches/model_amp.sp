@@ -49,7 +49,7 @@ xboost CLK VDD VB 0 boost
 .ic v(vb)={2*vdd}
 
 * CONTROL OUTPUTS
-* The control bits of the amp bench, for clocks 0 to 9 and then 10 to 18. The stage-1 hold gates are not in
+* The control's bits as in the channel, for clocks 0 to 9 and then 10 to 18. The stage-1 hold gates are not in
 * this deck, so their latches stay low. Stage 1 tracks from the start, so the operating point puts TOP1 and,
 * through CONN, the far plates of C_in at VCM, where a running channel keeps them. From a floating start the
 * far plates sat near ground, and the charge sharing of the first conversion gave another gain.

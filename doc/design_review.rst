@@ -228,10 +228,11 @@ case, its severity, the fix, and the run that covers it.
        Three op-amp redesigns brought the worst of five corners from 5.74% to 2.50% but lost the
        auto-zero margin at fast_hot, and with a gain of 1e5 in place of the op-amp the error
        still moves 2.65% between the capacitor corners, because the loads on TOP1 do not follow
-       the MiM corner (design notes, Residue gain over the corners). The op-amp stays as built
-       and the row stands unmet in signoff/pending. The model bench takes the residue gain from
-       the amp deck's timing at each corner, so its SNDR carries the error: 58.7 dB at fast_hot and
-       56.2 dB at the crossing (make model-corners).
+       the MiM corner (design notes, Residue gain over the corners). The op-amp redrawn for
+       cases 27 and 28 reads -2.01% at fast_hot and -2.77% at the crossing, and the row stands
+       unmet in signoff/pending. The model bench takes the residue gain from the amp deck's timing
+       at each corner, so its SNDR carries the error: 59.2 dB at fast_hot and 58.4 dB at the
+       crossing (make model-corners).
      - amp bench, every corner (amp_gain_error); model bench, every corner and once at the
        crossing
    * - 25
@@ -244,17 +245,18 @@ case, its severity, the fix, and the run that covers it.
        clean-clone run took 341.5 CPU-minutes with the extraction in the channel. A third pass
        cut the loop and boost benches' iterations and profiled the conversion, whose cost is
        set by its 2,149 kit transistors. The last clean-clone run, with the model, control and
-       flow benches, took 396.5 CPU-minutes, so the budget is still missed (signoff/pending).
+       flow benches, took 396.5 CPU-minutes, and the run with the redrawn op-amp 288.1, so the
+       budget is still missed (signoff/pending).
      - README, recorded runs
    * - 26
      - kT/C, the op-amps and the comparators were estimated at about 0.30 LSB rms at the input,
        twice the plan's 0.15 LSB, for an SNR of about 57.5 dB at -1 dBFS with quantisation.
      - moderate
      - The model bench takes each source from a .noise run of its block at the corner and
-       prints it referred to the input. At typical: hold 0.060, amplifier 0.097, stage-2 sample
-       0.008 and stage-2 comparator 0.010 LSB, 0.115 LSB in all, and 0.140 LSB at fast_hot. The
+       prints it referred to the input. At typical: hold 0.060, amplifier 0.077, stage-2 sample
+       0.008 and stage-2 comparator 0.010 LSB, 0.098 LSB in all, and 0.118 LSB at fast_hot. The
        stage-1 comparator's 0.13 LSB is absorbed by the overrange and left out of the total. The
-       model reads 58.7 to 60.3 dB of SNDR over the corners. Every noise figure is an estimate
+       model reads 59.2 to 60.4 dB of SNDR over the corners. Every noise figure is an estimate
        from .noise, since ngspice's devices are silent in transient.
      - model bench, every corner
    * - 27

@@ -5,5 +5,5 @@ include = ["signoff/outstep.toml", "tests/cases/crossed.corners.toml"]
 [[bench]]
 name = "conversion_25mhz"
 command = "python3 benches/conversion.py"
-cell = ["loop", "lvlshift", "th", "sh2", "opamp", "bias", "boost", "clkgen", "sky130_fd_sc_hd__buf_1"]
+cell = ["loop", "comparator", "lvlshift", "th", "sh2", "opamp", "bias", "boost", "clkgen", "sky130_fd_sc_hd__buf_1"]
 minutes = 150

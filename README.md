@@ -31,10 +31,11 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 136f639, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+run of .ci/run (commit 9f60092, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
 the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
-Both loops of the channel simulate the extraction of the drawn stage-1 loop, and the comparator
-bench and the amplifier benches the extraction of the drawn comparator. Every other block is
+Both loops of the channel simulate the extraction of the drawn stage-1 loop, as do the amp_ac
+bench's two loops, and the comparator and amp benches simulate the extraction of the drawn
+comparator. Every other block is
 its schematic with estimated wire loads. signoff marks every row "met on the schematic", since
 some blocks of each deck are schematics. Its notes name the blocks that were simulated from
 their schematic, which leave out the loop and the comparator, and the decks of the run hold
@@ -44,32 +45,32 @@ parameters come from block runs at the same corner on the same netlists.
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | 8 DC levels, error at typical | at most 1 LSB | 0.605 LSB | typical | conversion | met, extracted loop |
-| 8 DC levels, error at every corner | at most 2 LSB | 0.984 LSB | fast_hot (0.500 to 0.984) | conversion | met, extracted loop |
-| Power from VDD and the references | at most 8 mW | 2.16 mW | typical | conversion | met, extracted loop |
+| 8 DC levels, error at every corner | at most 2 LSB | 1.238 LSB | fast_hot (0.500 to 1.238) | conversion | met, extracted loop |
+| Power from VDD and the references | at most 8 mW | 1.84 mW | typical | conversion | met, extracted loop |
 | 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.56 LSB | typical | conversion | missed, extracted loop |
 | Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.022 LSB1 | slow_hot (0.009 to 0.022) | loop | met, extracted loop |
-| Residue amplifier settling at 300 ns | at most 0.4 % | 0.363 % | slow_hot (0.187 to 0.363) | amp | met, extracted comparator |
-| Phase margin in amplify | at least 55 deg | 83.6 deg | fast_hot | amp_ac | met, extracted comparator |
-| Phase margin in auto-zero | at least 45 deg | 46.1 deg | fast_hot | amp_ac | met, extracted comparator |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.165 % | slow_hot (0.047 to 0.165) | amp | met, extracted comparator |
+| Phase margin in amplify | at least 55 deg | 81.8 deg | fast_hot (81.8 to 96.1) | amp_ac | met, extracted loops |
+| Phase margin in auto-zero | at least 45 deg | 52.8 deg | fast_hot (52.8 to 73.9) | amp_ac | met, extracted loops |
 | Charge-pump start-up | at most 10 clocks | 7 clocks | slow_cold (4 to 7) | boost | met, schematic |
 | Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.473 mV | typical | ladder | met, extracted loop |
 | Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, extracted comparator |
 | Comparator offset before trim (reported) | none | 23.25 mV | typical (0.75 to 23.25) | comparator | measured, extracted comparator |
-| Model SNDR at -1 dBFS near 1.2 MHz | at least 54 dB | 58.7 dB | fast_hot (58.7 to 60.3) | model | met, model |
-| Model SFDR (stretch) | at least 66 dB | 74.6 dB | fast_hot (74.6 to 83.4) | model | met, model |
+| Model SNDR at -1 dBFS near 1.2 MHz | at least 54 dB | 59.2 dB | fast_hot (59.2 to 60.4) | model | met, model |
+| Model SFDR (stretch) | at least 66 dB | 75.5 dB | fast_hot (75.5 to 82.9) | model | met, model |
 | Model against transistors, 8 levels | at most 1 LSB | 1 LSB | every corner | conversion | met, model and extracted loop |
 | Control bench, failures | 0 | 0 | | logic | met |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | reset | met |
 | Flow, routing violations | 0 | 0 | | flow | met |
 | Flow, worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.203 ns | slow | flow | met |
 | Flow, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.198 ns | fast | flow | met |
-| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.429 LSB1 | slow_hot (0.362 to 0.429) | loop | met, extracted loop |
-| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.295 ns | slow_hot (0.295 to 0.454) | phases | met, extracted loop |
-| Residue gain at 8T, either sign (own row) | within 1.66 % | -2.79 % | fast_hot (-2.79 to +1.02) | amp | missed, extracted comparator (signoff/pending) |
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.429 LSB1 | slow_hot (0.374 to 0.429) | loop | met, extracted loop |
+| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.295 ns | slow_hot (0.295 to 0.451) | phases | met, extracted loop |
+| Residue gain at 8T, either sign (own row) | within 1.66 % | -2.01 % | fast_hot (-2.01 to +1.29) | amp | missed, extracted comparator (signoff/pending) |
 
-The four planted faults were caught in the same run: the op-amp's Miller capacitor of four units
-(auto-zero margin -5.8 to 9.7 deg), C_in sized without the top-plate loads (model SNDR 51.1 to
-53.7 dB over the corners), a stage-2 overrange entry (2,440 failures of the control bench), and the N side's tap switches wired to the P side's
+The four planted faults were caught in the same run: the op-amp's Miller capacitor of twelve
+units (auto-zero margin 32.7 to 55.2 deg over the corners), C_in sized without the top-plate loads
+(model SNDR 51.3 to 53.8 dB), a stage-2 overrange entry (2,440 failures of the control bench), and the N side's tap switches wired to the P side's
 column selects in the layout script (LVS of the drawn loop).
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
@@ -77,17 +78,18 @@ The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 102
 
 | Corner | Codes | Model | Power |
 |---|---|---|---|
-| typical | 512 768 256 1022 1 672 367 531 | 512 768 255 1022 1 672 368 531 | 2.16 mW |
-| slow_cold | 512 768 255 1022 1 672 367 531 | 511 768 255 1022 1 671 368 531 | 1.87 mW |
-| slow_hot | 512 768 255 1022 1 672 368 531 | 512 768 256 1022 1 672 368 531 | 1.81 mW |
-| fast_hot | 512 767 256 1022 1 672 368 532 | 512 768 256 1022 1 672 368 531 | 2.54 mW |
-| typical, 5 MS/s | 512 768 254 1023 0 673 369 531 | 512 768 256 1022 1 672 368 531 | 3.08 mW |
+| typical | 512 768 256 1022 1 672 368 531 | 512 768 255 1022 1 672 368 531 | 1.84 mW |
+| slow_cold | 512 768 255 1022 1 672 367 531 | 511 768 255 1022 1 671 368 531 | 1.53 mW |
+| slow_hot | 512 768 255 1023 1 672 368 531 | 511 768 255 1022 1 672 368 531 | 1.55 mW |
+| fast_hot | 512 767 256 1022 2 672 368 532 | 512 768 256 1022 1 672 368 531 | 2.21 mW |
+| typical, 5 MS/s | 511 768 254 1023 0 673 369 531 | 512 768 256 1022 1 672 368 531 | 2.75 mW |
 
-The model and the transistors differ by one code on the levels that sit on a stage-1 threshold
-(levels 2, 5, 6 and 7 by corner), and at 5 MS/s by up to two, where the transistors' own error
-grows and the row does not apply. The amp bench reads a residue gain error of -0.17 % at
-typical, +1.02 % at slow_cold, -1.41 % at slow_hot and -2.79 % at fast_hot, and the own row on it
-is out of reach (design notes, Residue gain over the corners). The datasheet is doc/datasheet.md.
+The model and the transistors differ by one code on up to three levels a corner: the levels on a
+stage-1 threshold and, at the hot corners, one of the two levels 1.3 LSB inside each end. At
+5 MS/s they differ by up to two, where the transistors' own error grows and the row does not
+apply. The amp bench reads a residue gain error of +1.03 % at typical, +1.15 % at slow_cold,
++1.29 % at slow_hot and -2.01 % at fast_hot, and the own row on it is out of reach (design notes,
+Residue gain over the corners, and Auto-zero margin and settling at the corners). The datasheet is doc/datasheet.md.
 
 ## Tools
 
@@ -171,7 +173,7 @@ level each, both levels that sit on a stage-1 threshold:
 | 50 MHz | 1 ns | 512 768 254 1023 0 673 369 531 | 1.559 LSB | 3.08 mW |
 
 The two 0.1 ns runs took 109 CPU-minutes together (signoff sim with two jobs), the 1 ns runs 40
-and 38 in the clean-clone run.
+and 38 in the clean-clone run. The step check was not run again after the op-amp was redrawn.
 
 ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it to 3
 and damps the trapezoidal rule with xmu = 0.4. At 7 the strobe's ICG latch flipped within one
@@ -181,45 +183,43 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run behind the results above (commit 136f639, 8 cores, empty HOME,
-the machine otherwise idle) took 60.4 minutes and 396.5 CPU-minutes of user plus system time
-(/usr/bin/time). The run before it, at 9653f30, read every figure and code the same in 59.2
-minutes and 395.2 CPU-minutes. The table gives each bench's CPU time in the run at 136f639,
-summed over its processes from a once-a-second sample of every process's CPU time and working
-folder, which added up to 393.6 CPU-minutes.
+The clean-clone run of .ci/run behind the results above (commit 9f60092, 8 cores, empty HOME,
+the machine otherwise idle) took 46.2 minutes and 288.1 CPU-minutes of user plus system time
+(/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
+from a once-a-second sample of every process's CPU time and working folder, which added up to
+285.0 CPU-minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| outstep | conversion, with the model's block runs | 5 | 45.2 to 52.3 (typical 49.3, 5 MS/s 45.3; block runs 1.4 to 2.2) | 238.6 |
-| outstep | phases | 4 | 11.0 to 13.2 | 48.7 |
-| outstep | loop | 4 | 7.4 to 8.1 | 30.9 |
-| outstep | boost | 4 | 4.7 to 5.8 | 21.0 |
-| outstep | comparator | 30 seeds | 0.43 | 12.8 |
-| outstep | amp | 4 | 2.1 to 2.9 | 10.5 |
-| outstep | planted faults (amp_ac, model and logic reruns) | | | 8.5 |
-| outstep | model | 4 | 1.8 to 2.3 | 8.2 |
-| outstep | flow | 1 | 4.0 | 4.0 |
-| outstep | ladder | 50 seeds | 0.05 | 2.4 |
+| outstep | conversion, with the model's block runs | 5 | 30.9 to 36.1 (typical 33.6, 5 MS/s 31.3) | 163.7 |
+| outstep | phases | 4 | 8.4 to 9.2 | 34.9 |
+| outstep | loop | 4 | 5.1 to 6.0 | 21.9 |
+| outstep | planted faults (amp_ac, model and logic reruns) | | | 17.5 |
+| outstep | boost | 4 | 2.6 to 2.8 | 10.8 |
+| outstep | amp_ac | 4 | 2.1 to 2.9 | 9.6 |
+| outstep | comparator | 30 seeds | 0.24 to 0.32 | 7.8 |
+| outstep | amp | 4 | 1.2 to 1.5 | 5.4 |
+| outstep | model | 4 | 1.0 to 1.1 | 4.2 |
+| outstep | flow | 1 | 2.7 | 2.7 |
+| outstep | ladder | 50 seeds | 0.02 to 0.06 | 1.8 |
 | outstep | logic, reset | 1 each | 0.2 | 0.2 |
-| outstep | amp_ac | 4 | 0.08 | 0.3 |
-| outstep | extraction | | | 0.3 |
-| loop | loop_alone | 4 | 0.9 | 3.5 |
-| loop | comparator_alone | 1 | 0.3 | 0.3 |
-| loop | DRC, LVS, pex, planted fault | | | 1.4 |
-| | build, lint, unit tests, layout | | | 2.0 |
-| | all | | | 393.6 |
+| outstep | extraction | | | 0.2 |
+| loop | loop_alone | 4 | 0.4 to 0.6 | 2.2 |
+| loop | comparator_alone | 1 | 0.2 | 0.2 |
+| loop | DRC, LVS, pex, planted fault | | | 1.0 |
+| | build, lint, unit tests, layout | | | 0.9 |
+| | all | | | 285.0 |
 
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). Against the clean-clone run at c385464 (314.4
-CPU-minutes), measured at 9653f30, the model, flow and control benches and their faults add about 19
-CPU-minutes, the model's block runs inside the conversions about 8, and the amp bench's trtol of
-3 about 6 (design notes, Stray strobe in the amp bench). The rest, about 46, is the same decks
-taking 10 to 25% more CPU each, with more of CI's jobs running beside them: the five
-conversions read 38 to 44 CPU-minutes before and 44 to 51 now. A profile of the conversion deck
-puts its time in device loading and in setting up its 2,149 kit transistors, not in the solver's
-settings (Design notes, Whole-channel run time, third pass). Slow inverters in place of clkgen's
-delay chains and a reltol of 2e-3 moved codes at the corners in the second pass, so neither is
-used.
+with the loop's extraction (signoff/pending). The previous clean-clone run, at 136f639, took
+396.5 CPU-minutes. The amp_ac bench now holds both loops' extraction and sweeps from 10 Hz, which
+costs about 9 CPU-minutes and as much again in its planted fault. Every other deck took 20 to
+45% less CPU than at 136f639, those that the last changes did not touch too (phases 8.4 to 9.2
+CPU-minutes a run against 11.0 to 13.2, boost 2.6 to 2.8 against 4.7 to 5.8), so most of the fall
+comes from the machine and not from the circuit. A profile of the conversion deck puts its time
+in device loading and in setting up its 2,149 kit transistors, not in the solver's settings
+(Design notes, Whole-channel run time, third pass). Slow inverters in place of clkgen's delay
+chains and a reltol of 2e-3 moved codes at the corners in the second pass, so neither is used.
 
 ## Drawn loop
 

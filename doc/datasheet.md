@@ -14,7 +14,7 @@ Figures below come from three kinds of run, and each names its own:
 - **model**: the real-number model (rtl/outstep_model.sv), whose parameters come from short block
   runs at the same corner.
 
-"CI" means the clean-clone run of .ci/run at commit 136f639, whose figures the README's Results
+"CI" means the clean-clone run of .ci/run at commit 9f60092, whose figures the README's Results
 section lists.
 
 ## Features
@@ -23,8 +23,8 @@ section lists.
   the sampling edge
 - single 1.8 V supply (1.62 to 1.98 V), -40 to 85 C
 - 2 V peak-to-peak differential input, each side 0.4 to 1.4 V, common mode 0.9 V +- 50 mV
-- 2.16 mW from VDD and the references at typical, plus about 1 mW of control logic (flow estimate)
-- model SNDR 60.3 dB and SFDR 83.4 dB at -1 dBFS near 1.2 MHz at typical, at least 58.7 dB of
+- 1.84 mW from VDD and the references at typical, plus about 1 mW of control logic (flow estimate)
+- model SNDR 60.4 dB and SFDR 82.9 dB at -1 dBFS near 1.2 MHz at typical, at least 59.2 dB of
   SNDR over the four corners
 - static 6-bit comparator trim for each stage
 - stage-1 decision loop drawn in Magic and checked by DRC and LVS
@@ -50,20 +50,20 @@ Corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C),
 
 | Parameter | typical | slow_cold | slow_hot | fast_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Worst error of 8 DC levels (LSB) | 0.605 | 0.500 | 0.551 | 0.984 | 1 at typical, 2 | extracted, CI conversion |
-| Power, VDD and references (mW) | 2.16 | 1.87 | 1.81 | 2.54 | 8 at typical | extracted, CI conversion |
-| Model SNDR at -1 dBFS, 1.2 MHz (dB) | 60.3 | 60.2 | 60.0 | 58.7 | at least 54 | model, CI model |
-| Model SFDR at -1 dBFS, 1.2 MHz (dB) | 83.4 | 82.1 | 79.6 | 74.6 | 66 (stretch) | model, CI model |
+| Worst error of 8 DC levels (LSB) | 0.605 | 0.500 | 0.820 | 1.238 | 1 at typical, 2 | extracted, CI conversion |
+| Power, VDD and references (mW) | 1.84 | 1.53 | 1.55 | 2.21 | 8 at typical | extracted, CI conversion |
+| Model SNDR at -1 dBFS, 1.2 MHz (dB) | 60.4 | 60.2 | 60.3 | 59.2 | at least 54 | model, CI model |
+| Model SFDR at -1 dBFS, 1.2 MHz (dB) | 82.9 | 79.9 | 82.5 | 75.5 | 66 (stretch) | model, CI model |
 | Model against transistors, 8 levels (LSB) | 1 | 1 | 1 | 1 | at most 1 | extracted and model, CI conversion |
-| Noise at the input, total (LSB rms) | 0.115 | 0.094 | 0.117 | 0.140 | | estimate from .noise, CI model |
+| Noise at the input, total (LSB rms) | 0.098 | 0.080 | 0.102 | 0.118 | | estimate from .noise, CI model |
 | Stage-1 plate against the tap, 20 ns after the edge (LSB1) | 0.011 | 0.012 | 0.022 | 0.009 | 0.5 | extracted, CI loop |
-| Stage-1 plates just before each strobe (LSB1) | 0.405 | 0.428 | 0.429 | 0.362 | 0.5 | extracted, CI loop |
-| Residue amplifier settling at 300 ns (%) | 0.250 | 0.187 | 0.363 | 0.284 | 0.4 | schematic amplifier, extracted comparator, CI amp |
-| Residue gain error at 8T (%) | -0.17 | +1.02 | -1.41 | -2.79 | 1.66 either way (not met) | schematic amplifier, extracted comparator, CI amp |
-| Phase margin in amplify (deg) | 90.4 | 94.4 | 91.2 | 83.6 | 55 | extracted comparator, CI amp_ac |
-| Phase margin in auto-zero (deg) | 59.6 | 53.5 | 75.7 | 46.1 | 45 | extracted comparator, CI amp_ac |
+| Stage-1 plates just before each strobe (LSB1) | 0.405 | 0.428 | 0.429 | 0.374 | 0.5 | extracted, CI loop |
+| Residue amplifier settling at 300 ns (%) | 0.066 | 0.047 | 0.165 | 0.103 | 0.4 | schematic amplifier, extracted comparator, CI amp |
+| Residue gain error at 8T (%) | +1.03 | +1.15 | +1.29 | -2.01 | 1.66 either way (not met) | schematic amplifier, extracted comparator, CI amp |
+| Phase margin in amplify (deg) | 90.3 | 96.1 | 95.9 | 81.8 | 55 | schematic amplifier, extracted loops, CI amp_ac |
+| Phase margin in auto-zero (deg) | 63.8 | 56.2 | 73.9 | 52.8 | 45 | schematic amplifier, extracted loops, CI amp_ac |
 | Charge-pump start-up (clocks) | 5 | 7 | 6 | 4 | 10 | schematic, CI boost |
-| Ordered switch pairs, smallest margin (ns) | 0.454 | 0.299 | 0.295 | 0.324 | 0.2 | extracted loop, CI phases |
+| Ordered switch pairs, smallest margin (ns) | 0.451 | 0.297 | 0.295 | 0.324 | 0.2 | extracted loop, CI phases |
 
 At typical only:
 
@@ -73,23 +73,23 @@ At typical only:
 | Comparator offset before trim, 30 seeds | 0.75 to 23.25 mV | reported | extracted comparator, CI comparator |
 | Comparator offset after trim, 30 seeds | 0.75 mV worst | 4 mV | extracted comparator, CI comparator |
 | Codes at 5 MS/s (50 MHz clock) | 1.56 LSB worst | 1 LSB (stretch, missed) | extracted, CI conversion |
-| Model DNL and INL, code density, 65 samples a code | DNL +0.149/-0.127 LSB, INL 0.169 LSB, no missing code | | model, `make model-histogram` |
-| Model SNDR from 0.1 to 1.245 MHz | 60.31 to 60.38 dB | | model, `make model-sweep` |
+| Model DNL and INL, code density, 65 samples a code | DNL +0.134/-0.142 LSB, INL 0.199 LSB, no missing code | | model, `make model-histogram` |
+| Model SNDR from 0.1 to 1.245 MHz | 60.43 to 60.53 dB | | model, `make model-sweep` |
 
 The model samples the input exactly and has no tracking bandwidth or bottom-plate settling, so
 its SNDR against input frequency is flat by construction and shows only its noise and gain
 (design notes, Channel model).
 
 At fast transistors, 85 C and 1.62 V with low R and C, a crossing of the specification's ranges
-outside the locked corners, the model bench reads 56.2 dB of SNDR and 69.2 dB of SFDR (`make
-model-corners`), with a residue gain of 15.29. The conversion there read 1.24 LSB worst on the
-extraction (design notes, Crossed corners).
+outside the locked corners, the model bench reads 58.4 dB of SNDR and 73.6 dB of SFDR (`make
+model-corners`), with a residue gain of 15.58. The conversion there reads 0.62 LSB worst on the
+extraction (design notes, Auto-zero margin and settling at the corners).
 
 The residue gain error row is the project's own and is not met. The residue gain moves 2.65%
 between the capacitor corners with an ideal op-amp, because the loads on TOP1 do not follow the
-MiM corner, and the op-amp's gain falls at the ends of its swing at 1.62 V (design notes, Residue
-gain over the corners). The model takes the gain from the amplifier's own run at each corner, so
-the SNDR above carries it.
+MiM corner (design notes, Residue gain over the corners, and Auto-zero margin and settling at the
+corners). The model takes the gain from the amplifier's own run at each corner, so the SNDR above
+carries it.
 
 ## Noise budget
 
@@ -101,15 +101,15 @@ it is printed but not counted in the total.
 | Source | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Stage-1 sample (kT/C of C_H) | 0.060 | 0.048 | 0.060 | 0.072 |
-| Residue amplifier, at stage 2's sample | 0.097 | 0.080 | 0.100 | 0.119 |
+| Residue amplifier, at stage 2's sample | 0.077 | 0.063 | 0.082 | 0.093 |
 | Stage-2 sample (kT/C of C_H2) | 0.008 | 0.007 | 0.008 | 0.010 |
 | Stage-2 comparator | 0.010 | 0.007 | 0.011 | 0.012 |
-| Total | 0.115 | 0.094 | 0.117 | 0.140 |
+| Total | 0.098 | 0.080 | 0.102 | 0.118 |
 | Stage-1 comparator (corrected, not counted) | 0.130 | 0.098 | 0.148 | 0.158 |
 
-Quantisation gives 0.289 LSB rms, so at typical the total noise takes 0.6 dB from the ideal
+Quantisation gives 0.289 LSB rms, so at typical the total noise takes 0.5 dB from the ideal
 60.96 dB of a 10-bit quantiser at -1 dBFS, and the amplifier is the largest source. At fast_hot
-the noise would leave 60.0 dB, and the residue gain 2.8% low takes the model to 58.7 dB.
+the noise would leave 60.3 dB, and the residue gain 1.9% low takes the model to 59.2 dB.
 
 ## Conversion timing
 
@@ -142,19 +142,21 @@ within three conversions of reset.
 
 ## Power by block
 
-From a scratch run of the conversion deck at typical (netlists of the CI run, loops extracted),
-with a 0 V source in the VDD and VB connection of every block, averaged over the same eight
-conversions as the power row:
+From a scratch run of the conversion deck at typical (loops extracted), with a 0 V source in the
+VDD and VB connection of every block, averaged over the same eight conversions as the power row.
+That run was made before the op-amp was redrawn, and it read 0.760 mW for the residue amplifier.
+The amplifier's figure below is the CI power row less the other blocks' figures of that run,
+since the redrawn op-amp changed no other block.
 
 | Block | Power (mW) |
 |---|---|
 | Charge pump, including the boosted gate drive of every switch | 0.888 |
-| Residue amplifier, two op-amps and their switch drivers | 0.760 |
+| Residue amplifier, two op-amps and their switch drivers | 0.44 |
 | Two ladders, from the references | 0.413 |
 | Clock generator and phase drivers | 0.042 |
 | Decision loops from VDD (comparators, decision shifters) | 0.030 |
 | Bias, track-and-holds, stage-2 samplers, output buffers | 0.028 |
-| Total, as the power row | 2.16 |
+| Total, as the power row | 1.84 |
 | Control logic, flow estimate (not in the transistor run) | 0.98 (slow) to 1.42 (fast) |
 
 Of the pump's output, the two loops' select and look-ahead shifters draw 0.20 mA at VB, and the

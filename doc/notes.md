@@ -1167,18 +1167,19 @@ The op-amp as built, on the repaired benches (signoff sim, one corner a run):
 | Settling error at 300 ns (%) | 0.084 | 0.067 | 0.494 | 0.116 |
 | Gain error at 8T (%) | +0.94 | +0.97 | -1.53 | -2.33 |
 
-Both faults sat in the output stage. M6 (40/1 um at 145 uA) put 218 fF of gate on V1, so the
-pole of R_z with V1 and the output pole lay near 100 and 135 MHz, under the unity-feedback
-crossover, and the gain margin was 3.6 to 5.7 dB. M6's saturation voltage of 0.31 to 0.36 V left
-it in triode with the output at 1.3 V at 1.62 V (gm/gds of 4 at slow_hot). The amplify loop gain
-fell to 15 dB there, and the step ended in a tail of about 58 ns.
+Both faults sat in the output stage. M6 (40/1 um at 145 uA) put 218 fF of gate on V1, so by hand
+estimate the pole of R_z with V1 and the output pole lay near 100 and 135 MHz, under the
+unity-feedback crossover, and the gain margin was 3.6 to 5.7 dB. M6's saturation voltage of 0.31
+to 0.36 V left it in triode with the output at 1.3 V at 1.62 V (gm/gds of 4 at slow_hot). The
+amplify loop gain fell to 15 dB there in the scratch deck below, so the end of the step settled
+slowly.
 
 The topology is kept, and the devices were resized:
 
 | Device | Was | Now | Reason |
 |---|---|---|---|
 | M5, tail | 9/1 um, 45 uA | 7.2/1 um, 36 uA | the first stage keeps its gain with less current |
-| M1, M2 | 6/2 um | 8/1 um | near weak inversion, 227 against 178 uS, 38 against 65 fF on the summing node |
+| M1, M2 | 6/2 um | 8/1 um | near weak inversion, 227 against 151 uS and 39 against 64 fF on the summing node at slow_hot |
 | M3, M4 | 4/1 um | 6.4/1 um | 0.34 V of saturation voltage against 0.44 V at fast_hot, so M4 stays saturated |
 | M6 | 40/1 um | 31/0.75 um | 114 fF of gate, 0.27 V of saturation voltage |
 | M7 over M9 | 6/1 over 1/1 um, 145 uA | 14.5/1 over 2.8/1 um, 72 uA | 0.2 V of saturation voltage at the 0.5 V output, against 0.35 to 0.41 V |
@@ -1201,9 +1202,16 @@ gain back. The chosen sizes on the project's benches:
 | Gain error at 8T (%) | +1.03 | +1.15 | +1.29 | -2.01 | -2.77 |
 
 The crossing column comes from tests/cases/crossed_corners.toml, where the old op-amp read -5.49%.
-At slow transistors, -40 C and 1.98 V the auto-zero margin reads 52.8 deg. The conversion at
-typical reads the same codes and 1.84 mW against 2.16 mW, and the model bench there reads 0.077 LSB
-of amplifier noise at the input against 0.097. The gain error at fast_hot is still out of reach
+The conversion at that crossing (conversion_25mhz, signoff sim) now reads 512 767 256 1022 1 671
+368 531, 0.62 LSB worst at 1.66 mW, against 1.24 LSB before. That run stopped in the model's
+block runs, because the crossing configuration listed no comparator cell, so the codes were read
+from its data with the bench's own functions, and the cell was added to the configuration.
+At slow transistors, -40 C and 1.98 V the auto-zero margin reads 52.8 deg. In the clean-clone run
+at 9f60092 the conversion at typical reads 368 for level 6 (ideal 367.9) where it read 367, and the
+same worst error of 0.605 LSB at 1.84 mW against 2.16 mW. At the hot corners one end level moved
+by a code (1023 for 1022.7 at slow_hot, 2 for 1.3 at fast_hot), for 0.82 and 1.24 LSB against
+0.55 and 0.98. The model bench reads 0.077 LSB of amplifier noise at the input at typical against
+0.097. The gain error at fast_hot is still out of reach
 (Residue gain over the corners).
 
 A run of the amp deck with stage 2's extracted loop on TOP2 and BP2, its selects and strobe low,
