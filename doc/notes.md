@@ -1158,7 +1158,8 @@ Two bench faults hid two faults of the residue op-amp.
   join follows stage 2's previous state, and at slow_hot it pulled the outputs towards their final
   values. Stage 2 now tracks from the start of amplify to its 8T sample, with its hold gate off.
 
-The op-amp as built, on the repaired benches (signoff sim, one corner a run):
+The op-amp as built, on the repaired benches (signoff sim, one corner a run, schematic amplifier
+with the comparator's extraction in amp and both loops' extraction in amp_ac):
 
 | | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -1192,7 +1193,8 @@ below the bench. About 400 variants were swept at the four corners for the auto-
 amplify loop gain with the outputs at 0.5 V, VCM and 1.3 V, and the shift of the summing node over
 the output swing, which sets the static gain loss. M6 at 0.5 um alone lifted the fast_hot margin to
 57 deg but cost 6 to 10 dB of gain. Lower output current with wider M7 and a wider mirror won the
-gain back. The chosen sizes on the project's benches:
+gain back. The chosen sizes on the project's benches (clean-clone CI at 9f60092 for the four
+corners and signoff sim for the crossing, schematic amplifier, extractions as above):
 
 | | typical | slow_cold | slow_hot | fast_hot | fast, 85 C, 1.62 V |
 |---|---|---|---|---|---|
@@ -1202,7 +1204,7 @@ gain back. The chosen sizes on the project's benches:
 | Gain error at 8T (%) | +1.03 | +1.15 | +1.29 | -2.01 | -2.77 |
 
 The crossing column comes from tests/cases/crossed_corners.toml, where the old op-amp read -5.49%.
-The conversion at that crossing (conversion_25mhz, signoff sim) now reads 512 767 256 1022 1 671
+The conversion at that crossing (conversion_25mhz, signoff sim, extracted loops) now reads 512 767 256 1022 1 671
 368 531, 0.62 LSB worst at 1.66 mW, against 1.24 LSB before. That run stopped in the model's
 block runs, because the crossing configuration listed no comparator cell, so the codes were read
 from its data with the bench's own functions, and the cell was added to the configuration.
@@ -1214,7 +1216,7 @@ by a code (1023 for 1022.7 at slow_hot, 2 for 1.3 at fast_hot), for 0.82 and 1.2
 0.097. The gain error at fast_hot is still out of reach
 (Residue gain over the corners).
 
-A run of the amp deck with stage 2's extracted loop on TOP2 and BP2, its selects and strobe low,
+A scratch run of the amp deck (schematic amplifier) with stage 2's extracted loop on TOP2 and BP2, its selects and strobe low,
 read 0.497% against 0.494% at slow_hot on the old op-amp and 0.163% against 0.165% on the new one,
 with the gain within 0.1%. It took 367 CPU-seconds a corner against about 70, so the deck leaves
 the loop out. With the loop's strobe first wired to clkgen's STRB2, a saved run at fast_hot showed
