@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+RESAMP = ROOT / "blocks" / "resamp.sp"
 BOLTZMANN = 1.380649e-23
 TAPS = 65
 SENTINEL = 1e29            # decks start every measure at 1e30
@@ -22,7 +23,8 @@ PORT_HZ = 100e9            # hold ports are read far above their switches' corne
 
 NAMES = ["hold1_noise_v", "hold2_noise_v", "tap1_error_v", "tap2_error_v",
          "comparator1_offset_v", "comparator2_offset_v", "comparator1_trim_step_v", "comparator2_trim_step_v",
-         "comparator1_noise_v", "comparator2_noise_v", "residue_gain", "residue_tau_s", "amp_noise_v", "seed"]
+         "comparator1_noise_v", "comparator2_noise_v", "residue_gain", "residue_tau_s", "amp_noise_v",
+         "autozero_noise_v", "seed"]
 LISTS = {"tap1_error_v", "tap2_error_v"}
 
 SOURCES = {
@@ -41,6 +43,8 @@ SOURCES = {
     "residue_tau_s": "model_amp.sp, first-order time constant from the late or pre-kick output",
     "amp_noise_v": "model_noise.sp estimate, .noise of the amplifier in amplify with stage 2 in track, "
                    "differential output from 100 kHz to 10 GHz",
+    "autozero_noise_v": "model_noise_autozero.sp estimate, .noise of the auto-zero phase across both C_in, "
+                        "plates held through tap 32, times C_in/C_f",
     "seed": "the model's own random draws",
 }
 
@@ -291,6 +295,29 @@ def hold_noise(simulated, port_imaginary, frequency, temperature):
     return math.sqrt(max(simulated, equilibrium)), capacitance
 
 
+def input_feedback_ratio(path=RESAMP):
+    """C_in/C_f of the residue amplifier, from the unit counts of XCINP and XCFP."""
+    text = Path(path).read_text()
+    units = {}
+    for name in ("XCINP", "XCFP"):
+        lines = re.findall(rf"(?im)^{name}\s.*$", text)
+        if len(lines) != 1:
+            raise BenchError(f"{path} has {len(lines)} {name} lines, not one")
+        match = re.search(r"(?i)\sm\s*=\s*([^\s;]+)", lines[0])
+        try:
+            units[name] = float(match[1])
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}: no unit count in {lines[0].strip()!r}") from None
+        if not math.isfinite(units[name]) or units[name] <= 0:
+            raise BenchError(f"{path}: {name} has {units[name]:g} units")
+    return units["XCINP"] / units["XCFP"]
+
+
+def autozero_noise(text, ratio):
+    """Differential output noise, V rms, from the noise held across both C_in when auto-zero ends."""
+    return math.sqrt(noise_totals(text)["onoise_total"]) * ratio
+
+
 def noise_figures(folder, log, temperature, integration):
     hold1_port, hold2_port = values(log, "noise_port_imag", 2)
     drains = values(log, "noise_op", 6)[:2]
@@ -356,6 +383,13 @@ def extract(header, netlist, folder, corner, noise=True, report=None, mismatch_s
         figures, check = noise_figures(folder, log, corner["temp"], integration)
         params.update(figures)
         report.update(check)
+
+        ratio = input_feedback_ratio()
+        _, report["cpu_s"]["noise_autozero"] = run_deck("noise_autozero", folder, header, netlist,
+                                                        {"FLOOR": f"{NOISE_FLOOR_HZ:g}"})
+        summary = (folder / "model_noise_autozero.txt").read_text()
+        params["autozero_noise_v"] = autozero_noise(summary, ratio)
+        report["input_feedback_ratio"] = ratio
     report["integration_s"] = integration
     return params
 
@@ -403,11 +437,11 @@ def main():
             number = max(abs(item) for item in params[name]) if name in LISTS else params[name]
             print(f"{name} = {number:.6e}")
     for name in ("amp_gain_8t_error_pct", "amp_boost_v", "amp_time_s", "integration_s",
-                 "hold1_capacitance_f", "hold2_capacitance_f", "hold1_simulated_v"):
+                 "hold1_capacitance_f", "hold2_capacitance_f", "hold1_simulated_v", "input_feedback_ratio"):
         print(f"{name} = {report[name]:.6e}")
     for run, seconds in report["cpu_s"].items():
         print(f"cpu_{run}_s = {seconds:.2f}")
-    noiseless = sum(seconds for run, seconds in report["cpu_s"].items() if run != "noise")
+    noiseless = sum(seconds for run, seconds in report["cpu_s"].items() if not run.startswith("noise"))
     print(f"cpu_noiseless_s = {noiseless:.2f}")
     print(f"cpu_total_s = {sum(report['cpu_s'].values()):.2f}")
     return 0

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,8 @@ AMP_LOG = (CASES / "model_amp_output.txt").read_text()
 COMPARATOR_LOG = (CASES / "model_comparator_output.txt").read_text()
 LADDER_LOG = (CASES / "model_ladder_output.txt").read_text()
 NOISE_SUMMARY = (CASES / "model_noise_summary.txt").read_text()
+AUTOZERO_SUMMARY = (CASES / "model_noise_autozero_summary.txt").read_text()
+RESAMP = (ROOT / "blocks" / "resamp.sp").read_text()
 KT = blocks.BOLTZMANN * 300.15
 
 
@@ -178,6 +181,37 @@ def test_hold_noise_is_kt_over_c_at_least():
     assert blocks.hold_noise(1e-7, imaginary, frequency, 27)[0] == pytest.approx(math.sqrt(1e-7))
     with pytest.raises(blocks.BenchError):
         blocks.hold_noise(1e-12, -imaginary, frequency, 27)
+
+
+def test_input_feedback_ratio_of_the_amplifier():
+    assert blocks.input_feedback_ratio() == 26
+
+
+def test_input_feedback_ratio_follows_the_input_units(tmp_path):
+    path = tmp_path / "resamp.sp"
+    text, count = re.subn(r"(?m)^(XCINP .*\bm=)26\b", r"\g<1>23", RESAMP)
+    assert count == 1
+    path.write_text(text)
+    assert blocks.input_feedback_ratio(path) == 23
+
+
+@pytest.mark.parametrize("change", [(r"(?m)^XCFP .*\n", ""), (r"(?m)^XCINP ", "* XCINP "),
+                                    (r"(?m)^(XCINP .*)\bm=26", r"\g<1>m=x"), (r"(?m)^(XCFP .*) m=1$", r"\g<1>"),
+                                    (r"(?m)^(XCFP .*\bm=)1$", r"\g<1>0")])
+def test_bad_amplifier_capacitors_fail(tmp_path, change):
+    path = tmp_path / "resamp.sp"
+    text, count = re.subn(*change, RESAMP, count=1)
+    assert count == 1
+    path.write_text(text)
+    with pytest.raises(blocks.BenchError):
+        blocks.input_feedback_ratio(path)
+
+
+def test_recorded_autozero_noise_is_scaled_to_the_output():
+    assert blocks.autozero_noise(AUTOZERO_SUMMARY, 26) == pytest.approx(26 * math.sqrt(5.2511656475e-08))
+    assert blocks.autozero_noise(AUTOZERO_SUMMARY, 23) == pytest.approx(23 * 229.154e-6, rel=1e-5)
+    with pytest.raises(blocks.BenchError):
+        blocks.autozero_noise(AUTOZERO_SUMMARY.replace("onoise_total = ", "onoise_sum = "), 26)
 
 
 # CORNER AND FILE
