@@ -171,7 +171,8 @@ def run(root, folder, header, netlist, step):
 # MODEL BESIDE THE TRANSISTORS
 # The model takes its parameters from this bench's own block runs at the same corner. The transistor
 # run is noiseless, so the model runs without noise, and with the deck's trim codes of zero.
-NOISE_PARAMETERS = ("hold1_noise_v", "hold2_noise_v", "comparator1_noise_v", "comparator2_noise_v", "amp_noise_v")
+NOISE_PARAMETERS = ("hold1_noise_v", "hold2_noise_v", "comparator1_noise_v", "comparator2_noise_v", "amp_noise_v",
+                    "autozero_noise_v")
 
 
 def code_differences(model_codes, transistor_codes):

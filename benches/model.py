@@ -65,6 +65,7 @@ def input_noise_lsb(params, refp, refn, shares):
         "hold1": params["hold1_noise_v"],
         "comparator1": params["comparator1_noise_v"] / shares["SHARE1"],
         "amp": params["amp_noise_v"] / gain,
+        "autozero": params["autozero_noise_v"] / gain,
         "hold2": params["hold2_noise_v"] / gain,
         "comparator2": params["comparator2_noise_v"] / shares["SHARE2"] / gain,
     }
@@ -75,7 +76,8 @@ def input_noise_lsb(params, refp, refn, shares):
 
 def model_figures(params, params_path, folder, corner):
     """Runs the model on the coherent sine and returns its figures with the trim codes used."""
-    for name in ("residue_gain", "hold1_noise_v", "hold2_noise_v", "amp_noise_v", "comparator1_noise_v",
+    for name in ("residue_gain", "hold1_noise_v", "hold2_noise_v", "amp_noise_v", "autozero_noise_v",
+                 "comparator1_noise_v",
                  "comparator2_noise_v", "comparator1_offset_v", "comparator2_offset_v",
                  "comparator1_trim_step_v", "comparator2_trim_step_v"):
         if name not in params:

@@ -38,13 +38,14 @@ module outstep_model
   real residue_gain;                      // V/V settled, bottom plates to amplifier output, from the amp deck
   real residue_tau_s;                     // s, first-order settling in amplify, fitted to the amp deck at 8T
   real amp_noise_v;                       // V rms at the amplifier output when stage 2 samples, from .noise
+  real autozero_noise_v;                  // V rms at the amplifier output, held on C_in as auto-zero ends, from .noise
   integer seed;
 
   // PARAMETER FILE
-  localparam int NAMES = 14;
+  localparam int NAMES = 15;
   localparam int TAP1 = 2;                // indices of the lists and the seed
   localparam int TAP2 = 3;
-  localparam int SEED = 13;
+  localparam int SEED = 14;
 
   function automatic string name_of(int index);
     case (index)
@@ -61,6 +62,7 @@ module outstep_model
       10: return "residue_gain";
       11: return "residue_tau_s";
       12: return "amp_noise_v";
+      13: return "autozero_noise_v";
       default: return "seed";
     endcase
   endfunction
@@ -186,6 +188,7 @@ module outstep_model
         10: residue_gain = values[0];
         11: residue_tau_s = values[0];
         12: amp_noise_v = values[0];
+        13: autozero_noise_v = values[0];
         default: begin
           if (values[0] > 2.0e9 || values[0] < -2.0e9) $fatal(1, "outstep_model: %s:%0d: seed out of range", path, line_number);
           seed = $rtoi(values[0]);
@@ -196,7 +199,8 @@ module outstep_model
 
     for (int number = 0; number < NAMES; number++)
       if (!found[number]) $fatal(1, "outstep_model: %s lacks %s", path, name_of(number));
-    if (hold1_noise_v < 0 || hold2_noise_v < 0 || comparator1_noise_v < 0 || comparator2_noise_v < 0 || amp_noise_v < 0)
+    if (hold1_noise_v < 0 || hold2_noise_v < 0 || comparator1_noise_v < 0 || comparator2_noise_v < 0 || amp_noise_v < 0 ||
+        autozero_noise_v < 0)
       $fatal(1, "outstep_model: %s: a noise is negative", path);
     if (residue_gain <= 0 || residue_tau_s <= 0)
       $fatal(1, "outstep_model: %s: residue_gain and residue_tau_s must be positive", path);
@@ -207,7 +211,7 @@ module outstep_model
   // $dist_normal returns integers, so a draw is taken in millionths of a sigma. Verilator counts its
   // seed argument as written only, although the call reads it too.
   /* verilator lint_off UNUSEDSIGNAL */
-  integer seed_hold1, seed_hold2, seed_comparator1, seed_comparator2, seed_amp;
+  integer seed_hold1, seed_hold2, seed_comparator1, seed_comparator2, seed_amp, seed_autozero;
   /* verilator lint_on UNUSEDSIGNAL */
   localparam int DRAW_SCALE = 1000000;
 
@@ -228,6 +232,7 @@ module outstep_model
     seed_comparator1 = seed + 2000003;
     seed_comparator2 = seed + 3000017;
     seed_amp = seed + 4000037;
+    seed_autozero = seed + 5000011;
     above1 = 0;
     above2 = 0;
     plate1_tap = TAPS / 2;
@@ -315,10 +320,13 @@ module outstep_model
 
   // RESIDUE AMPLIFIER
   // C_in has taken the top plates in auto-zero, and amplify runs from the fall of CONN until stage 2
-  // samples. The output carries the sign of the top plates (tap minus input).
+  // samples. The output carries the sign of the top plates (tap minus input). The noise held on C_in as
+  // auto-zero ends settles with the residue.
   always begin
+    real noise;
     do @(negedge connect); while (!rst_n);
-    residue_settled = residue_gain * (level1(plate1_tap) - held1);
+    noise = autozero_noise_v * $dist_normal(seed_autozero, 0, DRAW_SCALE) / real'(DRAW_SCALE);
+    residue_settled = residue_gain * (level1(plate1_tap) - held1) + noise;
     amplify_start = $realtime;
   end
 

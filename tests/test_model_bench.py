@@ -19,8 +19,8 @@ ENVIRONMENT = {"SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP"
 
 
 def noise_params(**values):
-    params = {"hold1_noise_v": 0.0, "hold2_noise_v": 0.0, "amp_noise_v": 0.0, "comparator1_noise_v": 0.0,
-              "comparator2_noise_v": 0.0, "residue_gain": 16.0}
+    params = {"hold1_noise_v": 0.0, "hold2_noise_v": 0.0, "amp_noise_v": 0.0, "autozero_noise_v": 0.0,
+              "comparator1_noise_v": 0.0, "comparator2_noise_v": 0.0, "residue_gain": 16.0}
     params.update(values)
     return params
 
@@ -30,6 +30,7 @@ def noise_params(**values):
 @pytest.mark.parametrize("values, name, lsb", [
     ({"hold1_noise_v": LSB}, "hold1", 1.0),
     ({"amp_noise_v": 16 * LSB}, "amp", 1.0),
+    ({"autozero_noise_v": 16 * LSB}, "autozero", 1.0),
     ({"hold2_noise_v": 16 * LSB}, "hold2", 1.0),
     ({"comparator2_noise_v": 4 * LSB}, "comparator2", 1.0),
     ({"comparator1_noise_v": LSB}, "comparator1", 2.0),
@@ -40,8 +41,9 @@ def test_each_source_refers_to_the_input(values, name, lsb):
 
 
 def test_total_adds_powers_and_leaves_out_stage_one_decisions():
-    params = noise_params(hold1_noise_v=3 * LSB, amp_noise_v=64 * LSB, comparator1_noise_v=100 * LSB)
-    assert model.input_noise_lsb(params, 1.4, 0.4, SHARES)["total"] == pytest.approx(5.0)
+    params = noise_params(hold1_noise_v=3 * LSB, amp_noise_v=64 * LSB, autozero_noise_v=192 * LSB,
+                          comparator1_noise_v=100 * LSB)
+    assert model.input_noise_lsb(params, 1.4, 0.4, SHARES)["total"] == pytest.approx(13.0)
 
 
 def test_noise_scales_with_the_reference_span():
@@ -131,7 +133,7 @@ def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr()
     lines = dict(line.split(" = ") for line in output.out.strip().split("\n"))
     assert set(lines) == {"sndr_db", "sfdr_db", "noise_hold1_lsb", "noise_comparator1_lsb", "noise_amp_lsb",
-                          "noise_hold2_lsb", "noise_comparator2_lsb", "noise_total_lsb"}
+                          "noise_autozero_lsb", "noise_hold2_lsb", "noise_comparator2_lsb", "noise_total_lsb"}
     assert 55 < float(lines["sndr_db"]) < 60.96
     assert "estimates from .noise" in output.err
 

@@ -124,7 +124,8 @@ def test_icarus_draws_the_same_codes(binary, tmp_path):
     assert icarus != model_run.run(binary, CASES / "ideal.params", tmp_path, model_run.Ramp(256, -0.9, 0.9))
 
 
-@pytest.mark.parametrize("params", ["model_hold1_noise.params", "model_amp_noise.params"])
+@pytest.mark.parametrize("params", ["model_hold1_noise.params", "model_amp_noise.params",
+                                    "model_autozero_noise.params"])
 def test_one_lsb_of_noise_at_the_input(binary, tmp_path, params):
     # Quantisation (1/12 LSB squared) and 1 LSB squared of noise: 10 log10(13) below the ideal 60.96 dB
     cycles = model_run.coherent_cycles(4096, 1.2e6, 2.5e6)
