@@ -7,9 +7,9 @@ arithmetic, and two claims about device strength were checked with DC sweeps of 
 slow_cold. The plan was then fixed. A second reading of the plan later added one case (13), a
 review of the first cut another six (14 to 19), and a review of the corners work and the first
 drawn loop five more (20 to 23 and 25, numbered as in that review). Its case on residue gain (24)
-and the first cut's case on noise (26) were entered with the model, and two cases on the
-residue amplifier's benches (27 and 28) with its redesign. The table keeps each failing
-case, its severity, the fix, and the run that covers it.
+and the first cut's case on noise (26) were entered with the model, two cases on the residue
+amplifier's benches (27 and 28) with its redesign, and one on the model's noise (29) after it.
+The table keeps each failing case, its severity, the fix, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +231,7 @@ case, its severity, the fix, and the run that covers it.
        the MiM corner (design notes, Residue gain over the corners). The op-amp redrawn for
        cases 27 and 28 reads -2.01% at fast_hot and -2.77% at the crossing, and the row stands
        unmet in signoff/pending. The model bench takes the residue gain from the amp deck's timing
-       at each corner, so its SNDR carries the error: 59.2 dB at fast_hot and 58.4 dB at the
+       at each corner, so its SNDR carries the error: 57.2 dB at fast_hot and 56.9 dB at the
        crossing (make model-corners).
      - amp bench, every corner (amp_gain_error); model bench, every corner and once at the
        crossing
@@ -253,11 +253,11 @@ case, its severity, the fix, and the run that covers it.
        twice the plan's 0.15 LSB, for an SNR of about 57.5 dB at -1 dBFS with quantisation.
      - moderate
      - The model bench takes each source from a .noise run of its block at the corner and
-       prints it referred to the input. At typical: hold 0.060, amplifier 0.077, stage-2 sample
-       0.008 and stage-2 comparator 0.010 LSB, 0.098 LSB in all, and 0.118 LSB at fast_hot. The
-       stage-1 comparator's 0.13 LSB is absorbed by the overrange and left out of the total. The
-       model reads 59.2 to 60.4 dB of SNDR over the corners. Every noise figure is an estimate
-       from .noise, since ngspice's devices are silent in transient.
+       prints it referred to the input (datasheet, Noise budget): 0.214 LSB in all at typical
+       and 0.293 LSB at fast_hot. The stage-1 comparator's 0.13 LSB is absorbed by the overrange
+       and left out of the total. The model reads 57.2 to 59.5 dB of SNDR over the corners.
+       Every noise figure is an estimate from .noise, since ngspice's devices are silent in
+       transient.
      - model bench, every corner
    * - 27
      - Against the DC phase, with the plates held through the hold gate, the auto-zero margin
@@ -270,3 +270,9 @@ case, its severity, the fix, and the run that covers it.
      - serious
      - The same redesign takes M6 out of triode at 1.3 V. 0.165% worst.
      - amp bench, every corner
+   * - 29
+     - The model left out the noise held on C_in as auto-zero ends, which reaches the output
+       times 26.
+     - moderate
+     - A .noise run of clock 9 across both C_in gives the model its own draw.
+     - model bench, every corner

@@ -56,8 +56,8 @@ parameters come from block runs at the same corner on the same netlists.
 | Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.473 mV | typical | ladder | met, extracted loop |
 | Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, extracted comparator |
 | Comparator offset before trim (reported) | none | 23.25 mV | typical (0.75 to 23.25) | comparator | measured, extracted comparator |
-| Model SNDR at -1 dBFS near 1.2 MHz | at least 54 dB | 59.2 dB | fast_hot (59.2 to 60.4) | model | met, model |
-| Model SFDR (stretch) | at least 66 dB | 75.5 dB | fast_hot (75.5 to 82.9) | model | met, model |
+| Model SNDR at -1 dBFS near 1.2 MHz | at least 54 dB | 57.2 dB | fast_hot (57.2 to 59.5) | model | met, model |
+| Model SFDR (stretch) | at least 66 dB | 74.7 dB | fast_hot (74.7 to 82.6) | model | met, model |
 | Model against transistors, 8 levels | at most 1 LSB | 1 LSB | every corner | conversion | met, model and extracted loop |
 | Control bench, failures | 0 | 0 | | logic | met |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | reset | met |
@@ -151,7 +151,7 @@ and the fast one on low.
 | phases | deck | the channel without its output buffers: both loops, th, resamp, sh2, boost, bias and the sequencer, with the wire loads of the channel | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
 | comparator | command (benches/comparator.py) | offset search before and after a successive-approximation trim search, one clock a trial, 30 seeds, on the comparator cell, whose top plates carry C_H, C_in behind the open CONN switch, th's VCM switch and their wire, and whose outputs carry the loop's decision buffer and inverter, output shifters, look-ahead gates and the wire of the loop's extraction | offset_untrimmed_mv, offset_trimmed_mv |
-| model | command (benches/model.py) | block runs at the corner for the model's parameters, then the real-number model (rtl/outstep_model.sv around the control) on 4,096 samples of a coherent sine at -1 dBFS near 1.2 MHz | sndr_db, sfdr_db, each noise source's rms at the input in LSB (estimates from .noise) |
+| model | command (benches/model.py) | block runs at the corner for the model's parameters, among them .noise of the auto-zero phase across both C_in, then the real-number model (rtl/outstep_model.sv around the control) on 4,096 samples of a coherent sine at -1 dBFS near 1.2 MHz | sndr_db, sfdr_db, each noise source's rms at the input in LSB (estimates from .noise) |
 | boost | deck | charge pump from a 100 ns and a 10 us supply ramp (a 4 ns maximum step on the slow one), loaded by 29 level shifters with their switch gates, toggled from the clock, 28 clocks after each ramp | startup_clocks, vb_final_v, vb_min_v |
 | logic | command (benches/logic.py) | the control inside the real-number model in Verilator, with ideal parameters and then with stage-1 offsets and settling errors that the overrange must absorb: every code centre, the eight levels, all stage-1 thresholds, inputs beyond both ends, a sampling-edge window, resets in four clocks of a conversion, 5 MS/s; codes against the bench's own search and decode, DONE 23 clocks after each sampling edge (doc/control.md) | failures |
 | reset | command (benches/reset.py) | the control in Icarus from unknown registers and inputs, every output bit after each edge from reset to 35 clocks after its release | unknown_outputs |

@@ -24,7 +24,7 @@ section lists.
 - single 1.8 V supply (1.62 to 1.98 V), -40 to 85 C
 - 2 V peak-to-peak differential input, each side 0.4 to 1.4 V, common mode 0.9 V +- 50 mV
 - 1.84 mW from VDD and the references at typical, plus about 1 mW of control logic (flow estimate)
-- model SNDR 60.4 dB and SFDR 82.9 dB at -1 dBFS near 1.2 MHz at typical, at least 59.2 dB of
+- model SNDR 59.1 dB and SFDR 82.6 dB at -1 dBFS near 1.2 MHz at typical, at least 57.2 dB of
   SNDR over the four corners
 - static 6-bit comparator trim for each stage
 - stage-1 decision loop drawn in Magic and checked by DRC and LVS
@@ -52,10 +52,10 @@ Corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C),
 |---|---|---|---|---|---|---|
 | Worst error of 8 DC levels (LSB) | 0.605 | 0.500 | 0.820 | 1.238 | 1 at typical, 2 | extracted, CI conversion |
 | Power, VDD and references (mW) | 1.84 | 1.53 | 1.55 | 2.21 | 8 at typical | extracted, CI conversion |
-| Model SNDR at -1 dBFS, 1.2 MHz (dB) | 60.4 | 60.2 | 60.3 | 59.2 | at least 54 | model, CI model |
-| Model SFDR at -1 dBFS, 1.2 MHz (dB) | 82.9 | 79.9 | 82.5 | 75.5 | 66 (stretch) | model, CI model |
+| Model SNDR at -1 dBFS, 1.2 MHz (dB) | 59.1 | 59.5 | 59.3 | 57.2 | at least 54 | model, CI model |
+| Model SFDR at -1 dBFS, 1.2 MHz (dB) | 82.6 | 79.1 | 82.0 | 74.7 | 66 (stretch) | model, CI model |
 | Model against transistors, 8 levels (LSB) | 1 | 1 | 1 | 1 | at most 1 | extracted and model, CI conversion |
-| Noise at the input, total (LSB rms) | 0.098 | 0.080 | 0.102 | 0.118 | | estimate from .noise, CI model |
+| Noise at the input, total (LSB rms) | 0.214 | 0.156 | 0.194 | 0.293 | | estimate from .noise, CI model |
 | Stage-1 plate against the tap, 20 ns after the edge (LSB1) | 0.011 | 0.012 | 0.022 | 0.009 | 0.5 | extracted, CI loop |
 | Stage-1 plates just before each strobe (LSB1) | 0.405 | 0.428 | 0.429 | 0.374 | 0.5 | extracted, CI loop |
 | Residue amplifier settling at 300 ns (%) | 0.066 | 0.047 | 0.165 | 0.103 | 0.4 | schematic amplifier, extracted comparator, CI amp |
@@ -73,15 +73,15 @@ At typical only:
 | Comparator offset before trim, 30 seeds | 0.75 to 23.25 mV | reported | extracted comparator, CI comparator |
 | Comparator offset after trim, 30 seeds | 0.75 mV worst | 4 mV | extracted comparator, CI comparator |
 | Codes at 5 MS/s (50 MHz clock) | 1.56 LSB worst | 1 LSB (stretch, missed) | extracted, CI conversion |
-| Model DNL and INL, code density, 65 samples a code | DNL +0.134/-0.142 LSB, INL 0.199 LSB, no missing code | | model, `make model-histogram` |
-| Model SNDR from 0.1 to 1.245 MHz | 60.43 to 60.53 dB | | model, `make model-sweep` |
+| Model DNL and INL, code density, 65 samples a code | DNL +0.195/-0.173 LSB, INL 0.177 LSB, no missing code | | model, `make model-histogram` |
+| Model SNDR from 0.1 to 1.245 MHz | 59.01 to 59.16 dB | | model, `make model-sweep` |
 
 The model samples the input exactly and has no tracking bandwidth or bottom-plate settling, so
 its SNDR against input frequency is flat by construction and shows only its noise and gain
 (design notes, Channel model).
 
 At fast transistors, 85 C and 1.62 V with low R and C, a crossing of the specification's ranges
-outside the locked corners, the model bench reads 58.4 dB of SNDR and 73.6 dB of SFDR (`make
+outside the locked corners, the model bench reads 56.9 dB of SNDR and 73.2 dB of SFDR (`make
 model-corners`), with a residue gain of 15.58. The conversion there reads 0.62 LSB worst on the
 extraction (design notes, Auto-zero margin and settling at the corners).
 
@@ -101,15 +101,22 @@ it is printed but not counted in the total.
 | Source | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | Stage-1 sample (kT/C of C_H) | 0.060 | 0.048 | 0.060 | 0.072 |
+| Residue amplifier, held on C_in as auto-zero ends | 0.190 | 0.134 | 0.165 | 0.268 |
 | Residue amplifier, at stage 2's sample | 0.077 | 0.063 | 0.082 | 0.093 |
 | Stage-2 sample (kT/C of C_H2) | 0.008 | 0.007 | 0.008 | 0.010 |
 | Stage-2 comparator | 0.010 | 0.007 | 0.011 | 0.012 |
-| Total | 0.098 | 0.080 | 0.102 | 0.118 |
+| Total | 0.214 | 0.156 | 0.194 | 0.293 |
 | Stage-1 comparator (corrected, not counted) | 0.130 | 0.098 | 0.148 | 0.158 |
 
-Quantisation gives 0.289 LSB rms, so at typical the total noise takes 0.5 dB from the ideal
-60.96 dB of a 10-bit quantiser at -1 dBFS, and the amplifier is the largest source. At fast_hot
-the noise would leave 60.3 dB, and the residue gain 1.9% low takes the model to 59.2 dB.
+The residue amplifier adds two independent draws. When auto-zero ends, each op-amp's noise in
+unity feedback, over its whole bandwidth, and the noise of the held stage-1 plates are left across
+C_in, and they reach the output with the gain C_in/C_f of 26 (.noise of clock 9 across both C_in,
+from 100 kHz to 10 GHz). The op-amps give about nine tenths of that sample. The second draw is the
+amplifier's output noise in amplify, where the feedback factor near 1/29 narrows its band.
+
+Quantisation gives 0.289 LSB rms, so at typical the total noise takes 1.9 dB from the ideal
+60.96 dB of a 10-bit quantiser at -1 dBFS, and the sample held on C_in is the largest source. At
+fast_hot the noise would leave 57.9 dB, and the residue gain 1.9% low takes the model to 57.2 dB.
 
 ## Conversion timing
 

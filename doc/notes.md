@@ -1012,7 +1012,7 @@ measures it from the bottom plates.
 
 ## Model parameters from block runs
 benches/model_blocks.py gives the channel model its parameters at one corner. Its function
-extract() runs four short decks through signoff's header and netlist and returns the names of the
+extract() runs five short decks through signoff's header and netlist and returns the names of the
 model's parameter file, and write_params() writes that file with a comment on the run behind each
 parameter. The model and conversion benches call it at their own corner. The bench model_blocks
 of signoff/outstep.toml prints the parameters at one corner, a list as its largest magnitude. The
@@ -1024,8 +1024,9 @@ decks need the cells loop, comparator, lvlshift, th, sh2, opamp, bias, boost and
 | comparator | model_comparator.sp | three drawn comparators with the loads of the comparator benches and VB from the pump: stage-1 plates at trim codes 0 and +4, stage-2 plates (C_H2, its wire and sh2's open VCM switch) at code 0, bisected together in nine trials of one strobe | offsets, trim steps, integration time |
 | amp | model_amp.sp | the amp bench's circuit and clkgen phases for one conversion that samples, holds a 50 mV residue and auto-zeroes, then one that amplifies it, with the clock held low after 8.5T | residue_gain, residue_tau_s |
 | noise | model_noise.sp | .noise of two th in track, the amplifier in amplify with two sh2 in track, and the comparator while its input pair integrates | hold, amplifier and comparator noise |
+| noise_autozero | model_noise_autozero.sp | .noise of clock 9: both op-amps in unity feedback, C_in on TOP1, the stage-1 plates held through the loop's hold gate on tap 32 (extracted loop), th on both sides, stage 2 holding, VB at 1.83 VDD | autozero_noise_v |
 
-With noise=False the noise run is left out.
+With noise=False both noise runs are left out.
 
 ### Definitions
 - A tap error is the differential level at tap k (tap k less tap 64 - k) against (k - 32)/32 of
@@ -1092,6 +1093,14 @@ Every noise figure is an estimate from .noise, since ngspice's devices are silen
   changes slower than the 320 ns to stage 2's sample. The joined far plates hang on a fully-on
   JOIN switch, which the kit reads low. It gives 1.1% of the output noise power at typical, so
   even six times that would add about 3% to the rms.
+- When auto-zero ends, the voltage across each C_in is held, and its differential part reaches
+  the output times C_in/C_f, which the bench reads from the unit counts in blocks/resamp.sp (26).
+  autozero_noise_v is the differential noise across both C_in from 100 kHz to 10 GHz, times that
+  ratio. The model draws it once a conversion at the fall of CONN and lets it settle with the
+  residue, apart from the amplify-phase draw. The floor is the amplify run's, since the slow part
+  of the op-amp's noise is held on C_in and met again in amplify, and at typical a floor of 1 kHz
+  read 0.14% more. Stage 2's loop sits behind its open input switches and is left out of the deck,
+  where it moved the figure by a few parts in 1e9 at typical.
 - The comparator's figure takes the input-referred density while the input pair integrates
   through the response of an integrator of the integration time, |sinc(pi f T)|^2. An operating
   point cannot hold that state, so noiseless 1 kOhm resistors keep XP and XN a quarter volt below
@@ -1224,3 +1233,39 @@ the strobe ICG's latch flip within one 1 ns step as its clock rose at 5.6T and 7
 and the kicked comparator moved the outputs by up to 0.6%. At slow_hot that deck read 0.611% on
 the old op-amp. A run at trtol 1 showed no such strobe. In the amp deck STRB2 drives nothing, but
 the same latch drives STRB2 in the channel, whose runs are at trtol 3.
+
+## Noise held on C_in at the end of auto-zero
+The model took the residue amplifier's noise from the amplify phase only. In clock 9 each op-amp
+is in unity feedback with C_in between TOP1 and its summing node, and when the auto-zero switch
+opens, the op-amp's noise over its whole unity-gain bandwidth and the noise of the held stage-1
+plates stay across C_in. In amplify the joined far plates pass the difference of the two sides to
+C_f, so that sample reaches the output times C_in/C_f, independently of the amplify-phase noise,
+whose band the feedback factor near 1/29 narrows. Left out, it was the largest source of the
+budget.
+
+The model bench now runs model_noise_autozero.sp at each corner (Model parameters from block
+runs), and the model adds autozero_noise_v to each residue as a draw of its own. The figures below
+come from `make model-corners` (signoff sim, one corner a run), schematic amplifier with the
+stage-1 loop's extraction, estimates from .noise:
+
+| | typical | slow_cold | slow_hot | fast_hot | fast, 85 C, 1.62 V |
+|---|---|---|---|---|---|
+| Across one C_in, differential over the square root of 2 (uV rms) | 162.0 | 114.8 | 141.4 | 223.4 | 207.4 |
+| autozero_noise_v, at the output (mV rms) | 5.96 | 4.22 | 5.20 | 8.21 | 7.63 |
+| At the input (LSB rms) | 0.190 | 0.134 | 0.165 | 0.268 | 0.251 |
+| Amplify-phase noise at the input (LSB rms) | 0.077 | 0.063 | 0.082 | 0.093 | 0.095 |
+| Total noise at the input (LSB rms) | 0.214 | 0.156 | 0.194 | 0.293 | 0.278 |
+| Model SNDR (dB) | 59.07 | 59.53 | 59.25 | 57.19 | 56.93 |
+| Model SNDR without the held sample (dB), CI at 9f60092 and signoff sim | 60.4 | 60.2 | 60.3 | 59.2 | 58.4 |
+
+- At typical the op-amps give 87% of the sample's power, the far-plate (CONN) switches 6%, the
+  stage-1 loop 2.3% and the auto-zero switches 1%. At fast_hot the op-amps give 90%.
+- The passive part, 4.9e-9 V^2 differential at typical, comes from fully-on nfet_g5v0d10v5
+  switches, which the kit reads low (Model parameters from block runs, Noise). 2kT/C of the held
+  top plate, about 0.95 pF by estimate, would be 8.7e-9 V^2 and raise the figure by about 4% rms.
+  The bench takes no such floor.
+- A first estimate of the sample, made on the op-amp before its redesign for the auto-zero margin,
+  with its own deck and from 1 kHz, read about 221 uV per side at typical. The bench's deck was not
+  run on that op-amp, so the two figures are not compared.
+- The run takes about 5 CPU-seconds a corner. The 54 dB row still holds at every corner, with
+  2.9 dB of margin at the crossing.
