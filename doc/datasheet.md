@@ -147,6 +147,13 @@ A sample taken at 2T of conversion n is amplified in conversion n+1 and resolved
 of n+2. CODE and DONE follow 23 clocks after the sampling edge, and the first valid code comes
 within three conversions of reset.
 
+The channel's results assume every control output 0.8 ns after CKL, the delay of the control's
+d_cosim model. A hold gate opens from the clock edge itself, and a select that moves the held bus
+before its gate has opened drags the bottom plate, so the order of hold gate and selects is shown
+only with that delay (0.295 to 0.451 ns of margin at the gates, phases bench). The flow's port
+budget allows an output from 0 ns after its edge and does not hold it, so a control that leaves
+its selects earlier must be run on the phases bench again.
+
 ## Power by block
 
 From a scratch run of the conversion deck at typical (loops extracted), with a 0 V source in the
