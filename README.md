@@ -31,7 +31,7 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 9f60092, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+run of .ci/run (commit 53f26b8, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
 the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
 Both loops of the channel simulate the extraction of the drawn stage-1 loop, as do the amp_ac
 bench's two loops, and the comparator and amp benches simulate the extraction of the drawn
@@ -70,7 +70,7 @@ parameters come from block runs at the same corner on the same netlists.
 
 The four planted faults were caught in the same run: the op-amp's Miller capacitor of twelve
 units (auto-zero margin 32.7 to 55.2 deg over the corners), C_in sized without the top-plate loads
-(model SNDR 51.3 to 53.8 dB), a stage-2 overrange entry (2,440 failures of the control bench), and the N side's tap switches wired to the P side's
+(model SNDR 51.0 to 53.6 dB), a stage-2 overrange entry (2,440 failures of the control bench), and the N side's tap switches wired to the P side's
 column selects in the layout script (LVS of the drawn loop).
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
@@ -183,40 +183,39 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run behind the results above (commit 9f60092, 8 cores, empty HOME,
-the machine otherwise idle) took 46.2 minutes and 288.1 CPU-minutes of user plus system time
+The clean-clone run of .ci/run behind the results above (commit 53f26b8, 8 cores, empty HOME,
+the machine otherwise idle) took 48.0 minutes and 317.8 CPU-minutes of user plus system time
 (/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
 from a once-a-second sample of every process's CPU time and working folder, which added up to
-285.0 CPU-minutes.
+314.7 CPU-minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| outstep | conversion, with the model's block runs | 5 | 30.9 to 36.1 (typical 33.6, 5 MS/s 31.3) | 163.7 |
-| outstep | phases | 4 | 8.4 to 9.2 | 34.9 |
-| outstep | loop | 4 | 5.1 to 6.0 | 21.9 |
-| outstep | planted faults (amp_ac, model and logic reruns) | | | 17.5 |
-| outstep | boost | 4 | 2.6 to 2.8 | 10.8 |
-| outstep | amp_ac | 4 | 2.1 to 2.9 | 9.6 |
-| outstep | comparator | 30 seeds | 0.24 to 0.32 | 7.8 |
-| outstep | amp | 4 | 1.2 to 1.5 | 5.4 |
-| outstep | model | 4 | 1.0 to 1.1 | 4.2 |
-| outstep | flow | 1 | 2.7 | 2.7 |
+| outstep | conversion, with the model's block runs | 5 | 35.3 to 40.0 (typical 38.6, 5 MS/s 36.2) | 186.6 |
+| outstep | phases | 4 | 8.8 to 10.8 | 39.5 |
+| outstep | loop | 4 | 5.4 to 6.2 | 22.5 |
+| outstep | planted faults (amp_ac, model and logic reruns) | | | 13.9 |
+| outstep | boost | 4 | 2.8 to 3.1 | 11.8 |
+| outstep | amp_ac | 4 | 2.2 to 2.8 | 10.3 |
+| outstep | comparator | 30 seeds | 0.2 to 0.4 | 8.2 |
+| outstep | amp | 4 | 1.4 to 1.5 | 5.8 |
+| outstep | model | 4 | 1.5 to 1.8 | 6.4 |
+| outstep | flow | 1 | 2.9 | 2.9 |
 | outstep | ladder | 50 seeds | 0.02 to 0.06 | 1.8 |
 | outstep | logic, reset | 1 each | 0.2 | 0.2 |
 | outstep | extraction | | | 0.2 |
-| loop | loop_alone | 4 | 0.4 to 0.6 | 2.2 |
+| loop | loop_alone | 4 | 0.4 to 0.6 | 2.1 |
 | loop | comparator_alone | 1 | 0.2 | 0.2 |
-| loop | DRC, LVS, pex, planted fault | | | 1.0 |
-| | build, lint, unit tests, layout | | | 0.9 |
-| | all | | | 285.0 |
+| loop | DRC, LVS, pex, planted fault | | | 0.9 |
+| | build, lint, unit tests, layout | | | 1.2 |
+| | all | | | 314.7 |
 
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). The previous clean-clone run, at 136f639, took
-396.5 CPU-minutes. The amp_ac bench now holds both loops' extraction and sweeps from 10 Hz, which
-costs about 9 CPU-minutes and as much again in its planted fault. Every other deck took 20 to
-45% less CPU than at 136f639, those that the last changes did not touch too (phases 8.4 to 9.2
-CPU-minutes a run against 11.0 to 13.2, boost 2.6 to 2.8 against 4.7 to 5.8), so most of the fall
-comes from the machine and not from the circuit. A profile of the conversion deck puts its time
+with the loop's extraction (signoff/pending). The previous clean-clone run, at 9f60092, took
+288.1 CPU-minutes. Since then only the model bench has changed, whose .noise run of the auto-zero
+phase takes about 5 CPU-seconds a corner, yet every deck took 3 to 14% more CPU than in that run
+(conversion 186.6 CPU-minutes against 163.7, phases 39.5 against 34.9), so the rise comes from
+the machine and not from the benches. A profile of the conversion deck puts its time
 in device loading and in setting up its 2,149 kit transistors, not in the solver's settings
 (Design notes, Whole-channel run time, third pass). Slow inverters in place of clkgen's delay
 chains and a reltol of 2e-3 moved codes at the corners in the second pass, so neither is used.

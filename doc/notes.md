@@ -1246,7 +1246,8 @@ budget.
 The model bench now runs model_noise_autozero.sp at each corner (Model parameters from block
 runs), and the model adds autozero_noise_v to each residue as a draw of its own. The figures below
 come from `make model-corners` (signoff sim, one corner a run), schematic amplifier with the
-stage-1 loop's extraction, estimates from .noise:
+stage-1 loop's extraction, estimates from .noise. The clean-clone CI run at 53f26b8 read the same
+SNDR at the four corners:
 
 | | typical | slow_cold | slow_hot | fast_hot | fast, 85 C, 1.62 V |
 |---|---|---|---|---|---|
