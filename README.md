@@ -178,7 +178,9 @@ and 38 in the clean-clone run. The step check was not run again after the op-amp
 ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The configuration sets it to 3
 and damps the trapezoidal rule with xmu = 0.4. At 7 the strobe's ICG latch flipped within one
 time step during reset, and at slow_hot a comparator decided the wrong way with 19 mV at its
-input; runs at 3 and at 1 decide alike (doc/notes.md). The strobe delay is one slow inverter in
+input; runs at 3 and at 1 decide alike (doc/notes.md). At 3 the latch still flips once in the
+conversion at slow_hot, while stage 1 tracks in the first conversion, and the code is the same as
+in a run at 1 (Design notes, Stray strobe in the conversion at slow_hot). The strobe delay is one slow inverter in
 place of five delay cells.
 
 ## Run time

@@ -1270,3 +1270,23 @@ SNDR at the four corners:
   run on that op-amp, so the two figures are not compared.
 - The run takes about 5 CPU-seconds a corner. The 54 dB row still holds at every corner, with
   2.9 dB of margin at the crossing.
+
+## Stray strobe in the conversion at slow_hot
+The conversion decks of the clean-clone run at 53f26b8 were run again outside CI at typical,
+slow_hot and fast_hot with STRB1, STRB2, EN1, EN2 and CKL saved, and every strobe rise was
+checked against its enable 1 ns before it. At typical and fast_hot every strobe rose with its
+enable high, seven a stage in every whole conversion. At slow_hot STRB1 also rose at 587.9 ns, 7.8 ns
+after the falling edge at 1.5T of the first conversion, while EN1 was low until 602 ns. That is
+the strobe ICG's latch flipping with its enable low, as in Latch decisions and the truncation
+tolerance, here at the configured trtol of 3.
+
+| Run of the slow_hot conversion deck | Stray STRB1 | First code (ideal 512.0) | ngspice CPU to 660 ns |
+|---|---|---|---|
+| trtol 3, as configured | at 587.9 ns | 512 | 183 s |
+| trtol 1 | none | 512 | 258 s |
+
+The stray strobe fires while stage 1 is still tracking, 12 ns before its sampling edge, and the
+code it leads to is the same as without it. No other strobe of the ten conversions at the three
+corners fired with its enable low. The trtol 1 run takes 1.4 times the CPU, which CI's budget
+cannot take, so the configuration keeps trtol 3. slow_cold and the loop and phases benches, which
+use the same ICG, were not checked this way.
