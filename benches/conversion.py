@@ -171,9 +171,6 @@ def run(root, folder, header, netlist, step):
 # MODEL BESIDE THE TRANSISTORS
 # The model takes its parameters from this bench's own block runs at the same corner. The transistor
 # run is noiseless, so the model runs without noise, and with the deck's trim codes of zero.
-NOISE_PARAMETERS = ("hold1_noise_v", "hold2_noise_v", "comparator1_noise_v", "comparator2_noise_v", "amp_noise_v",
-                    "autozero_noise_v")
-
 
 def code_differences(model_codes, transistor_codes):
     if len(model_codes) != len(transistor_codes) or not model_codes:
@@ -184,7 +181,7 @@ def code_differences(model_codes, transistor_codes):
 def model_codes(folder, header, netlist, corner, inputs):
     folder.mkdir(parents=True, exist_ok=True)
     params = model_blocks.extract(header, netlist, folder / "blocks", corner, noise=False)
-    params.update({name: 0.0 for name in NOISE_PARAMETERS})
+    params.update({name: 0.0 for name in model_blocks.NOISE_NAMES})
     params["seed"] = 1
     path = folder / "model.params"
     model_blocks.write_params(params, path)

@@ -77,8 +77,7 @@ def input_noise_lsb(params, refp, refn, shares):
 def model_figures(params, params_path, folder, corner):
     """Runs the model on the coherent sine and returns its figures with the trim codes used."""
     for name in ("residue_gain", "hold1_noise_v", "hold2_noise_v", "amp_noise_v", "autozero_noise_v",
-                 "comparator1_noise_v",
-                 "comparator2_noise_v", "comparator1_offset_v", "comparator2_offset_v",
+                 "comparator1_noise_v", "comparator2_noise_v", "comparator1_offset_v", "comparator2_offset_v",
                  "comparator1_trim_step_v", "comparator2_trim_step_v"):
         if name not in params:
             raise BenchError(f"the parameters lack {name}")

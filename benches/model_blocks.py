@@ -26,6 +26,8 @@ NAMES = ["hold1_noise_v", "hold2_noise_v", "tap1_error_v", "tap2_error_v",
          "comparator1_noise_v", "comparator2_noise_v", "residue_gain", "residue_tau_s", "amp_noise_v",
          "autozero_noise_v", "seed"]
 LISTS = {"tap1_error_v", "tap2_error_v"}
+NOISE_NAMES = ("hold1_noise_v", "hold2_noise_v", "comparator1_noise_v", "comparator2_noise_v", "amp_noise_v",
+               "autozero_noise_v")    # the parameters of the noise runs, which noise=False leaves out
 
 SOURCES = {
     "hold1_noise_v": "model_noise.sp, .noise of two th in track across C_H, at least 2kT/C of the port",
