@@ -83,7 +83,7 @@ both clock edges, so every output gets a budget against both edges.
 |---|---|---|
 | above1, above2 | valid 12 ns after the falling edge, held 2 ns after the rising edge | the comparator decides within 12 ns of its strobe and resets as the strobe falls |
 | rst_n | released 2 to 10 ns after a falling edge | the reset has no synchroniser, so RSTN must be released in the low half of a clock |
-| every output | within 2 ns of the edge that launches it, at least 0 ns | selects and holds must reach the level shifters ahead of the strobe. The channel's results assume every output 0.8 ns after CKL (d_cosim), the order of hold gate and selects is shown only with that delay (0.295 to 0.451 ns of margin, phases bench), and the minimum of 0 ns does not hold it |
+| every output | within 2 ns of the edge that launches it, at least 0 ns | selects and holds must reach the level shifters ahead of the strobe. The channel's results assume every output 0.8 ns after CKL (d_cosim), the order of hold gate and selects is shown only with that delay (0.295 to 0.451 ns of margin, phases bench on the extracted loop in the clean-clone run at 53f26b8), and the minimum of 0 ns does not hold it |
 | clk | 0.2 ns setup and 0.05 ns hold uncertainty | |
 
 Every input is driven by a sky130_fd_sc_hd__buf_4 and every output loaded with 10 fF. The

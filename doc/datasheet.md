@@ -111,7 +111,9 @@ it is printed but not counted in the total.
 The residue amplifier adds two independent draws. When auto-zero ends, each op-amp's noise in
 unity feedback, over its whole bandwidth, and the noise of the held stage-1 plates are left across
 C_in, and they reach the output with the gain C_in/C_f of 26 (.noise of clock 9 across both C_in,
-from 100 kHz to 10 GHz). The op-amps give about nine tenths of that sample. The second draw is the
+from 100 kHz to 10 GHz, schematic amplifier with the extracted loop). The op-amps give about nine
+tenths of that sample (87% at typical and 90% at fast_hot, from the .noise summaries of `make
+model-corners`). The second draw is the
 amplifier's output noise in amplify, where the feedback factor near 1/29 narrows its band.
 
 Quantisation gives 0.289 LSB rms, so at typical the total noise takes 1.9 dB from the ideal
@@ -150,7 +152,7 @@ within three conversions of reset.
 The channel's results assume every control output 0.8 ns after CKL, the delay of the control's
 d_cosim model. A hold gate opens from the clock edge itself, and a select that moves the held bus
 before its gate has opened drags the bottom plate, so the order of hold gate and selects is shown
-only with that delay (0.295 to 0.451 ns of margin at the gates, phases bench). The flow's port
+only with that delay (0.295 to 0.451 ns of margin at the gates, extracted loop, CI phases). The flow's port
 budget allows an output from 0 ns after its edge and does not hold it, so a control that leaves
 its selects earlier must be run on the phases bench again.
 

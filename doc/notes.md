@@ -1098,9 +1098,10 @@ Every noise figure is an estimate from .noise, since ngspice's devices are silen
   autozero_noise_v is the differential noise across both C_in from 100 kHz to 10 GHz, times that
   ratio. The model draws it once a conversion at the fall of CONN and lets it settle with the
   residue, apart from the amplify-phase draw. The floor is the amplify run's, since the slow part
-  of the op-amp's noise is held on C_in and met again in amplify, and at typical a floor of 1 kHz
-  read 0.14% more. Stage 2's loop sits behind its open input switches and is left out of the deck,
-  where it moved the figure by a few parts in 1e9 at typical.
+  of the op-amp's noise is held on C_in and met again in amplify. In scratch runs of the deck at
+  typical (schematic amplifier, extracted loop) a floor of 1 kHz read 0.14% more, and stage 2's
+  loop, which sits behind its open input switches and is left out of the deck, moved the figure
+  by a few parts in 1e9.
 - The comparator's figure takes the input-referred density while the input pair integrates
   through the response of an integrator of the integration time, |sinc(pi f T)|^2. An operating
   point cannot hold that state, so noiseless 1 kOhm resistors keep XP and XN a quarter volt below
@@ -1259,8 +1260,9 @@ SNDR at the four corners:
 | Model SNDR (dB) | 59.07 | 59.53 | 59.25 | 57.19 | 56.93 |
 | Model SNDR without the held sample (dB), CI at 9f60092 and signoff sim | 60.4 | 60.2 | 60.3 | 59.2 | 58.4 |
 
-- At typical the op-amps give 87% of the sample's power, the far-plate (CONN) switches 6%, the
-  stage-1 loop 2.3% and the auto-zero switches 1%. At fast_hot the op-amps give 90%.
+- In the .noise summaries of the same runs, at typical the op-amps give 87% of the sample's
+  power, the far-plate (CONN) switches 6%, the stage-1 loop 2.3% and the auto-zero switches 1%. At
+  fast_hot the op-amps give 90%.
 - The passive part, 4.9e-9 V^2 differential at typical, comes from fully-on nfet_g5v0d10v5
   switches, which the kit reads low (Model parameters from block runs, Noise). 2kT/C of the held
   top plate, about 0.95 pF by estimate, would be 8.7e-9 V^2 and raise the figure by about 4% rms.
@@ -1268,17 +1270,19 @@ SNDR at the four corners:
 - A first estimate of the sample, made on the op-amp before its redesign for the auto-zero margin,
   with its own deck and from 1 kHz, read about 221 uV per side at typical. The bench's deck was not
   run on that op-amp, so the two figures are not compared.
-- The run takes about 5 CPU-seconds a corner. The 54 dB row still holds at every corner, with
-  2.9 dB of margin at the crossing.
+- The run took 5 to 6 ngspice CPU-seconds a corner at typical and fast_hot, on a shared machine.
+  The 54 dB row still holds at every corner, with 2.9 dB of margin at the crossing.
 
 ## Stray strobe in the conversion at slow_hot
-The conversion decks of the clean-clone run at 53f26b8 were run again outside CI at typical,
-slow_hot and fast_hot with STRB1, STRB2, EN1, EN2 and CKL saved, and every strobe rise was
-checked against its enable 1 ns before it. At typical and fast_hot every strobe rose with its
-enable high, seven a stage in every whole conversion. At slow_hot STRB1 also rose at 587.9 ns, 7.8 ns
-after the falling edge at 1.5T of the first conversion, while EN1 was low until 602 ns. That is
-the strobe ICG's latch flipping with its enable low, as in Latch decisions and the truncation
-tolerance, here at the configured trtol of 3.
+The conversion decks of the clean-clone run at 53f26b8 (extracted loops) were run again outside
+CI at typical, slow_hot and fast_hot with STRB1, STRB2, EN1, EN2 and CKL saved, and every strobe
+rise was checked against its enable 1 ns before it. At typical and fast_hot every strobe rose with
+its enable high, seven a stage in every whole conversion. At slow_hot STRB1 also rose at
+587.9 ns, 7.8 ns after the falling edge at 1.5T of the first conversion, while EN1 was low until
+602 ns. That is the strobe ICG's latch flipping with its enable low, as in Latch decisions and
+the truncation tolerance, here at the configured trtol of 3. Copies of the slow_hot deck were run
+to 660 ns at trtol 3 and 1 for the strobes and CPU, and to 1660 ns at trtol 1 for the first code,
+which the trtol 3 row takes from the CI run.
 
 | Run of the slow_hot conversion deck | Stray STRB1 | First code (ideal 512.0) | ngspice CPU to 660 ns |
 |---|---|---|---|
