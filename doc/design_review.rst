@@ -254,10 +254,10 @@ The table keeps each failing case, its severity, the fix, and the run that cover
      - moderate
      - The model bench takes each source from a .noise run of its block at the corner and
        prints it referred to the input (datasheet, Noise budget): 0.214 LSB in all at typical
-       and 0.293 LSB at fast_hot (model bench in CI at 53f26b8, schematic amplifier). The stage-1 comparator's 0.13 LSB is absorbed by the overrange
-       and left out of the total. The model reads 57.2 to 59.5 dB of SNDR over the corners.
-       Every noise figure is an estimate from .noise, since ngspice's devices are silent in
-       transient.
+       and 0.293 LSB at fast_hot (model bench in CI at 7671d59, schematic amplifier). The
+       stage-1 comparator's 0.13 LSB is absorbed by the overrange and left out of the total.
+       The model reads 57.2 to 59.5 dB of SNDR over the corners. Every noise figure is an
+       estimate from .noise, since ngspice's devices are silent in transient.
      - model bench, every corner
    * - 27
      - Against the DC phase, with the plates held through the hold gate, the auto-zero margin

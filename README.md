@@ -31,7 +31,7 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 53f26b8, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
+run of .ci/run (commit 7671d59, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
 the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
 Both loops of the channel simulate the extraction of the drawn stage-1 loop, as do the amp_ac
 bench's two loops, and the comparator and amp benches simulate the extraction of the drawn
@@ -185,38 +185,38 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run behind the results above (commit 53f26b8, 8 cores, empty HOME,
-the machine otherwise idle) took 48.0 minutes and 317.8 CPU-minutes of user plus system time
+The clean-clone run of .ci/run behind the results above (commit 7671d59, 8 cores, empty HOME,
+the machine otherwise idle) took 47.6 minutes and 302.1 CPU-minutes of user plus system time
 (/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
 from a once-a-second sample of every process's CPU time and working folder, which added up to
-314.7 CPU-minutes.
+298.7 CPU-minutes.
 
 | Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| outstep | conversion, with the model's block runs | 5 | 35.3 to 40.0 (typical 38.6, 5 MS/s 36.2) | 186.6 |
-| outstep | phases | 4 | 8.8 to 10.8 | 39.5 |
-| outstep | loop | 4 | 5.4 to 6.2 | 22.5 |
-| outstep | planted faults (amp_ac, model and logic reruns) | | | 13.9 |
-| outstep | boost | 4 | 2.8 to 3.1 | 11.8 |
-| outstep | amp_ac | 4 | 2.2 to 2.8 | 10.3 |
-| outstep | comparator | 30 seeds | 0.2 to 0.4 | 8.2 |
-| outstep | amp | 4 | 1.4 to 1.5 | 5.8 |
-| outstep | model | 4 | 1.5 to 1.8 | 6.4 |
-| outstep | flow | 1 | 2.9 | 2.9 |
+| outstep | conversion, with the model's block runs | 5 | 32.7 to 38.9 (typical 35.5, 5 MS/s 33.1) | 173.6 |
+| outstep | phases | 4 | 8.8 to 10.5 | 38.8 |
+| outstep | loop | 4 | 4.7 to 5.8 | 20.8 |
+| outstep | planted faults (amp_ac, model and logic reruns) | | | 16.0 |
+| outstep | boost | 4 | 2.6 to 3.1 | 11.3 |
+| outstep | amp_ac | 4 | 1.9 to 2.6 | 9.3 |
+| outstep | comparator | 30 seeds | 0.25 to 0.36 | 8.3 |
+| outstep | amp | 4 | 1.1 to 1.4 | 4.9 |
+| outstep | model | 4 | 1.3 to 1.5 | 5.7 |
+| outstep | flow | 1 | 2.7 | 2.7 |
 | outstep | ladder | 50 seeds | 0.02 to 0.06 | 1.8 |
 | outstep | logic, reset | 1 each | 0.2 | 0.2 |
 | outstep | extraction | | | 0.2 |
-| loop | loop_alone | 4 | 0.4 to 0.6 | 2.1 |
+| loop | loop_alone | 4 | 0.6 to 0.7 | 2.6 |
 | loop | comparator_alone | 1 | 0.2 | 0.2 |
 | loop | DRC, LVS, pex, planted fault | | | 0.9 |
-| | build, lint, unit tests, layout | | | 1.2 |
-| | all | | | 314.7 |
+| | build, lint, unit tests, layout | | | 1.3 |
+| | all | | | 298.7 |
 
 The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). The previous clean-clone run, at 9f60092, took
-288.1 CPU-minutes. Since then only the model bench has changed, whose .noise run of the auto-zero
-phase takes about 5 CPU-seconds a corner, yet every deck took 3 to 14% more CPU than in that run
-(conversion 186.6 CPU-minutes against 163.7, phases 39.5 against 34.9), so the rise comes from
+with the loop's extraction (signoff/pending). The clean-clone runs at 9f60092 and 53f26b8 took
+288.1 and 317.8 CPU-minutes. Since 9f60092 only the model bench has changed among the benches,
+whose .noise run of the auto-zero phase takes about 5 CPU-seconds a corner, and the unchanged
+conversion took 163.7, 186.6 and 173.6 CPU-minutes in the three runs, so the spread comes from
 the machine and not from the benches. A profile of the conversion deck puts its time
 in device loading and in setting up its 2,149 kit transistors, not in the solver's settings
 (Design notes, Whole-channel run time, third pass). Slow inverters in place of clkgen's delay

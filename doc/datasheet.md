@@ -14,7 +14,7 @@ Figures below come from three kinds of run, and each names its own:
 - **model**: the real-number model (rtl/outstep_model.sv), whose parameters come from short block
   runs at the same corner.
 
-"CI" means the clean-clone run of .ci/run at commit 53f26b8, whose figures the README's Results
+"CI" means the clean-clone run of .ci/run at commit 7671d59, whose figures the README's Results
 section lists.
 
 ## Features
