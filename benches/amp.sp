@@ -10,7 +10,7 @@ Residue amplifier settling and gain with clkgen's phases and stage 2 loading all
 .param tconv={20*tclk}
 .param trise=0.2n
 .param tedge=0.1n
-.csparam tstop={4*tconv}
+.csparam tstop={5*tconv}
 .csparam tclk={tclk}
 .csparam tconv={tconv}
 
@@ -80,21 +80,27 @@ xclk CLK EN1 EN2 HL1U HL1D BYP1 HL2U HL2D TR1 TR2 AZI CNI JNI CKL STRB1 STRB2 H1
 
 * STAGE 1
 * The top-plate half of th on each side: C_H and the VCM switch behind its own level shifter. BP1 follows the
-* input from 1T to the 2T sample and takes the residue tap at 3T. In conversions 1 and 2 the tap is the input
+* input from 1T to the 2T sample and takes the residue tap at 3T. In conversions 1 and 3 the tap is the input
 * plus or minus 25 mV a side, so the outputs go to 1.3 V and 0.5 V with the sign swapped. The stage-1
 * comparator sits on TOP1 as in the loop, because its input takes part in the charge sharing that sets the gain.
+* Each measured residue follows a zero residue. Stage 2 joins the outputs here at 0T, while the auto-zero and
+* far-plate switches are still opening, and its sample of the previous output kicks the summing nodes through
+* them. After an output of the same sign the gain read 4% lower at fast_hot. In the channel stage 2 joins at
+* 5.5T, when both switches are open.
 VBPP BPPDRV 0 pwl(0 0.9
 + {tconv+tclk} 0.9 {tconv+tclk+1n} 1.1 {tconv+3*tclk} 1.1 {tconv+3*tclk+1n} 1.125
-+ {2*tconv+tclk} 1.125 {2*tconv+tclk+1n} 0.6 {2*tconv+3*tclk} 0.6 {2*tconv+3*tclk+1n} 0.575
-+ {3*tconv+tclk} 0.575 {3*tconv+tclk+1n} 0.9)
++ {2*tconv+tclk} 1.125 {2*tconv+tclk+1n} 0.9
++ {3*tconv+tclk} 0.9 {3*tconv+tclk+1n} 0.6 {3*tconv+3*tclk} 0.6 {3*tconv+3*tclk+1n} 0.575
++ {4*tconv+tclk} 0.575 {4*tconv+tclk+1n} 0.9)
 VBPN BPNDRV 0 pwl(0 0.9
 + {tconv+tclk} 0.9 {tconv+tclk+1n} 0.7 {tconv+3*tclk} 0.7 {tconv+3*tclk+1n} 0.675
-+ {2*tconv+tclk} 0.675 {2*tconv+tclk+1n} 1.2 {2*tconv+3*tclk} 1.2 {2*tconv+3*tclk+1n} 1.225
-+ {3*tconv+tclk} 1.225 {3*tconv+tclk+1n} 0.9)
++ {2*tconv+tclk} 0.675 {2*tconv+tclk+1n} 0.9
++ {3*tconv+tclk} 0.9 {3*tconv+tclk+1n} 1.2 {3*tconv+3*tclk} 1.2 {3*tconv+3*tclk+1n} 1.225
++ {4*tconv+tclk} 1.225 {4*tconv+tclk+1n} 0.9)
 XRBPP BPPDRV BP1P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 XRBPN BPNDRV BP1N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-XCHP TOP1P BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-XCHN TOP1N BP1N sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+XCHP TOP1P BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93
+XCHN TOP1N BP1N sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93
 xshifttrk1p TRK1 GATETRK1P VDD VB 0 lvlshift
 xshifttrk1n TRK1 GATETRK1N VDD VB 0 lvlshift
 XMVCMP TOP1P GATETRK1P VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
@@ -112,8 +118,8 @@ xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 * WIRE LOADS
 * As in the channel's floorplan. TOP1 also carries th's top-plate strap. The loop's TOP wire lies inside the
 * comparator's extraction, so it is not counted again here.
-CTOP1P TOP1P 0 36.1f ; 160 um x 0.19 fF/um, 5.7 fF strap
-CTOP1N TOP1N 0 36.1f
+CTOP1P TOP1P 0 38.0f ; 160 um x 0.19 fF/um, 7.6 fF strap
+CTOP1N TOP1N 0 38.0f
 CAOUTP AOUTP 0 76f ; 400 um x 0.19 fF/um
 CAOUTN AOUTN 0 76f
 CTOP2P TOP2P 0 22.8f ; 120 um x 0.19 fF/um
@@ -134,14 +140,14 @@ save v(AOUTP) v(AOUTN) v(BP1P) v(BP1N)
 tran 1n $&tstop
 
 * MEASURES
-* Conversions 0 and 1 start VB, which rises only while the clock runs, and the zero residue of conversion 1 gives
-* conversion 2 an output of zero before auto-zero. Conversions 2 and 3 are measured. Every value starts as a
+* Conversions 0 and 1 start VB, which rises only while the clock runs. Conversions 2 and 4 are measured, each
+* after an output of zero. Every value starts as a
 * sentinel, because a failed measure keeps the old one.
 let sentinel = 1e30
 let missing = 0
 let settle_worst = 0
 let gain_worst = 0
-foreach conversion 2 3
+foreach conversion 2 4
   let amplify = $conversion * tconv
   let t_before = amplify - 1.5*tclk
   let t_start = amplify - 1n
@@ -183,10 +189,10 @@ foreach conversion 2 3
   * GAIN
   * The residue is the differential step of BP1 from the 2T sample to the end of auto-zero, the tap minus the
   * input as the stimulus sets it. The decode weighs stage 1 by exactly 16, so the output at 8T, when stage 2
-  * samples, is compared with 16 times the residue. C_in/C_f is 26, and in clock 9 the residue on C_H (53 units)
-  * shares its charge with C_in and about 5 units on TOP1: 26 * 53/(53 + 26 + 5) is 16.4, and the op-amp's
-  * finite gain takes about 1.6 % off that. The output before auto-zero is printed beside it, since a carried
-  * residue follows it.
+  * samples, is compared with 16 times the residue. C_in/C_f is 21, and in clock 9 the residue on C_H (93 units)
+  * shares its charge with C_in and about 5.7 units on TOP1: 21 * 93/(93 + 21 + 5.7) is 16.3, and the op-amp's
+  * finite gain takes 0.8 to 3 % off that over the corners. The output before auto-zero is printed beside it,
+  * since a carried residue follows it.
   let residue = (tapp$conversion - tapn$conversion) - (inputp$conversion - inputn$conversion)
   let previous = beforep$conversion - beforen$conversion
   let output = samplep$conversion - samplen$conversion

@@ -38,8 +38,8 @@ XSIP bpp trk inp 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 XSIN bpn trk inn 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 XSTP topp trk vcm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
 XSTN topn trk vcm 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
-XCHP topp bpp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-XCHN topn bpn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+XCHP topp bpp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93
+XCHN topn bpn sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93
 
 * PHASES FROM CLKGEN
 * The control's outputs, each behind 50 ohm: the track phase, the hold onto tap 32 (bypassed

@@ -95,8 +95,8 @@ VBPP BPPDRV 0 pwl(0 0.9 {tclk} 0.9 {tclk+1n} 1.1 {3*tclk} 1.1 {3*tclk+1n} 1.125)
 VBPN BPNDRV 0 pwl(0 0.9 {tclk} 0.9 {tclk+1n} 0.7 {3*tclk} 0.7 {3*tclk+1n} 0.675)
 XRBPP BPPDRV BP1P 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 XRBPN BPNDRV BP1N 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
-XCHP TOP1P BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
-XCHN TOP1N BP1N sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+XCHP TOP1P BP1P sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93
+XCHN TOP1N BP1N sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93
 xshifttrk1p TRK1 GATETRK1P VDD VB 0 lvlshift
 xshifttrk1n TRK1 GATETRK1N VDD VB 0 lvlshift
 XMVCMP TOP1P GATETRK1P VCM 0 sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
@@ -111,8 +111,8 @@ xsh2p AOUTN TOP2P BP2P TRK2 VCM VDD VB 0 sh2
 xsh2n AOUTP TOP2N BP2N TRK2 VCM VDD VB 0 sh2
 
 * WIRE LOADS
-CTOP1P TOP1P 0 36.1f ; 160 um x 0.19 fF/um, 5.7 fF strap
-CTOP1N TOP1N 0 36.1f
+CTOP1P TOP1P 0 38.0f ; 160 um x 0.19 fF/um, 7.6 fF strap
+CTOP1N TOP1N 0 38.0f
 CAOUTP AOUTP 0 76f ; 400 um x 0.19 fF/um
 CAOUTN AOUTN 0 76f
 CTOP2P TOP2P 0 22.8f ; 120 um x 0.19 fF/um

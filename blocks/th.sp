@@ -7,7 +7,7 @@ XSHIFT TRK TRKH VDD VB VSS lvlshift
 XMVCM TOP TRKH VCM VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4 ; small to keep its charge on TOP near 3 fC
 
 * HOLD CAPACITOR
-XCH TOP BP sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=53
+XCH TOP BP sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 m=93 ; dilutes the fixed load on TOP1, which does not follow the MiM corner
 
 * SENSE THE VCM SWITCH GATE
 * The input switch is released only after the shifted phase has fallen below the
@@ -39,8 +39,8 @@ XMBIN CB G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XMIN BP G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 ; a 1 V step settles to 5 uV in 40 ns at slow_hot
 
 * WIRE LOADS
-CTOP TOP VSS 5.7f ; top-plate strap, 30 um x 0.19 fF/um
-CBP BP VSS 15.4f ; bottom plate of XCH (6.1 fF area, 3.6 fF edge) and 30 um x 0.19 fF/um
+CTOP TOP VSS 7.6f ; top-plate strap, 40 um x 0.19 fF/um
+CBP BP VSS 21.2f ; bottom plate of XCH (10.7 fF area, 4.8 fF edge) and 30 um x 0.19 fF/um
 CG G VSS 4.8f ; 25 um x 0.19 fF/um
 CCT CT VSS 3.8f ; 20 um x 0.19 fF/um
 CCB CB VSS 10.9f ; bottom plate of XCB (4.1 fF area, 3.0 fF edge) and 20 um x 0.19 fF/um

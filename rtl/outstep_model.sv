@@ -20,7 +20,7 @@ module outstep_model
   // The comparators see the held difference scaled by C_H against the other loads on the top plate,
   // so their offset and noise reach the signal divided by these factors. The residue gain already
   // contains stage 1's factor, because the amp deck measures it from the bottom plates.
-  localparam real SHARE1 = 53.0 / 58.6;   // 53 units of C_H, 5.6 units of wire and devices on TOP1
+  localparam real SHARE1 = 93.0 / 98.7;   // 93 units of C_H, 5.7 units of wire and devices on TOP1
   localparam real SHARE2 = 10.0 / 13.4;   // 10 units of C_H2, about 34 fF of wire, comparator and switch on TOP2
   localparam real STROBE_DELAY = 2.5;     // ns from the falling clock edge to the strobe, clkgen's inverters
 

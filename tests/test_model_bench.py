@@ -53,7 +53,7 @@ def test_noise_scales_with_the_reference_span():
 
 def test_shares_come_from_the_model():
     shares = model.share_factors()
-    assert shares["SHARE1"] == pytest.approx(53 / 58.6)
+    assert shares["SHARE1"] == pytest.approx(93 / 98.7)
     assert 0.5 < shares["SHARE2"] < 1
 
 

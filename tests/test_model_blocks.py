@@ -184,19 +184,19 @@ def test_hold_noise_is_kt_over_c_at_least():
 
 
 def test_input_feedback_ratio_of_the_amplifier():
-    assert blocks.input_feedback_ratio() == 26
+    assert blocks.input_feedback_ratio() == 21
 
 
 def test_input_feedback_ratio_follows_the_input_units(tmp_path):
     path = tmp_path / "resamp.sp"
-    text, count = re.subn(r"(?m)^(XCINP .*\bm=)26\b", r"\g<1>23", RESAMP)
+    text, count = re.subn(r"(?m)^(XCINP .*\bm=)21\b", r"\g<1>19", RESAMP)
     assert count == 1
     path.write_text(text)
-    assert blocks.input_feedback_ratio(path) == 23
+    assert blocks.input_feedback_ratio(path) == 19
 
 
 @pytest.mark.parametrize("change", [(r"(?m)^XCFP .*\n", ""), (r"(?m)^XCINP ", "* XCINP "),
-                                    (r"(?m)^(XCINP .*)\bm=26", r"\g<1>m=x"), (r"(?m)^(XCFP .*) m=1$", r"\g<1>"),
+                                    (r"(?m)^(XCINP .*)\bm=21", r"\g<1>m=x"), (r"(?m)^(XCFP .*) m=1$", r"\g<1>"),
                                     (r"(?m)^(XCFP .*\bm=)1$", r"\g<1>0")])
 def test_bad_amplifier_capacitors_fail(tmp_path, change):
     path = tmp_path / "resamp.sp"
