@@ -191,7 +191,7 @@ foreach conversion 2 4
   * input as the stimulus sets it. The decode weighs stage 1 by exactly 16, so the output at 8T, when stage 2
   * samples, is compared with 16 times the residue. C_in/C_f is 21, and in clock 9 the residue on C_H (93 units)
   * shares its charge with C_in and about 5.7 units on TOP1: 21 * 93/(93 + 21 + 5.7) is 16.3, and the op-amp's
-  * finite gain takes 0.8 to 3 % off that over the corners. The output before auto-zero is printed beside it,
+  * finite gain takes 1.4 to 2.1 % off that over the corners. The output before auto-zero is printed beside it,
   * since a carried residue follows it.
   let residue = (tapp$conversion - tapn$conversion) - (inputp$conversion - inputn$conversion)
   let previous = beforep$conversion - beforen$conversion

@@ -79,31 +79,22 @@ During auto-zero the charge of TOP1 is shared between C_H, C_in and everything e
 
 G = (C_in / C_f) x C_H / (C_H + C_in + C_p) x (1 - e)
 
-where e is the static loss of the op-amp. C_H is 53 units and C_f one unit, and one unit is 11.05 fF at typical. The devices on TOP1 were measured in a scratch AC run at typical on the schematics of th, comparator and resamp in the auto-zero state (STRB and TRK low, AZ and CONN high, JOIN low), driven differentially at 1 MHz, with C_H and C_in taken off.
+where e is the static loss of the op-amp. C_H is 93 units, C_in 21 units and C_f one unit, and one unit is 11.05 fF at typical. The devices on TOP1 were measured in a scratch AC run at typical on the schematics of th, comparator and resamp in the auto-zero state (STRB and TRK low, AZ and CONN high, JOIN low), driven differentially at 1 MHz, with C_H and C_in taken off. The strap and far-plate rows were scaled to the present arrays by hand.
 
 | Part of C_p, each side | Basis | fF |
 |---|---|---|
 | wire between blocks | 160 um x 0.19 fF/um | 30.4 |
-| th top-plate strap | 30 um x 0.19 fF/um | 5.7 |
+| th top-plate strap | 40 um x 0.19 fF/um | 7.6 |
 | loop TOP port | loop extraction | 6.0 |
 | comparator input pair, reset | AC run | 7.4 |
 | VCM switch, open | AC run | 1.1 |
 | CONN switch closed, JOIN switch junction | AC run | 1.8 |
-| FARP wire and C_in bottom plate | 20 um, 26 units | 9.3 |
-| total | | 61.7 (5.6 units) |
+| FARP wire and C_in bottom plate | 20 um, 21 units | 8.4 |
+| total | | 62.7 (5.7 units) |
 
-The comparator is now a drawn cell of its own, and the loop's TOP wire (7.8 fF a side in the loop's extraction) lies inside the comparator's extraction, which the amp decks simulate. Those decks therefore carry 36.1 fF of wire and strap on each top plate and no separate port.
+The comparator is now a drawn cell of its own, and the loop's TOP wire (7.8 fF a side in the loop's extraction) lies inside the comparator's extraction, which the amp decks simulate. Those decks therefore carry 38.0 fF of wire and strap on each top plate and no separate port.
 
-The op-amp's open-loop gain of 64 to 69 dB costs about 1.5 %. A scratch copy of the amp bench at typical (schematic, 24 units, no loads) gave a gain of 16.22 where the ratio gives 16.47, so e is 1.5 % there and 1.6 % at 26 units, where the feedback factor is smaller. A second scratch copy added the loads of the channel (a comparator in reset, 42.1 fF of wire and port, th's 1.5 um VCM switch, 76 fF on each output) and read the gain from the output steps over its 50 mV differential residues.
-
-| C_in (units) | Ratio alone | With e | Transient, schematic, typical |
-|---|---|---|---|
-| 24 | 15.41 | 15.18 | |
-| 25 | 15.85 | 15.61 | 15.60 |
-| 26 | 16.29 | 16.03 | 16.02 |
-| 27 | 16.72 | 16.44 | |
-
-C_in is 26 units. The ratio alone would point to 25, but the op-amp's loss is part of the gain that the channel shows. One unit of C_in moves the gain by about 2.7 %, so a finer correction, if a corner needs one, is a unit of C_H (0.65 %). The gain was not run at the other corners.
+C_p does not follow the MiM corner, so its share of the node sets how far the gain moves between the capacitor corners. With C_H at 93 units it is 4.7% of the node, against 6.6% with the first cut's 53 units, and the smaller C_in also raises the amplify feedback factor, so e falls. The ratio alone gives 16.3, and by estimate from the amp runs the op-amp's loss takes 1.4 to 2.1% off it over the four corners. A unit of C_H moves the gain by about 0.25%, a unit of C_in by about 4%. The runs behind the choice are in the design notes (Residue gain held over the capacitor corners).
 
 ## Effect on the benches
 
