@@ -31,8 +31,8 @@ CODE = 512 + 16 (k1 - 32) + (k2 - 32), clipped to 0 and 1023, 23 clocks after th
 ## Results
 
 The table is the `spec/table.md` of the `signoff run signoff/outstep.toml` inside a clean-clone
-run of .ci/run (commit 7671d59, 8 cores, empty HOME), which ended with exit 0: SIGNOFF OPEN for
-the channel, whose open items all stand in signoff/pending, and SIGNOFF PASS for the drawn loop.
+run of .ci/run (commit 3ad2e92, 8 cores, empty HOME), which ended with exit 0 and SIGNOFF PASS
+for both the channel and the drawn loop. The project's own open items stand in signoff/pending.
 Both loops of the channel simulate the extraction of the drawn stage-1 loop, as do the amp_ac
 bench's two loops, and the comparator and amp benches simulate the extraction of the drawn
 comparator. Every other block is
@@ -45,32 +45,32 @@ parameters come from block runs at the same corner on the same netlists.
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
 | 8 DC levels, error at typical | at most 1 LSB | 0.605 LSB | typical | conversion | met, extracted loop |
-| 8 DC levels, error at every corner | at most 2 LSB | 1.238 LSB | fast_hot (0.500 to 1.238) | conversion | met, extracted loop |
-| Power from VDD and the references | at most 8 mW | 1.84 mW | typical | conversion | met, extracted loop |
+| 8 DC levels, error at every corner | at most 2 LSB | 0.619 LSB | fast_hot (0.554 to 0.619) | conversion | met, extracted loop |
+| Power from VDD and the references | at most 8 mW | 1.83 mW | typical | conversion | met, extracted loop |
 | 8 levels at 5 MS/s (stretch) | at most 1 LSB | 1.56 LSB | typical | conversion | missed, extracted loop |
-| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.022 LSB1 | slow_hot (0.009 to 0.022) | loop | met, extracted loop |
-| Residue amplifier settling at 300 ns | at most 0.4 % | 0.165 % | slow_hot (0.047 to 0.165) | amp | met, extracted comparator |
-| Phase margin in amplify | at least 55 deg | 81.8 deg | fast_hot (81.8 to 96.1) | amp_ac | met, extracted loops |
-| Phase margin in auto-zero | at least 45 deg | 52.8 deg | fast_hot (52.8 to 73.9) | amp_ac | met, extracted loops |
+| Stage-1 bottom plate against the selected tap, 20 ns after the edge | at most 0.5 LSB1 | 0.023 LSB1 | slow_hot (0.009 to 0.023) | loop | met, extracted loop |
+| Residue amplifier settling at 300 ns | at most 0.4 % | 0.110 % | fast_hot (0.038 to 0.110) | amp | met, extracted comparator |
+| Phase margin in amplify | at least 55 deg | 82.2 deg | fast_hot (82.2 to 96.6) | amp_ac | met, extracted loops |
+| Phase margin in auto-zero | at least 45 deg | 52.4 deg | fast_hot (52.4 to 73.3) | amp_ac | met, extracted loops |
 | Charge-pump start-up | at most 10 clocks | 7 clocks | slow_cold (4 to 7) | boost | met, schematic |
 | Stage-1 ladder tap error, 50 seeds | at most 0.977 mV | 0.473 mV | typical | ladder | met, extracted loop |
 | Comparator offset after trim, 30 seeds | at most 4 mV | 0.75 mV | typical | comparator | met, extracted comparator |
 | Comparator offset before trim (reported) | none | 23.25 mV | typical (0.75 to 23.25) | comparator | measured, extracted comparator |
-| Model SNDR at -1 dBFS near 1.2 MHz | at least 54 dB | 57.2 dB | fast_hot (57.2 to 59.5) | model | met, model |
-| Model SFDR (stretch) | at least 66 dB | 74.7 dB | fast_hot (74.7 to 82.6) | model | met, model |
+| Model SNDR at -1 dBFS near 1.2 MHz | at least 54 dB | 58.0 dB | fast_hot (58.0 to 59.5) | model | met, model |
+| Model SFDR (stretch) | at least 66 dB | 78.1 dB | fast_hot (78.1 to 82.1) | model | met, model |
 | Model against transistors, 8 levels | at most 1 LSB | 1 LSB | every corner | conversion | met, model and extracted loop |
 | Control bench, failures | 0 | 0 | | logic | met |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | reset | met |
 | Flow, routing violations | 0 | 0 | | flow | met |
 | Flow, worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.203 ns | slow | flow | met |
 | Flow, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.198 ns | fast | flow | met |
-| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.429 LSB1 | slow_hot (0.374 to 0.429) | loop | met, extracted loop |
-| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.295 ns | slow_hot (0.295 to 0.451) | phases | met, extracted loop |
-| Residue gain at 8T, either sign (own row) | within 1.66 % | -2.01 % | fast_hot (-2.01 to +1.29) | amp | missed, extracted comparator (signoff/pending) |
+| Stage-1 bottom plates just before each strobe, differential (own row) | at most 0.5 LSB1 | 0.403 LSB1 | slow_hot (0.340 to 0.403) | loop | met, extracted loop |
+| Every ordered switch pair, margin at the gates (own row) | at least 0.2 ns | 0.295 ns | slow_hot (0.295 to 0.454) | phases | met, extracted loop |
+| Residue gain at 8T, either sign (own row) | within 1.66 % | +1.42 % | slow_hot (-1.09 to +1.42) | amp | met, extracted comparator |
 
 The four planted faults were caught in the same run: the op-amp's Miller capacitor of twelve
-units (auto-zero margin 32.7 to 55.2 deg over the corners), C_in sized without the top-plate loads
-(model SNDR 51.0 to 53.6 dB), a stage-2 overrange entry (2,440 failures of the control bench), and the N side's tap switches wired to the P side's
+units (auto-zero margin 32.2 to 54.8 deg over the corners), C_in sized without the top-plate loads
+(model SNDR 51.8 to 54.0 dB, below 54 at every corner), a stage-2 overrange entry (2,442 failures of the control bench), and the N side's tap switches wired to the P side's
 column selects in the layout script (LVS of the drawn loop).
 
 The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 1022.7, 1.3, 672.1,
@@ -78,18 +78,18 @@ The codes of the eight levels, from the same run (ideal 512.0, 768.1, 255.9, 102
 
 | Corner | Codes | Model | Power |
 |---|---|---|---|
-| typical | 512 768 256 1022 1 672 368 531 | 512 768 255 1022 1 672 368 531 | 1.84 mW |
-| slow_cold | 512 768 255 1022 1 672 367 531 | 511 768 255 1022 1 671 368 531 | 1.53 mW |
-| slow_hot | 512 768 255 1023 1 672 368 531 | 511 768 255 1022 1 672 368 531 | 1.55 mW |
-| fast_hot | 512 767 256 1022 2 672 368 532 | 512 768 256 1022 1 672 368 531 | 2.21 mW |
-| typical, 5 MS/s | 511 768 254 1023 0 673 369 531 | 512 768 256 1022 1 672 368 531 | 2.75 mW |
+| typical | 512 768 256 1022 1 672 368 531 | 512 768 255 1022 1 672 368 531 | 1.83 mW |
+| slow_cold | 512 768 255 1022 1 672 368 531 | 511 768 255 1022 1 671 368 531 | 1.53 mW |
+| slow_hot | 511 768 256 1022 1 672 368 531 | 511 768 255 1022 1 671 368 531 | 1.53 mW |
+| fast_hot | 512 767 256 1022 1 672 368 531 | 512 768 256 1022 1 672 368 531 | 2.21 mW |
+| typical, 5 MS/s | 511 768 254 1023 0 673 369 531 | 511 768 255 1022 1 672 368 531 | 2.75 mW |
 
-The model and the transistors differ by one code on up to three levels a corner: the levels on a
-stage-1 threshold and, at the hot corners, one of the two levels 1.3 LSB inside each end. At
-5 MS/s they differ by up to two, where the transistors' own error grows and the row does not
-apply. The amp bench reads a residue gain error of +1.03 % at typical, +1.15 % at slow_cold,
-+1.29 % at slow_hot and -2.01 % at fast_hot, and the own row on it is out of reach (design notes,
-Residue gain over the corners, and Auto-zero margin and settling at the corners). The datasheet is doc/datasheet.md.
+The model and the transistors differ by one code on up to three levels a corner, on the levels
+that sit on a stage-1 threshold. At 5 MS/s they differ by one on five levels, where
+the transistors' own error grows and the row does not apply. The amp bench reads a residue gain
+error of +0.59 % at typical, +1.38 % at slow_cold, +1.42 % at slow_hot and -1.09 % at fast_hot,
+with C_H of 93 units and C_in of 21 (design notes, Residue gain held over the capacitor corners).
+The datasheet is doc/datasheet.md.
 
 ## Tools
 
@@ -146,7 +146,7 @@ and the fast one on low.
 |---|---|---|---|
 | conversion | command (benches/conversion.py) | the whole channel from a supply ramp, eight DC levels back to back (five on stage-1 thresholds, two of them at the common-mode limits), codes read at DONE; then the model's noiseless block runs at the same corner (ladder, comparators, residue amplifier) and the model on the same eight levels in the same order | level_error_lsb, power_mw, each level's code and model code, model_error_lsb |
 | loop | deck | stage 1 with its real load for three conversions whose searches are known, from VB near its loaded level with reset ending before the first clock: th, the loop, the residue amplifier, stage 2's sample-and-holds, boost, bias and the sequencer; bottom plates of stage 1 against the selected taps | settle_error_lsb1 (20 ns after each strobing edge), pre_strobe_error_lsb1 (just before each strobe) |
-| amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads that track from the start of amplify to the 8T sample, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V, each output read 300 ns into amplify against its own settled value | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
+| amp | deck | residue amplifier with C_H, the stage-1 comparator and two sh2 loads that track from the start of amplify to the 8T sample, each measured residue after a zero residue, phases from clkgen at the control's edge times, outputs of 0.5 V and 1.3 V, each output read 300 ns into amplify against its own settled value | settle_error_pct, gain_error_pct (output at 8T against 16 times the residue, printed) |
 | amp_ac | deck | loop gain by double injection at both op-amp outputs, phase against its value near DC (sweep from 10 Hz), with th and both stages' loops: amplify with stage 2 tracking (outputs at 0.5 V, VCM and 1.3 V) and auto-zero with the stage-1 plates held through the loop's hold gate on tap 32, each in differential and common mode | pm_amplify_deg, pm_autozero_deg (worse of the two modes), each mode's margin, crossover and gain margin |
 | phases | deck | the channel without its output buffers: both loops, th, resamp, sh2, boost, bias and the sequencer, with the wire loads of the channel | the margin of every ordered switch pair at the boosted gates, min_margin_ns |
 | ladder | deck | the loop cell with every select low, its ladder with mismatch, 50 seeds, taps read by the extraction's names | tap_error_mv |
@@ -185,39 +185,41 @@ place of five delay cells.
 
 ## Run time
 
-The clean-clone run of .ci/run behind the results above (commit 7671d59, 8 cores, empty HOME,
-the machine otherwise idle) took 47.6 minutes and 302.1 CPU-minutes of user plus system time
-(/usr/bin/time). The table gives each bench's CPU time in that run, summed over its processes
-from a once-a-second sample of every process's CPU time and working folder, which added up to
-298.7 CPU-minutes.
+The clean-clone run of .ci/run behind the results above (commit 3ad2e92, 8 cores, empty HOME)
+took 79.3 minutes and 519.0 CPU-minutes of user plus system time (/usr/bin/time). The machine
+was not idle. A single-thread run of the model records shared it for the first hour, and two
+crossed-corner conversions for the last 25 minutes. It was also slower than the machine of the
+run at 7671d59: the boost bench at typical, run afterwards on the same netlist beside two other
+single-thread runs, took 5.8 CPU-minutes against 2.6 to 3.1 a corner in that run. The table gives each bench's CPU time in the
+run at 3ad2e92, summed over its processes from a once-a-second sample of every process's CPU
+time and working folder (515.2 CPU-minutes in all), beside the run at 7671d59 (298.7).
 
-| Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes |
-|---|---|---|---|---|
-| outstep | conversion, with the model's block runs | 5 | 32.7 to 38.9 (typical 35.5, 5 MS/s 33.1) | 173.6 |
-| outstep | phases | 4 | 8.8 to 10.5 | 38.8 |
-| outstep | loop | 4 | 4.7 to 5.8 | 20.8 |
-| outstep | planted faults (amp_ac, model and logic reruns) | | | 16.0 |
-| outstep | boost | 4 | 2.6 to 3.1 | 11.3 |
-| outstep | amp_ac | 4 | 1.9 to 2.6 | 9.3 |
-| outstep | comparator | 30 seeds | 0.25 to 0.36 | 8.3 |
-| outstep | amp | 4 | 1.1 to 1.4 | 4.9 |
-| outstep | model | 4 | 1.3 to 1.5 | 5.7 |
-| outstep | flow | 1 | 2.7 | 2.7 |
-| outstep | ladder | 50 seeds | 0.02 to 0.06 | 1.8 |
-| outstep | logic, reset | 1 each | 0.2 | 0.2 |
-| outstep | extraction | | | 0.2 |
-| loop | loop_alone | 4 | 0.6 to 0.7 | 2.6 |
-| loop | comparator_alone | 1 | 0.2 | 0.2 |
-| loop | DRC, LVS, pex, planted fault | | | 0.9 |
-| | build, lint, unit tests, layout | | | 1.3 |
-| | all | | | 298.7 |
+| Configuration | Bench or check | Runs | CPU-minutes a run | CPU-minutes | At 7671d59 |
+|---|---|---|---|---|---|
+| outstep | conversion, with the model's block runs | 5 | 52.9 to 60.5 | 276.5 | 173.6 |
+| outstep | phases | 4 | 12.0 to 14.0 | 51.9 | 38.8 |
+| outstep | loop | 4 | 8.9 to 10.0 | 37.9 | 20.8 |
+| outstep | boost | 4 | 8.1 to 9.4 | 34.4 | 11.3 |
+| outstep | planted faults (amp_ac, model and logic reruns) | | | 25.7 | 16.0 |
+| outstep | amp_ac | 4 | 4.7 to 5.6 | 20.4 | 9.3 |
+| outstep | amp (five conversions, four before) | 4 | 4.5 to 5.3 | 19.7 | 4.9 |
+| outstep | comparator | 30 seeds | 0.5 to 0.9 | 19.3 | 8.3 |
+| outstep | model | 4 | 2.9 to 3.3 | 12.3 | 5.7 |
+| outstep | flow | 1 | 5.5 | 5.5 | 2.7 |
+| outstep | ladder | 50 seeds | 0.03 to 0.1 | 4.1 | 1.8 |
+| outstep | logic, reset | 1 each | 0.3 | 0.3 | 0.2 |
+| outstep | extraction | | | 0.4 | 0.2 |
+| loop | loop_alone | 4 | 0.7 to 0.9 | 3.2 | 2.6 |
+| loop | comparator_alone | 1 | 0.4 | 0.4 | 0.2 |
+| loop | DRC, LVS, pex, planted fault | | | 1.6 | 0.9 |
+| | build, lint, unit tests, layout | | | 1.6 | 1.3 |
+| | all | | | 515.2 | 298.7 |
 
-The 200 CPU-minutes that CI may take are missed, and so are the 20 CPU-minutes of a conversion
-with the loop's extraction (signoff/pending). The clean-clone runs at 9f60092 and 53f26b8 took
-288.1 and 317.8 CPU-minutes. Since 9f60092 only the model bench has changed among the benches,
-whose .noise run of the auto-zero phase takes about 5 CPU-seconds a corner, and the unchanged
-conversion took 163.7, 186.6 and 173.6 CPU-minutes in the three runs, so the spread comes from
-the machine and not from the benches. A profile of the conversion deck puts its time
+Every bench took 1.3 to 3 times its CPU time of the run at 7671d59, the unchanged boost bench
+among them, so most of the rise comes from the machine and its load. The amp bench converts five
+times where it converted four. The 200 CPU-minutes that CI may take are missed, and so are the
+20 CPU-minutes of a conversion with the loop's extraction (signoff/pending). The lowest figure
+recorded is 288.1 CPU-minutes, at 9f60092. A profile of the conversion deck puts its time
 in device loading and in setting up its 2,149 kit transistors, not in the solver's settings
 (Design notes, Whole-channel run time, third pass). Slow inverters in place of clkgen's delay
 chains and a reltol of 2e-3 moved codes at the corners in the second pass, so neither is used.

@@ -14,7 +14,7 @@ Figures below come from three kinds of run, and each names its own:
 - **model**: the real-number model (rtl/outstep_model.sv), whose parameters come from short block
   runs at the same corner.
 
-"CI" means the clean-clone run of .ci/run at commit 7671d59, whose figures the README's Results
+"CI" means the clean-clone run of .ci/run at commit 3ad2e92, whose figures the README's Results
 section lists.
 
 ## Features
@@ -23,8 +23,8 @@ section lists.
   the sampling edge
 - single 1.8 V supply (1.62 to 1.98 V), -40 to 85 C
 - 2 V peak-to-peak differential input, each side 0.4 to 1.4 V, common mode 0.9 V +- 50 mV
-- 1.84 mW from VDD and the references at typical, plus about 1 mW of control logic (flow estimate)
-- model SNDR 59.1 dB and SFDR 82.6 dB at -1 dBFS near 1.2 MHz at typical, at least 57.2 dB of
+- 1.83 mW from VDD and the references at typical, plus about 1 mW of control logic (flow estimate)
+- model SNDR 59.1 dB and SFDR 82.1 dB at -1 dBFS near 1.2 MHz at typical, at least 58.0 dB of
   SNDR over the four corners
 - static 6-bit comparator trim for each stage
 - stage-1 decision loop drawn in Magic and checked by DRC and LVS
@@ -50,20 +50,20 @@ Corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C),
 
 | Parameter | typical | slow_cold | slow_hot | fast_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| Worst error of 8 DC levels (LSB) | 0.605 | 0.500 | 0.820 | 1.238 | 1 at typical, 2 | extracted, CI conversion |
-| Power, VDD and references (mW) | 1.84 | 1.53 | 1.55 | 2.21 | 8 at typical | extracted, CI conversion |
-| Model SNDR at -1 dBFS, 1.2 MHz (dB) | 59.1 | 59.5 | 59.3 | 57.2 | at least 54 | model, CI model |
-| Model SFDR at -1 dBFS, 1.2 MHz (dB) | 82.6 | 79.1 | 82.0 | 74.7 | 66 (stretch) | model, CI model |
+| Worst error of 8 DC levels (LSB) | 0.605 | 0.554 | 0.590 | 0.619 | 1 at typical, 2 | extracted, CI conversion |
+| Power, VDD and references (mW) | 1.83 | 1.53 | 1.53 | 2.21 | 8 at typical | extracted, CI conversion |
+| Model SNDR at -1 dBFS, 1.2 MHz (dB) | 59.1 | 59.5 | 59.2 | 58.0 | at least 54 | model, CI model |
+| Model SFDR at -1 dBFS, 1.2 MHz (dB) | 82.1 | 79.1 | 80.2 | 78.1 | 66 (stretch) | model, CI model |
 | Model against transistors, 8 levels (LSB) | 1 | 1 | 1 | 1 | at most 1 | extracted and model, CI conversion |
-| Noise at the input, total (LSB rms) | 0.214 | 0.156 | 0.194 | 0.293 | | estimate from .noise, CI model |
-| Stage-1 plate against the tap, 20 ns after the edge (LSB1) | 0.011 | 0.012 | 0.022 | 0.009 | 0.5 | extracted, CI loop |
-| Stage-1 plates just before each strobe (LSB1) | 0.405 | 0.428 | 0.429 | 0.374 | 0.5 | extracted, CI loop |
-| Residue amplifier settling at 300 ns (%) | 0.066 | 0.047 | 0.165 | 0.103 | 0.4 | schematic amplifier, extracted comparator, CI amp |
-| Residue gain error at 8T (%) | +1.03 | +1.15 | +1.29 | -2.01 | 1.66 either way (not met) | schematic amplifier, extracted comparator, CI amp |
-| Phase margin in amplify (deg) | 90.3 | 96.1 | 95.9 | 81.8 | 55 | schematic amplifier, extracted loops, CI amp_ac |
-| Phase margin in auto-zero (deg) | 63.8 | 56.2 | 73.9 | 52.8 | 45 | schematic amplifier, extracted loops, CI amp_ac |
+| Noise at the input, total (LSB rms) | 0.203 | 0.148 | 0.184 | 0.277 | | estimate from .noise, CI model |
+| Stage-1 plate against the tap, 20 ns after the edge (LSB1) | 0.012 | 0.013 | 0.023 | 0.009 | 0.5 | extracted, CI loop |
+| Stage-1 plates just before each strobe (LSB1) | 0.380 | 0.402 | 0.403 | 0.340 | 0.5 | extracted, CI loop |
+| Residue amplifier settling at 300 ns (%) | 0.059 | 0.038 | 0.068 | 0.110 | 0.4 | schematic amplifier, extracted comparator, CI amp |
+| Residue gain error at 8T (%) | +0.59 | +1.38 | +1.42 | -1.09 | 1.66 either way | schematic amplifier, extracted comparator, CI amp |
+| Phase margin in amplify (deg) | 90.7 | 96.6 | 96.2 | 82.2 | 55 | schematic amplifier, extracted loops, CI amp_ac |
+| Phase margin in auto-zero (deg) | 63.2 | 55.3 | 73.3 | 52.4 | 45 | schematic amplifier, extracted loops, CI amp_ac |
 | Charge-pump start-up (clocks) | 5 | 7 | 6 | 4 | 10 | schematic, CI boost |
-| Ordered switch pairs, smallest margin (ns) | 0.451 | 0.297 | 0.295 | 0.324 | 0.2 | extracted loop, CI phases |
+| Ordered switch pairs, smallest margin (ns) | 0.454 | 0.298 | 0.295 | 0.325 | 0.2 | extracted loop, CI phases |
 
 At typical only:
 
@@ -73,8 +73,8 @@ At typical only:
 | Comparator offset before trim, 30 seeds | 0.75 to 23.25 mV | reported | extracted comparator, CI comparator |
 | Comparator offset after trim, 30 seeds | 0.75 mV worst | 4 mV | extracted comparator, CI comparator |
 | Codes at 5 MS/s (50 MHz clock) | 1.56 LSB worst | 1 LSB (stretch, missed) | extracted, CI conversion |
-| Model DNL and INL, code density, 65 samples a code | DNL +0.195/-0.173 LSB, INL 0.177 LSB, no missing code | | model, `make model-histogram` |
-| Model SNDR from 0.1 to 1.245 MHz | 59.01 to 59.16 dB | | model, `make model-sweep` |
+| Model DNL and INL, code density, 65 samples a code | DNL +0.241/-0.203 LSB, INL 0.244 LSB, no missing code | | model, `make model-histogram` |
+| Model SNDR from 0.1 to 1.245 MHz | 59.11 to 59.27 dB | | model, `make model-sweep` |
 
 The model samples the input exactly and has no tracking bandwidth or bottom-plate settling, so
 its SNDR against input frequency is flat by construction and shows only its noise and gain
@@ -85,11 +85,14 @@ outside the locked corners, the model bench reads 56.9 dB of SNDR and 73.2 dB of
 model-corners`), with a residue gain of 15.58. The conversion there reads 0.62 LSB worst on the
 extraction (design notes, Auto-zero margin and settling at the corners).
 
-The residue gain error row is the project's own and is not met. The residue gain moves 2.65%
-between the capacitor corners with an ideal op-amp, because the loads on TOP1 do not follow the
-MiM corner (design notes, Residue gain over the corners, and Auto-zero margin and settling at the
-corners). The model takes the gain from the amplifier's own run at each corner, so the SNDR above
-carries it.
+The residue gain error row is the project's own. The loads on TOP1 do not follow the MiM corner,
+so C_H is 93 units to keep their share of the node small, and C_in is 21 units (design notes,
+Residue gain held over the capacitor corners). The model takes the gain from the amplifier's own
+run at each corner, so the SNDR above carries it. In the channel, stage 2 joins the amplifier's
+outputs at 5.5T with its previous sample still on C_H2, and at slow_hot that kick has not died
+away by 8T. A scratch run of the amp deck with the channel's join time read a gain of 16.02 after a
+residue of the same sign and 16.45 after one of the opposite sign, against 16.22 after a zero
+residue. The gain row and the model leave this out.
 
 ## Noise budget
 
@@ -100,25 +103,27 @@ it is printed but not counted in the total.
 
 | Source | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| Stage-1 sample (kT/C of C_H) | 0.060 | 0.048 | 0.060 | 0.072 |
-| Residue amplifier, held on C_in as auto-zero ends | 0.190 | 0.134 | 0.165 | 0.268 |
-| Residue amplifier, at stage 2's sample | 0.077 | 0.063 | 0.082 | 0.093 |
+| Stage-1 sample (kT/C of C_H) | 0.045 | 0.037 | 0.045 | 0.055 |
+| Residue amplifier, held on C_in as auto-zero ends | 0.185 | 0.130 | 0.161 | 0.257 |
+| Residue amplifier, at stage 2's sample | 0.071 | 0.059 | 0.076 | 0.086 |
 | Stage-2 sample (kT/C of C_H2) | 0.008 | 0.007 | 0.008 | 0.010 |
 | Stage-2 comparator | 0.010 | 0.007 | 0.011 | 0.012 |
-| Total | 0.214 | 0.156 | 0.194 | 0.293 |
-| Stage-1 comparator (corrected, not counted) | 0.130 | 0.098 | 0.148 | 0.158 |
+| Total | 0.203 | 0.148 | 0.184 | 0.277 |
+| Stage-1 comparator (corrected, not counted) | 0.125 | 0.094 | 0.142 | 0.152 |
 
 The residue amplifier adds two independent draws. When auto-zero ends, each op-amp's noise in
 unity feedback, over its whole bandwidth, and the noise of the held stage-1 plates are left across
-C_in, and they reach the output with the gain C_in/C_f of 26 (.noise of clock 9 across both C_in,
-from 100 kHz to 10 GHz, schematic amplifier with the extracted loop). The op-amps give about nine
+C_in, and they reach the output with the gain C_in/C_f of 21 (.noise of clock 9 across both C_in,
+from 100 kHz to 10 GHz, schematic amplifier with the extracted loop). The op-amps gave about nine
 tenths of that sample (87% at typical and 90% at fast_hot, from the .noise summaries of `make
-model-corners`). The second draw is the
-amplifier's output noise in amplify, where the feedback factor near 1/29 narrows its band.
+model-corners` at 7671d59, when C_in was 26 units), and the share was not read again. The second
+draw is the amplifier's output noise in amplify, where the feedback factor near 1/24 narrows its
+band.
 
-Quantisation gives 0.289 LSB rms, so at typical the total noise takes 1.9 dB from the ideal
+Quantisation gives 0.289 LSB rms, so at typical the total noise takes 1.7 dB from the ideal
 60.96 dB of a 10-bit quantiser at -1 dBFS, and the sample held on C_in is the largest source. At
-fast_hot the noise would leave 57.9 dB, and the residue gain 1.9% low takes the model to 57.2 dB.
+fast_hot the noise would leave 58.1 dB, and the model, with its residue gain of 15.84 there,
+reads 58.0 dB.
 
 ## Conversion timing
 
@@ -152,7 +157,7 @@ within three conversions of reset.
 The channel's results assume every control output 0.8 ns after CKL, the delay of the control's
 d_cosim model. A hold gate opens from the clock edge itself, and a select that moves the held bus
 before its gate has opened drags the bottom plate, so the order of hold gate and selects is shown
-only with that delay (0.295 to 0.451 ns of margin at the gates, extracted loop, CI phases). The flow's port
+only with that delay (0.295 to 0.454 ns of margin at the gates, extracted loop, CI phases). The flow's port
 budget allows an output from 0 ns after its edge and does not hold it, so a control that leaves
 its selects earlier must be run on the phases bench again.
 
@@ -167,12 +172,12 @@ since the redrawn op-amp changed no other block.
 | Block | Power (mW) |
 |---|---|
 | Charge pump, including the boosted gate drive of every switch | 0.888 |
-| Residue amplifier, two op-amps and their switch drivers | 0.44 |
+| Residue amplifier, two op-amps and their switch drivers | 0.43 |
 | Two ladders, from the references | 0.413 |
 | Clock generator and phase drivers | 0.042 |
 | Decision loops from VDD (comparators, decision shifters) | 0.030 |
 | Bias, track-and-holds, stage-2 samplers, output buffers | 0.028 |
-| Total, as the power row | 1.84 |
+| Total, as the power row | 1.83 |
 | Control logic, flow estimate (not in the transistor run) | 0.98 (slow) to 1.42 (fast) |
 
 Of the pump's output, the two loops' select and look-ahead shifters draw 0.20 mA at VB, and the

@@ -1338,14 +1338,17 @@ error in %):
 The first three rows were read with the corrected deck. C_H is 93 units and C_in 21. With th's
 strap and bottom-plate loads and the far-plate load scaled to the new arrays, the committed
 circuit reads +0.59%, +1.38%, +1.42% and -1.09% at the four corners, and -1.68% at the crossing
-(signoff sim, schematic amplifier and extracted comparator). The crossing misses 1.66% by 0.02%,
+(signoff sim, schematic amplifier and extracted comparator). The clean-clone CI run at 3ad2e92 read
+the same four figures. The crossing misses 1.66% by 0.02%,
 and one more unit of C_H would leave slow_hot 0.01% inside the row, so it stays at 93.
 
 The larger C_H costs little elsewhere. The bottom plate sees C_H only in series with TOP1, so the
 plate load grows by about 6 fF of bottom-plate parasitic, and loop_alone at slow_hot reads
-0.0043 LSB1 of settling error. The auto-zero margin at C_H of 92 units and C_in of 21 read 63.0,
-55.1, 73.1 and 52.2 deg against 63.8, 56.2, 73.9 and 52.8 (amp_ac, signoff sim). The model bench
-at typical reads 59.11 dB against 59.07.
+0.0043 LSB1 of settling error. In the CI run at 3ad2e92 the auto-zero margin reads 63.2, 55.3,
+73.3 and 52.4 deg against 63.8, 56.2, 73.9 and 52.8 before, the eight levels 0.605, 0.554, 0.590
+and 0.619 LSB worst against 0.605, 0.500, 0.820 and 1.238, and the model 59.1, 59.5, 59.2 and
+58.0 dB against 59.1, 59.5, 59.3 and 57.2. The kT/C of the stage-1 sample falls from 0.060 to
+0.045 LSB at typical, and the noise held on C_in from 0.190 to 0.185 LSB.
 
 Two effects of the stage-2 join remain outside the row.
 - The previous residue still reaches the next one through the far plates. At the end of amplify
