@@ -36,7 +36,9 @@ XMGOFF G HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XMBIN CB G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * INPUT SWITCH
-XMIN BP G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 ; a 1 V step settles to 5 uV in 40 ns at slow_hot
+* With 53 units of C_H a 1 V step settled to 5 uV in 40 ns at slow_hot. With 93 units the time constant
+* grows by 1.75, which leaves about 30 uV after the 60 ns of tracking (estimate, not run alone).
+XMIN BP G IN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
 * WIRE LOADS
 CTOP TOP VSS 7.6f ; top-plate strap, 40 um x 0.19 fF/um
