@@ -81,9 +81,9 @@ its SNDR against input frequency is flat by construction and shows only its nois
 (design notes, Channel model).
 
 At fast transistors, 85 C and 1.62 V with low R and C, a crossing of the specification's ranges
-outside the locked corners, the model bench reads 56.9 dB of SNDR and 73.2 dB of SFDR (`make
-model-corners`), with a residue gain of 15.58. The conversion there reads 0.62 LSB worst on the
-extraction (design notes, Auto-zero margin and settling at the corners).
+outside the locked corners, the model bench reads 57.8 dB of SNDR and 75.5 dB of SFDR (`make
+model-corners`), with a residue gain of 15.74. The conversion there reads 0.62 LSB worst on the
+extraction, and the amp bench a gain error of -1.68% (design notes, Crossed corners).
 
 The residue gain error row is the project's own. The loads on TOP1 do not follow the MiM corner,
 so C_H is 93 units to keep their share of the node small, and C_in is 21 units (design notes,

@@ -403,6 +403,42 @@ inside each end read one code further in (1021 for 1022.7, 2 for 1.3) and the tw
 levels at the common-mode limits read one code off the fast_hot run of CI, which fits a residue gain about 5% low: the amp bench read -4.4% at fast_hot on the
 comparator's extraction.
 
+The short benches were run again at the four crossings on the circuit with C_H of 93 units and
+C_in of 21 (commit 4755f8b, `signoff sim` with tests/cases/crossed_corners.toml and
+tests/cases/crossed_loop.toml, one bench and one crossing a run, eight runs at a time). The
+ladder and comparator ran with their 50 and 30 seeds this time, and loop_alone on the extracted
+loop.
+
+| Bench, figure | slow, -40 C, 1.98 V, high R and C | fast, 85 C, 1.62 V, low R and C | fast, 27 C, 1.8 V, high R and C | slow, 27 C, 1.8 V, low R and C |
+|---|---|---|---|---|
+| phases, min_margin_ns | 0.303 | 0.427 | 0.373 | 0.389 |
+| amp_ac, amplify / auto-zero margin (deg) | 96.2 / 51.7 | 82.6 / 53.1 | 95.5 / 66.2 | 83.8 / 55.0 |
+| amp, settle_error_pct | 0.046 | 0.054 | 0.050 | 0.075 |
+| amp, gain_error_pct | +1.654 | -1.683 | +1.317 | -0.442 |
+| boost, startup_clocks | 5 | 4 | 4 | 5 |
+| loop_alone, settle / pre-strobe error (LSB1, extracted) | 0.0009 / 0.275 | 0.0011 / 0.286 | 0.0005 / 0.288 | 0.0008 / 0.272 |
+| ladder, worst tap error over 50 seeds (mV) | 0.476 | 0.471 | 0.470 | 0.478 |
+| comparator, trimmed offset over 30 seeds (mV) | 0.75 | 0.75 | 0.75 | 0.75 |
+
+No block stopped working, and every row held but one. The residue gain at fast transistors, 85 C
+and 1.62 V reads -1.683%, 0.02% beyond the 1.66% of the own row, which binds at the four locked
+corners only. At slow transistors, -40 C and 1.98 V it reads +1.654%, just inside. The spread
+between these two crossings is 3.34% against the row's window of 3.32%. A unit of C_H moves every
+corner by about the same 0.25%, so no C_H holds both, and C_H stays at 93 units, which holds the
+locked corners with 0.24% to spare. The crossing stands in signoff/pending
+(amp_gain_error_crossing).
+
+The conversion ran at the same two crossings as before on the same commit
+(`signoff sim tests/cases/crossed_corners.toml conversion_25mhz`, one crossing a run, two runs at
+a time, extracted loops):
+
+| Crossing | Codes | Model | Worst error | Power | CPU |
+|---|---|---|---|---|---|
+| fast, 85 C, 1.62 V, low R and C | 511 767 256 1022 1 671 368 531 | 512 768 256 1022 1 672 368 531 | 0.62 LSB | 1.66 mW | 40.3 min |
+| slow, -40 C, 1.98 V, high R and C | 512 768 255 1022 1 672 368 531 | 511 768 255 1023 1 671 368 531 | 0.55 LSB | 2.05 mW | 47.7 min |
+
+Both hold the 2 LSB of every corner, and the model agrees within a code on every level.
+
 ## Drawn loop, second cut
 On the first cut's extraction one decision at tap 32 went the wrong way at +10 and +20 mV, because
 XP and XN carried 174 and 209 fF of wire in a decision row 325 um long (design review, finding
