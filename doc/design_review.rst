@@ -229,9 +229,10 @@ The table keeps each failing case, its severity, the fix, and the run that cover
        Three op-amp redesigns lost the auto-zero margin at fast_hot, and the loads on TOP1, which
        do not follow the MiM corner, moved the gain by 2.65% between the capacitor corners. C_H
        of 93 units dilutes them and C_in of 21 units lowers the op-amp's loss: +0.59, +1.38,
-       +1.42 and -1.09% (CI amp at 3ad2e92), and -1.68% at the crossing (signoff sim). The model
+       +1.42 and -1.09% (CI amp at 3ad2e92, schematic amplifier), and -1.68% at the crossing
+       (signoff sim at 4755f8b). The model
        bench takes the gain from the amp deck's timing at each corner: 58.0 dB at fast_hot and
-       57.8 dB at the crossing (make model-corners).
+       57.8 dB at the crossing (make model-corners at 3ad2e92).
      - amp bench, every corner (amp_gain_error); model bench, every corner and once at the
        crossing
    * - 25

@@ -73,8 +73,8 @@ At typical only:
 | Comparator offset before trim, 30 seeds | 0.75 to 23.25 mV | reported | extracted comparator, CI comparator |
 | Comparator offset after trim, 30 seeds | 0.75 mV worst | 4 mV | extracted comparator, CI comparator |
 | Codes at 5 MS/s (50 MHz clock) | 1.56 LSB worst | 1 LSB (stretch, missed) | extracted, CI conversion |
-| Model DNL and INL, code density, 65 samples a code | DNL +0.241/-0.203 LSB, INL 0.244 LSB, no missing code | | model, `make model-histogram` |
-| Model SNDR from 0.1 to 1.245 MHz | 59.11 to 59.27 dB | | model, `make model-sweep` |
+| Model DNL and INL, code density, 65 samples a code | DNL +0.241/-0.203 LSB, INL 0.244 LSB, no missing code | | model, `make model-histogram` at 3ad2e92 |
+| Model SNDR from 0.1 to 1.245 MHz | 59.11 to 59.27 dB | | model, `make model-sweep` at 3ad2e92 |
 
 The model samples the input exactly and has no tracking bandwidth or bottom-plate settling, so
 its SNDR against input frequency is flat by construction and shows only its noise and gain
@@ -82,15 +82,17 @@ its SNDR against input frequency is flat by construction and shows only its nois
 
 At fast transistors, 85 C and 1.62 V with low R and C, a crossing of the specification's ranges
 outside the locked corners, the model bench reads 57.8 dB of SNDR and 75.5 dB of SFDR (`make
-model-corners`), with a residue gain of 15.74. The conversion there reads 0.62 LSB worst on the
-extraction, and the amp bench a gain error of -1.68% (design notes, Crossed corners).
+model-corners` at 3ad2e92), with a residue gain of 15.74. The conversion there reads 0.62 LSB
+worst (extracted loops), and the amp bench a gain error of -1.68% (schematic amplifier, extracted
+comparator), both from `signoff sim` at 4755f8b (design notes, Crossed corners).
 
 The residue gain error row is the project's own. The loads on TOP1 do not follow the MiM corner,
 so C_H is 93 units to keep their share of the node small, and C_in is 21 units (design notes,
 Residue gain held over the capacitor corners). The model takes the gain from the amplifier's own
 run at each corner, so the SNDR above carries it. In the channel, stage 2 joins the amplifier's
 outputs at 5.5T with its previous sample still on C_H2, and at slow_hot that kick has not died
-away by 8T. A scratch run of the amp deck with the channel's join time read a gain of 16.02 after a
+away by 8T. A scratch run of the amp deck with the channel's join time (signoff sim at 4755f8b,
+schematic amplifier, extracted comparator) read a gain of 16.02 after a
 residue of the same sign and 16.45 after one of the opposite sign, against 16.22 after a zero
 residue. The gain row and the model leave this out.
 

@@ -406,8 +406,9 @@ comparator's extraction.
 The short benches were run again at the four crossings on the circuit with C_H of 93 units and
 C_in of 21 (commit 4755f8b, `signoff sim` with tests/cases/crossed_corners.toml and
 tests/cases/crossed_loop.toml, one bench and one crossing a run, eight runs at a time). The
-ladder and comparator ran with their 50 and 30 seeds this time, and loop_alone on the extracted
-loop.
+ladder and comparator ran with their 50 and 30 seeds this time. Each deck holds the netlists it
+holds in CI: the loop and the comparator extracted where the bench takes them, every other block
+a schematic.
 
 | Bench, figure | slow, -40 C, 1.98 V, high R and C | fast, 85 C, 1.62 V, low R and C | fast, 27 C, 1.8 V, high R and C | slow, 27 C, 1.8 V, low R and C |
 |---|---|---|---|---|
@@ -1340,8 +1341,9 @@ in the amp bench and one in the channel.
 The amp bench read each gain after a residue of the opposite sign. A scratch copy of the deck with
 four measured residues (+, -, -, +) showed the gain after a residue of the same sign well below
 the gain after one of the opposite sign: 15.33 against 16.04 at fast_hot and 15.89 against 16.16
-at typical (signoff sim, circuit of 7671d59). Probes of the summing nodes, far plates and outputs
-at fast_hot showed the path. In the amp deck stage 2 starts to track at 0T, the edge at which
+at typical (signoff sim, circuit of 7671d59, schematic amplifier and extracted comparator). Probes
+of the summing nodes, far plates and outputs at fast_hot, in a plain ngspice run of the same deck,
+showed the path. In the amp deck stage 2 starts to track at 0T, the edge at which
 auto-zero opens and CONN opens three delay cells later, and its C_H2 still holds the previous 8T
 sample. Within 0.5 ns the join pulled the outputs about 100 mV towards the previous output, the
 summing nodes followed, and about 0.25 fC passed through the opening switches onto them, which is
@@ -1361,8 +1363,8 @@ edge terms of the kit's model at w = l = 2.2 um). With C_H at 53 units and C_in 
 which is largest at fast_hot. A larger C_H dilutes C_p, and a smaller C_in also lowers e, because
 the amplify feedback factor C_f/(C_f + C_in + the summing-node load) rises. The C_H steps are fine
 (about 0.25% a unit near 90), while a unit of C_in moves the gain by about 4%. Candidates on the
-amp deck (signoff sim, four corners and the crossing of fast transistors, 85 C and 1.62 V, gain
-error in %):
+amp deck (signoff sim on scratch copies of 7671d59, schematic amplifier and extracted comparator,
+four corners and the crossing of fast transistors, 85 C and 1.62 V, gain error in %):
 
 | C_H, C_in (units) | typical | slow_cold | slow_hot | fast_hot | crossing |
 |---|---|---|---|---|---|
@@ -1374,26 +1376,27 @@ error in %):
 The first three rows were read with the corrected deck. C_H is 93 units and C_in 21. With th's
 strap and bottom-plate loads and the far-plate load scaled to the new arrays, the committed
 circuit reads +0.59%, +1.38%, +1.42% and -1.09% at the four corners, and -1.68% at the crossing
-(signoff sim, schematic amplifier and extracted comparator). The clean-clone CI run at 3ad2e92 read
+(signoff sim at 4755f8b, schematic amplifier and extracted comparator). The clean-clone CI run at 3ad2e92 read
 the same four figures. The crossing misses 1.66% by 0.02%,
 and one more unit of C_H would leave slow_hot 0.01% inside the row, so it stays at 93.
 
 The larger C_H costs little elsewhere. The bottom plate sees C_H only in series with TOP1, so the
 plate load grows by about 6 fF of bottom-plate parasitic, and loop_alone at slow_hot reads
-0.0043 LSB1 of settling error. In the CI run at 3ad2e92 the auto-zero margin reads 63.2, 55.3,
-73.3 and 52.4 deg against 63.8, 56.2, 73.9 and 52.8 before, the eight levels 0.605, 0.554, 0.590
-and 0.619 LSB worst against 0.605, 0.500, 0.820 and 1.238, and the model 59.1, 59.5, 59.2 and
-58.0 dB against 59.1, 59.5, 59.3 and 57.2. The kT/C of the stage-1 sample falls from 0.060 to
-0.045 LSB at typical, and the noise held on C_in from 0.190 to 0.185 LSB.
+0.0043 LSB1 of settling error (signoff sim at 4755f8b, extracted loop). In the CI run at 3ad2e92 the auto-zero margin reads 63.2, 55.3,
+73.3 and 52.4 deg against 63.8, 56.2, 73.9 and 52.8 at 7671d59 (schematic amplifier, extracted
+loops), the eight levels 0.605, 0.554, 0.590 and 0.619 LSB worst against 0.605, 0.500, 0.820 and
+1.238 (extracted loops), and the model 59.1, 59.5, 59.2 and 58.0 dB against 59.1, 59.5, 59.3 and
+57.2. In the model's .noise estimates the kT/C of the stage-1 sample falls from 0.060 to 0.045 LSB
+at typical, and the noise held on C_in from 0.190 to 0.185 LSB.
 
 Two effects of the stage-2 join remain outside the row.
 - The previous residue still reaches the next one through the far plates. At the end of amplify
   each summing node sits V_out/A from its auto-zero level, and the far plates keep that charge
-  when JOIN opens. In the old circuit at fast_hot it moved the stored top plates by 0.41 mV between
-  the two histories, about 0.7% of the previous output at the next output. With C_in at 21 units
+  when JOIN opens. In the old circuit at fast_hot (the plain ngspice probe run above, schematic
+  amplifier) it moved the stored top plates by 0.41 mV between the two histories, about 0.7% of the previous output at the next output. With C_in at 21 units
   it should be about half that, by the ratio of C_in^2/(C_H + C_in + C_p); this was not run alone.
 - A scratch copy of the deck with stage 2 joining at 5.5T, as in the channel, and residues of
-  + - - +, read gains within 0.3% of each other at typical and fast_hot but 16.22, 16.45, 16.02
+  + - - + (signoff sim at 4755f8b, schematic amplifier, extracted comparator), read gains within 0.3% of each other at typical and fast_hot but 16.22, 16.45, 16.02
   and 16.45 at slow_hot (+1.4%, +2.8%, +0.1%, +2.8%). The 5.5T kick from stage 2's previous state
   has not died away by 8T there. The conversion rows hold at slow_hot, and the model does not
   carry this term.
