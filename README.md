@@ -220,9 +220,9 @@ among them, so most of the rise comes from the machine and its load.
 
 A second clean-clone run (commit 2e7f7e6, empty HOME, CI=true, the machine otherwise idle) was
 started to measure the CPU time alone, and had not finished when these notes were written. After
-42 minutes it had used 325 CPU-minutes, which is more than the 200 that CI may take, with the
+53 minutes it had used 414 CPU-minutes, which is more than the 200 that CI may take, with the
 phases bench, the model bench, the flow and the planted faults still to run. Its five
-conversions had taken 40.4 to 40.6 CPU-minutes each and were still running, the loop bench 8.4 to
+conversions had taken 50.0 to 51.9 CPU-minutes each, two of them still running, the loop bench 8.4 to
 9.4 a corner, boost 7.3 to 8.3, amp_ac 4.5 to 5.3 and amp 4.1 to 5.2. The boost bench, unchanged
 since 7671d59, took 2.6 to 3.1 a corner in that run, so this machine gives each bench two to
 three times the CPU time of the earlier one. The amp bench converts five
